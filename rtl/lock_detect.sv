@@ -24,7 +24,10 @@ module lock_detect #(
   logic ref_toggle;
   logic [1:0] ref_toggle_sync;
   logic ref_toggle_seen;
+  logic ref_seen;
+  logic ref_started;
   logic [$clog2(STALL_EDGES+1)-1:0] idle_edges;
+  logic [$clog2(STALL_EDGES+1)-1:0] idle_next;
   logic ref_stalled;
   logic ref_domain_reset_n;
 
@@ -42,11 +45,11 @@ module lock_detect #(
     else ref_toggle <= ~ref_toggle;
 
   // stopped reference
-  logic ref_seen;
-  logic [$clog2(STALL_EDGES+1)-1:0] idle_next;
-
+  // The synchroniser already hides one fb period, so a stall is declared one
+  // idle edge early. Counting starts with the first reference edge seen, to
+  // avoid a false stall while the synchroniser fills after enable.
   assign ref_seen = ref_toggle_sync[1] != ref_toggle_seen;
-  assign idle_next = ref_seen ? '0
+  assign idle_next = (ref_seen || !ref_started) ? '0
                    : (idle_edges == STALL_EDGES[$bits(idle_edges)-1:0]) ? idle_edges
                    : idle_edges + 1'b1;
 
@@ -54,13 +57,15 @@ module lock_detect #(
     if (!enable) begin
       ref_toggle_sync <= '0;
       ref_toggle_seen <= 1'b0;
+      ref_started <= 1'b0;
       idle_edges <= '0;
       ref_stalled <= 1'b0;
     end else begin
       ref_toggle_sync <= {ref_toggle_sync[0], ref_toggle};
       ref_toggle_seen <= ref_toggle_sync[1];
+      ref_started <= ref_started | ref_seen;
       idle_edges <= idle_next;
-      ref_stalled <= idle_next == STALL_EDGES[$bits(idle_edges)-1:0];
+      ref_stalled <= idle_next >= STALL_EDGES[$bits(idle_edges)-1:0] - 1'b1;
     end
 
   // a stalled reference clears the reference domain, which has no edge to do it itself

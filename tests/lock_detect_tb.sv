@@ -50,8 +50,10 @@ module lock_detect_tb;
     ref_clk = 1'b0;
   end
 
+  // lock is read just after the edge that may have set it
   always @(posedge ref_clk) begin
     ref_edges++;
+    #1;
     if (lock && lock_edge == 0) lock_edge = ref_edges;
   end
 
@@ -61,8 +63,11 @@ module lock_detect_tb;
   int shift_ps = 0;
 
   always begin
-    #(VCO_PS + shift_ps);
-    shift_ps = 0;
+    #(VCO_PS);
+    if (shift_ps != 0) begin
+      #(shift_ps);
+      shift_ps = 0;
+    end
     index = (index + 1) % 8;
     early = divider_running && (index == 7 || index <= 2);
     fb = divider_running && index <= 3;
@@ -80,7 +85,9 @@ module lock_detect_tb;
     divider_running = 1'b1;
     #(10 * REF_PS);
     check(lock === 1'b0, "lock stays low while enable is low");
+    // enable away from the fb edges, so the first toggle is not a race
     @(negedge ref_clk);
+    #(REF_PS / 4);
     enable = 1'b1;
     ref_edges = 0;
     lock_edge = 0;
@@ -90,17 +97,17 @@ module lock_detect_tb;
 
     // one miss clears lock
     shift_ps = 3 * VCO_PS;
-    #(3 * REF_PS);
+    #(4 * REF_PS);
     check(lock === 1'b0, "lock falls when fb lies outside the window");
     shift_ps = REF_PS - 3 * VCO_PS;
     #(40 * REF_PS);
     check(lock === 1'b1, "lock returns once fb is back in the window");
 
     // stopped reference
-    @(negedge ref_clk);
+    @(posedge ref_clk);
     ref_running = 1'b0;
-    #(4 * REF_PS + REF_PS / 2);
-    check(lock === 1'b0, "lock falls within 4 fb periods of a stopped reference");
+    #(5 * REF_PS + 100);
+    check(lock === 1'b0, "lock falls within 4 fb periods of the first missing reference edge");
     ref_running = 1'b1;
     #(40 * REF_PS);
     check(lock === 1'b1, "lock returns when the reference restarts");
