@@ -1,0 +1,104 @@
+.subckt charge_pump up upb dn dnb band ibias nbias out dummy vdd vss
+
+* bias input
+* a subcircuit can't join two ports without an element, so the pin reaches nbias through a short rppd link
+xrlink ibias nbias vss rppd w=2u l=0.5u b=0
+xmb1 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmb2 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmb3 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmb4 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmb5 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+
+* cascode gate bias
+* pcas and ncas hang off nbias alone, so the chain starts with ibias and has no second stable state
+xmpc_n pcas nbias vss vss sg13_lv_nmos w=10u l=8u
+xmpc_d pcas pcas vdd vdd sg13_lv_pmos w=2u l=2u     ; long and narrow to sit one source headroom above the cascode vsg
+xmnc_p ncas pcas vdd vdd sg13_lv_pmos w=2u l=2u
+xmnc_d ncas ncas vss vss sg13_lv_nmos w=1u l=8u
+
+* feed into the pmos diode group
+xmf1 feed nbias vss vss sg13_lv_nmos w=10u l=8u
+xmf2 feed nbias vss vss sg13_lv_nmos w=10u l=8u
+xmf3 feed nbias vss vss sg13_lv_nmos w=10u l=8u
+xmf4 feed nbias vss vss sg13_lv_nmos w=10u l=8u
+xmf5 feed nbias vss vss sg13_lv_nmos w=10u l=8u
+xmfc pbias ncas feed vss sg13_lv_nmos w=10u l=0.5u
+
+* pmos diode group, cascoded so its vsd equals that of the legs
+xmpd1 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpd2 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpd3 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpd4 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpd5 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpdc pbias pcas pdiode vdd sg13_lv_pmos w=20u l=0.5u
+
+* pmos feed into the nmos diode group
+xmpf1 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpf2 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpf3 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpf4 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpf5 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
+xmpfc ndown pcas pfeed vdd sg13_lv_pmos w=20u l=0.5u
+
+* nmos diode group for the down legs
+xmnd1 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
+xmnd2 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
+xmnd3 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
+xmnd4 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
+xmnd5 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
+xmndc ndown ncas ndiode vss sg13_lv_nmos w=10u l=0.5u
+
+* band select
+* leg 5 stops when its cascode gates are pulled to the rails
+xmbi_p bandb band vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmbi_n bandb band vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpg_n pcas5 bandb pcas vss sg13_lv_nmos w=0.5u l=0.13u
+xmpg_p pcas5 band pcas vdd sg13_lv_pmos w=0.5u l=0.13u
+xmpg_off pcas5 bandb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmng_n ncas5 bandb ncas vss sg13_lv_nmos w=0.5u l=0.13u
+xmng_p ncas5 band ncas vdd sg13_lv_pmos w=0.5u l=0.13u
+xmng_off ncas5 band vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* up legs
+xmu1 uleg1 pbias vdd vdd sg13_lv_pmos w=25u l=4u ng=5
+xmu2 uleg2 pbias vdd vdd sg13_lv_pmos w=25u l=4u ng=5
+xmu3 uleg3 pbias vdd vdd sg13_lv_pmos w=25u l=4u ng=5
+xmu4 uleg4 pbias vdd vdd sg13_lv_pmos w=25u l=4u ng=5
+xmu5 uleg5 pbias vdd vdd sg13_lv_pmos w=25u l=4u ng=5
+xmuc1 usum pcas uleg1 vdd sg13_lv_pmos w=10u l=0.5u
+xmuc2 usum pcas uleg2 vdd sg13_lv_pmos w=10u l=0.5u
+xmuc3 usum pcas uleg3 vdd sg13_lv_pmos w=10u l=0.5u
+xmuc4 usum pcas uleg4 vdd sg13_lv_pmos w=10u l=0.5u
+xmuc5 usum pcas5 uleg5 vdd sg13_lv_pmos w=10u l=0.5u
+
+* down legs
+xmd1 dleg1 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
+xmd2 dleg2 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
+xmd3 dleg3 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
+xmd4 dleg4 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
+xmd5 dleg5 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
+xmdc1 dsum ncas dleg1 vss sg13_lv_nmos w=5u l=0.5u
+xmdc2 dsum ncas dleg2 vss sg13_lv_nmos w=5u l=0.5u
+xmdc3 dsum ncas dleg3 vss sg13_lv_nmos w=5u l=0.5u
+xmdc4 dsum ncas dleg4 vss sg13_lv_nmos w=5u l=0.5u
+xmdc5 dsum ncas5 dleg5 vss sg13_lv_nmos w=5u l=0.5u
+
+* steering switches
+xmus_o out upb usum vdd sg13_lv_pmos w=8u l=0.13u
+xmus_d dummy up usum vdd sg13_lv_pmos w=8u l=0.13u
+xmus_x out up out vdd sg13_lv_pmos w=4u l=0.13u
+xmds_o out dn dsum vss sg13_lv_nmos w=2u l=0.13u
+xmds_d dummy dnb dsum vss sg13_lv_nmos w=2u l=0.13u
+xmds_x out dnb out vss sg13_lv_nmos w=1u l=0.13u
+
+* dummy node reservoir
+* absorbs the gate feedthrough of the dummy-side switches, which the buffer is too slow to follow
+xcdummy dummy vss cap_cmim w=26u l=26u
+
+* wire-load estimates
+xcw_out out vss cap_cmim w=1.6u l=1.6u
+xcw_usum usum vss cap_cmim w=1.14u l=1.14u
+xcw_dsum dsum vss cap_cmim w=1.14u l=1.14u
+xcw_nbias nbias vss cap_cmim w=2.6u l=2.6u
+
+.ends charge_pump
