@@ -73,24 +73,24 @@ foreach label $labels
   let first = floor(start/step)
   let width = 24*steps
   let last = first + width - 1
-  let b = v(fb) gt half
-  let e = v(early) gt half
-  let l = v(late) gt half
-  let window = b[first,last]
-  let shifted8 = b[first+8*steps,last+8*steps]
-  let shifted4 = b[first+4*steps,last+4*steps]
+  let fb_high = v(fb) gt half
+  let early_high = v(early) gt half
+  let late_high = v(late) gt half
+  let window = fb_high[first,last]
+  let shifted8 = fb_high[first+8*steps,last+8*steps]
+  let shifted4 = fb_high[first+4*steps,last+4*steps]
   let repeat_error = mean(abs(window - shifted8))
   let inversion = mean(abs(window - shifted4))
   let duty = mean(window)
-  let e_window = e[first,last]
-  let l_window = l[first,last]
+  let e_window = early_high[first,last]
+  let l_window = late_high[first,last]
   let lead_rise = 8*mean(e_window*(1 - window))
   let lead_fall = 8*mean(window*(1 - e_window))
   let lag_rise = 8*mean(window*(1 - l_window))
   let lag_fall = 8*mean(l_window*(1 - window))
-  let edges = b[1,last] - b[0,last-1]
+  let edges = fb_high[1,last] - fb_high[0,last-1]
   let rises = mean(edges gt 0.5)*length(edges)
-  let startup = b[1,first] - b[0,first-1]
+  let startup = fb_high[1,first] - fb_high[0,first-1]
   let startup_rises = mean(startup gt 0.5)*length(startup)
   let rises_window = rises - startup_rises
   let ok = (repeat_error lt 0.02) and (inversion gt 0.96) and (abs(duty - 0.5) lt 0.03)
@@ -131,16 +131,16 @@ foreach state $state_labels
   linearize fb early late
   let first = floor(start/step)
   let last = first + 24*steps - 1
-  let b = v(fb) gt half
-  let e = v(early) gt half
-  let l = v(late) gt half
-  let window = b[first,last]
-  let shifted8 = b[first+8*steps,last+8*steps]
-  let shifted4 = b[first+4*steps,last+4*steps]
+  let fb_high = v(fb) gt half
+  let early_high = v(early) gt half
+  let late_high = v(late) gt half
+  let window = fb_high[first,last]
+  let shifted8 = fb_high[first+8*steps,last+8*steps]
+  let shifted4 = fb_high[first+4*steps,last+4*steps]
   let repeat_error = mean(abs(window - shifted8))
   let inversion = mean(abs(window - shifted4))
-  let e_window = e[first,last]
-  let l_window = l[first,last]
+  let e_window = early_high[first,last]
+  let l_window = late_high[first,last]
   let lead_rise = 8*mean(e_window*(1 - window))
   let lag_fall = 8*mean(l_window*(1 - window))
   let ok = (repeat_error lt 0.02) and (inversion gt 0.96)
