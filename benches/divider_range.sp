@@ -52,6 +52,8 @@ let max_ok_ghz = 0
 let contiguous = 1
 let current_1p25ghz_ua = 0
 let half = 0
+let recovered = 1
+let state_index = 0
 
 * frequency sweep from reset
 foreach label $labels
@@ -107,8 +109,6 @@ foreach label $labels
 end
 
 * recovery from every illegal state, enable high from the start
-let recovered = 1
-let state_index = 0
 foreach state $state_labels
   let code = states[state_index]
   let bit0 = floor(code/8)
@@ -153,12 +153,12 @@ end
 
 * figures
 let index = 0
+let state_index = 0
 foreach label $labels
   let ok = results[index]
   echo "ok{$label} = $&ok"
   let index = index + 1
 end
-let state_index = 0
 foreach state $state_labels
   let ok = results[9 + state_index]
   echo "ok_from{$state} = $&ok"

@@ -1,7 +1,5 @@
 """Edge, settling, offset, period, frequency and power figures of a loop run."""
 
-import math
-
 import numpy as np
 
 
@@ -161,7 +159,3 @@ def interpolate_root(points, target):
         raise MeasurementError(
             f"target {target / 1e9:.4f} GHz lies outside {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz")
     return float(np.interp(target, frequencies, volts))
-
-
-def finite(value):
-    return value is not None and math.isfinite(value)

@@ -1,0 +1,262 @@
+"""Whole loop from the preset: preset search, then 100 reference cycles with the lock detector."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = ["pfd", "charge_pump", "pump_buffer", "loop_filter", "divider", "vco"]
+REF_EDGE = 80e-12
+REF_SOURCE_OHMS = 200
+CYCLES = 100
+PRESET_FRACTION = 0.98
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def top_netlist():
+    """The pll subcircuit with vctrl brought out, leaf includes dropped for the run's cells."""
+    with open(os.path.join(ROOT, "circuits", "pll.spice")) as handle:
+        text = handle.read()
+    text = re.sub(r"(?im)^\.include\s+\S+\s*$", "", text)
+    header = re.search(r"(?im)^\.subckt\s+pll\s+(.*)$", text)
+    if not header:
+        raise BenchError("circuits/pll.spice has no .subckt pll")
+    return text.replace(header.group(0), header.group(0) + " vctrl", 1)
+
+
+def deck(settings, body):
+    return "\n".join([
+        "whole loop on transistors",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        top_netlist(),
+        body,
+        ".end",
+        "",
+    ])
+
+
+def common_circuit(settings, ref_delay):
+    ref_period = settings["ref_period"]
+    return f"""
+vsupply vdd_in 0 {{vdd}}
+rsupply vdd_in vdd 1
+vground vss 0 0
+vband band 0 {{band*vdd}}
+venable enable 0 {{vdd}}
+iibias 0 ibias 10u
+ribias ibias 0 1meg
+
+vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {ref_period / 2 - REF_EDGE:.6e} {ref_period:.6e})
+rref ref_src ref {REF_SOURCE_OHMS}
+
+xpll vdd vss ref band enable ibias clk_out fb early late vctrl pll
+cload clk_out vss 50f
+"""
+
+
+def initial_conditions(settings, vctrl):
+    nodes = [f"v(xpll.vctrl)={vctrl:.6f}", f"v(xpll.xfilter.integ)={vctrl:.6f}"]
+    high = settings["vdd"]
+    for stage in range(1, 6):
+        nodes.append(f"v(xpll.xvco.ring{stage})={high if stage % 2 == 0 else 0}")
+    for bit in range(4):
+        nodes.append(f"v(xpll.xdivider.q{bit})=0")
+    return ".ic " + " ".join(nodes)
+
+
+def run_ngspice(settings, name, text):
+    path = os.path.join(settings["dir"], name + ".sp")
+    log = os.path.join(settings["dir"], name + ".log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=settings["dir"],
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    with open(log, errors="replace") as handle:
+        lines = handle.read().splitlines()
+    errors = [line for line in lines if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+              or "timestep too small" in line]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3]) or 'see ' + log}")
+    return cpu
+
+
+def preset_point(settings, vctrl, index):
+    """clk_out frequency with vctrl held, and the first fb and ref crossings."""
+    ref_delay = 1e-9
+    body = common_circuit(settings, ref_delay) + f"""
+vhold vctrl 0 {vctrl:.6f}
+{initial_conditions(settings, vctrl)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk_out fb ref
+tran 1p 16n 0 4p
+wrdata preset{index}.txt v(clk_out) v(fb) v(ref)
+.endc
+"""
+    run_ngspice(settings, f"preset{index}", deck(settings, body))
+    table = measure.read_table(os.path.join(settings["dir"], f"preset{index}.txt"),
+                               ["time", "v(clk_out)", "v(fb)", "v(ref)"])
+    half = settings["vdd"] / 2
+    clk = measure.rising_edges(table["time"], table["v(clk_out)"], half)
+    fb = measure.rising_edges(table["time"], table["v(fb)"], half)
+    ref = measure.rising_edges(table["time"], table["v(ref)"], half)
+    if fb.size == 0 or ref.size == 0:
+        raise BenchError(f"preset run at vctrl = {vctrl:.4f} V: fb or ref never rises")
+    periods = measure.window_periods(clk, 6e-9, 16e-9)
+    frequency = 1 / sum(periods) * len(periods)
+    return frequency, fb[0], ref[0] - ref_delay
+
+
+def preset_search(settings):
+    target = PRESET_FRACTION * settings["target"]
+    points = []
+    for index, vctrl in enumerate((0.45, 0.75)):
+        frequency, first_fb, ref_lag = preset_point(settings, vctrl, index)
+        points.append((vctrl, frequency))
+    for index in range(2, 7):
+        low = max((p for p in points if p[1] <= target), default=min(points))
+        high = min((p for p in points if p[1] >= target), default=max(points))
+        if low[1] > target or high[1] < target:
+            lowest = min(points, key=lambda p: p[1])
+            highest = max(points, key=lambda p: p[1])
+            raise BenchError(f"preset search: target {target / 1e9:.4f} GHz outside "
+                             f"{lowest[1] / 1e9:.4f} GHz at {lowest[0]} V to {highest[1] / 1e9:.4f} GHz at {highest[0]} V")
+        vctrl = measure.interpolate_root([low, high], target)
+        frequency, first_fb, ref_lag = preset_point(settings, vctrl, index)
+        points.append((vctrl, frequency))
+        if abs(frequency / target - 1) < 5e-4:
+            return vctrl, frequency, first_fb, ref_lag, index + 1
+    raise BenchError("preset search did not reach 0.05% of its target in seven runs")
+
+
+def loop_run(settings, vctrl, ref_delay, max_step):
+    stop = ref_delay + CYCLES * settings["ref_period"] + 0.3e-9
+    vdd = settings["vdd"]
+    body = common_circuit(settings, ref_delay) + f"""
+
+* lock detector in Icarus
+* Its enable starts high and falls, because Icarus takes no reset from an
+* input that is low from time 0.
+vdetector_enable detector_enable 0 pwl(0 {{vdd}} 100p {{vdd}} 180p 0 400p 0 480p {{vdd}})
+.model to_logic adc_bridge(in_low={vdd / 2 - 0.002:.4f} in_high={vdd / 2 + 0.002:.4f} rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20e-12 t_fall=20e-12)
+.model detector d_cosim simulation="ivlng" sim_args=["{settings['vvp']}"] delay=1e-12
+abridge_in [ref fb early late detector_enable] [ref_d fb_d early_d late_d enable_d] to_logic
+adetector [ref_d fb_d early_d late_d enable_d] [lock_d] detector
+abridge_out [lock_d] [lock] to_analog
+rlock lock vss 1meg
+cdetector_fb fb vss 2f
+cdetector_early early vss 2f
+cdetector_late late vss 2f
+
+{initial_conditions(settings, vctrl)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ref fb clk_out lock vctrl vsupply#branch
+tran 1p {stop:.6e} 0 {max_step:.3e}
+wrdata loop.txt v(ref) v(fb) v(clk_out) v(lock) v(vctrl) i(vsupply)
+.endc
+"""
+    cpu = run_ngspice(settings, "loop", deck(settings, body))
+    table = measure.read_table(os.path.join(settings["dir"], "loop.txt"),
+                               ["time", "v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(vctrl)", "i(vsupply)"])
+    return table, cpu
+
+
+def figures(settings, table):
+    half = settings["vdd"] / 2
+    time = table["time"]
+    ref = measure.rising_edges(time, table["v(ref)"], half)
+    fb = measure.rising_edges(time, table["v(fb)"], half)
+    clk = measure.rising_edges(time, table["v(clk_out)"], half)
+    if ref.size < CYCLES:
+        raise BenchError(f"only {ref.size} reference edges in the run")
+    start, stop = ref[-31], ref[-1]
+    result = {
+        "settle_cycles": measure.settle_cycles(ref, fb, settings["ref_period"]),
+        "phase_offset_ps": measure.phase_offset(ref, fb) * 1e12,
+        "period_deviation_pct": measure.period_deviation(clk, start, stop),
+        "frequency_error_pct": measure.frequency_error(clk, start, stop, settings["target"]),
+        "lock_detected": 1 if table["v(lock)"][-1] > 0.75 * settings["vdd"] else 0,
+        "power_mw": measure.mean_power(time, -table["i(vsupply)"], settings["vdd"], start, stop) * 1e3,
+        "initial_phase_error_ps": measure.phase_errors(ref[:1], fb)[0] * 1e12,
+        "lock_rise_edge": measure.lock_rise_edge(ref, time, table["v(lock)"], 0.75 * settings["vdd"]),
+        "vctrl_end_v": float(table["v(vctrl)"][-1]),
+        "accepted_points": int(time.size),
+    }
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--max-step", type=float, default=4e-12, help="largest time step of the loop run")
+    arguments = parser.parse_args()
+
+    band = int(float(environment("SIGNOFF_BAND")))
+    ref_frequency = 125e6 * (1 + 0.25 * band)
+    settings = {
+        "header": environment("SIGNOFF_HEADER"),
+        "netlist": environment("SIGNOFF_NETLIST"),
+        "dir": os.path.abspath(environment("SIGNOFF_DIR")),
+        "vdd": float(environment("SIGNOFF_VDD")),
+        "band": band,
+        "ref_period": 1 / ref_frequency,
+        "target": 8 * ref_frequency,
+    }
+    with open(settings["netlist"]) as handle:
+        netlist = handle.read()
+    for cell in CELLS:
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\b", netlist):
+            raise BenchError(f"{settings['netlist']} has no subcircuit {cell}")
+
+    settings["vvp"] = os.path.join(settings["dir"], "lock_detect.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", settings["vvp"], os.path.join(ROOT, "rtl", "lock_detect.sv")],
+                   check=True)
+
+    vctrl, frequency, first_fb, ref_lag, runs = preset_search(settings)
+    print(f"preset_vctrl_v = {vctrl:.5f}")
+    print(f"preset_frequency_ghz = {frequency / 1e9:.5f}")
+    print(f"preset_runs = {runs}")
+
+    # the first rising edge of ref lands on the first rising edge of fb
+    table, cpu = loop_run(settings, vctrl, first_fb - ref_lag, arguments.max_step)
+    result = figures(settings, table)
+    result["cpu_s"] = cpu
+
+    for name, value in result.items():
+        if value is None:
+            print(f"{name}: not reached within the run")
+        elif isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, OSError, subprocess.CalledProcessError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+charge pump up and down current match over the vctrl range
+
+.param band = 0
+.param upstate = 1
+
+.include $ROOT/circuits/charge_pump.spice
+.include $ROOT/circuits/pump_buffer.spice
+
+vsupply vdd_in 0 {vdd}
+rsupply vdd_in vdd 1
+vground vss 0 0
+
+* bias and band
+ibias 0 ibias 10u
+rbias ibias 0 1meg
+vband band 0 {band*vdd}
+
+* one direction held on, the other steered to dummy
+vup up 0 {upstate*vdd}
+vupb upb 0 {(1-upstate)*vdd}
+vdn dn 0 {(1-upstate)*vdd}
+vdnb dnb 0 {upstate*vdd}
+
+* vctrl held by the bench
+vctrl out 0 0.6
+
+xpump up upb dn dnb band ibias nbias out dummy vdd vss charge_pump
+xbuffer out dummy nbias vdd vss pump_buffer
+
+.control
+set num_threads=1
+save vctrl#branch
+
+alterparam upstate = 1
+reset
+dc vctrl 0.4 0.8 0.02
+let iup = i(vctrl)
+
+alterparam upstate = 0
+reset
+dc vctrl 0.4 0.8 0.02
+let idn = -i(vctrl)
+
+let mismatch = abs(dc1.iup - idn) / ((dc1.iup + idn) / 2) * 100
+let mismatch_pct = vecmax(mismatch)
+let iup_ua = dc1.iup[10] * 1e6
+let idn_ua = idn[10] * 1e6
+echo "mismatch_pct = $&mismatch_pct"
+echo "iup_ua = $&iup_ua"
+echo "idn_ua = $&idn_ua"
+.endc
+
+.end
