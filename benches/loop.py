@@ -51,14 +51,18 @@ def deck(settings, body):
     ])
 
 
-def common_circuit(settings, ref_delay):
+def common_circuit(settings, ref_delay, enable_at=None):
     ref_period = settings["ref_period"]
+    if enable_at is None:
+        enable = "venable enable 0 {vdd}"
+    else:
+        enable = f"venable enable 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + REF_EDGE:.4e} {{vdd}})"
     return f"""
 vsupply vdd_in 0 {{vdd}}
 rsupply vdd_in vdd 1
 vground vss 0 0
 vband band 0 {{band*vdd}}
-venable enable 0 {{vdd}}
+{enable}
 iibias 0 ibias 10u
 ribias ibias 0 1meg
 
@@ -149,10 +153,11 @@ def preset_search(settings):
     raise BenchError("preset search did not reach 0.05% of its target in seven runs")
 
 
-def loop_run(settings, vctrl, ref_delay, max_step):
-    stop = ref_delay + CYCLES * settings["ref_period"] + 0.3e-9
+def loop_run(settings, vctrl, ref_delay, max_step, stop=None, enable_at=None):
+    if stop is None:
+        stop = ref_delay + CYCLES * settings["ref_period"] + 0.3e-9
     vdd = settings["vdd"]
-    body = common_circuit(settings, ref_delay) + f"""
+    body = common_circuit(settings, ref_delay, enable_at) + f"""
 
 * lock detector in Icarus
 * Its enable starts high and falls, because Icarus takes no reset from an
@@ -209,9 +214,36 @@ def figures(settings, table):
     return result
 
 
+def startup(settings, max_step, duration):
+    """Loop from enable with the filter discharged; prints whether and when it settles."""
+    enable_at = 2e-9
+    table, cpu = loop_run(settings, 0.0, enable_at + settings["ref_period"] / 2, max_step,
+                          stop=duration, enable_at=enable_at)
+    half = settings["vdd"] / 2
+    time = table["time"]
+    ref = measure.rising_edges(time, table["v(ref)"], half)
+    fb = measure.rising_edges(time, table["v(fb)"], half)
+    settle = measure.settle_cycles(ref, fb, settings["ref_period"])
+    rise = measure.lock_rise_edge(ref, time, table["v(lock)"], 0.75 * settings["vdd"])
+    print(f"startup_cycles_run = {ref.size}")
+    if settle is None:
+        print("startup_lock_time_us: not settled within the run")
+    else:
+        print(f"startup_lock_time_us = {(ref[settle] - enable_at) * 1e6:.4g}")
+    if rise is None:
+        print("startup_lock_detect_us: lock never rose")
+    else:
+        print(f"startup_lock_detect_us = {(ref[rise - 1] - enable_at) * 1e6:.4g}")
+    print(f"startup_vctrl_end_v = {table['v(vctrl)'][-1]:.4g}")
+    print(f"accepted_points = {time.size}")
+    print(f"cpu_s = {cpu:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--max-step", type=float, default=4e-12, help="largest time step of the loop run")
+    parser.add_argument("--from-enable", type=float, metavar="SECONDS",
+                        help="run this long from enable with the filter discharged, in place of the preset run")
     arguments = parser.parse_args()
 
     band = int(float(environment("SIGNOFF_BAND")))
@@ -234,6 +266,10 @@ def main():
     settings["vvp"] = os.path.join(settings["dir"], "lock_detect.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", settings["vvp"], os.path.join(ROOT, "rtl", "lock_detect.sv")],
                    check=True)
+
+    if arguments.from_enable:
+        startup(settings, arguments.max_step, arguments.from_enable)
+        return
 
     vctrl, frequency, first_fb, ref_lag, runs = preset_search(settings)
     print(f"preset_vctrl_v = {vctrl:.5f}")

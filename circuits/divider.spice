@@ -12,10 +12,10 @@ xmn_r rst enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * stage 0: input gate purges illegal states
 * a0 = not(qb3 and (qb2 or q1)), so q0 only sets when q3 is low and the pattern 0,1 on q1,q2 is absent
-xmp_0c a0_p ck vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp_0a a0 qb3 a0_p vdd sg13_lv_pmos w=2u l=0.13u
-xmp_0b a0_x qb2 a0_p vdd sg13_lv_pmos w=3u l=0.13u
-xmp_0d a0 q1 a0_x vdd sg13_lv_pmos w=3u l=0.13u
+xmp_0a a0_p qb3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp_0b a0_x qb2 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmp_0d a0_p q1 a0_x vdd sg13_lv_pmos w=3u l=0.13u
+xmp_0c a0 ck a0_p vdd sg13_lv_pmos w=2u l=0.13u
 xmn_0a a0 qb3 a0_n vss sg13_lv_nmos w=0.8u l=0.13u
 xmn_0b a0_n qb2 vss vss sg13_lv_nmos w=0.8u l=0.13u
 xmn_0d a0_n q1 vss vss sg13_lv_nmos w=0.8u l=0.13u
@@ -25,16 +25,16 @@ xmn_0e b0 a0 b0_n vss sg13_lv_nmos w=1u l=0.13u
 xmn_0f b0_n ck vss vss sg13_lv_nmos w=1u l=0.13u
 xmn_0r b0 rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp_0g qb0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_0g qb0 ck qb0_n vss sg13_lv_nmos w=1.2u l=0.13u
-xmn_0h qb0_n b0 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_0g qb0 b0 qb0_n vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_0h qb0_n ck vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmp_0q q0 qb0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmn_0q q0 qb0 vss vss sg13_lv_nmos w=0.8u l=0.13u
 xmp_0k qb0 q0 vdd vdd sg13_lv_pmos w=0.15u l=0.4u     ; weak keeper holds qb0 while ck is low
 xmn_0k qb0 q0 vss vss sg13_lv_nmos w=0.15u l=0.4u
 
 * stage 1
-xmp_1c a1_p ck vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp_1a a1 q0 a1_p vdd sg13_lv_pmos w=2u l=0.13u
+xmp_1a a1_p q0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp_1c a1 ck a1_p vdd sg13_lv_pmos w=2u l=0.13u
 xmn_1a a1 q0 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmp_1e b1_p rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmp_1f b1 ck b1_p vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -42,16 +42,16 @@ xmn_1e b1 a1 b1_n vss sg13_lv_nmos w=1u l=0.13u
 xmn_1f b1_n ck vss vss sg13_lv_nmos w=1u l=0.13u
 xmn_1r b1 rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp_1g qb1 b1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_1g qb1 ck qb1_n vss sg13_lv_nmos w=1.2u l=0.13u
-xmn_1h qb1_n b1 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_1g qb1 b1 qb1_n vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_1h qb1_n ck vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmp_1q q1 qb1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmn_1q q1 qb1 vss vss sg13_lv_nmos w=0.8u l=0.13u
 xmp_1k qb1 q1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u
 xmn_1k qb1 q1 vss vss sg13_lv_nmos w=0.15u l=0.4u
 
 * stage 2
-xmp_2c a2_p ck vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp_2a a2 q1 a2_p vdd sg13_lv_pmos w=2u l=0.13u
+xmp_2a a2_p q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp_2c a2 ck a2_p vdd sg13_lv_pmos w=2u l=0.13u
 xmn_2a a2 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmp_2e b2_p rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmp_2f b2 ck b2_p vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -59,16 +59,16 @@ xmn_2e b2 a2 b2_n vss sg13_lv_nmos w=1u l=0.13u
 xmn_2f b2_n ck vss vss sg13_lv_nmos w=1u l=0.13u
 xmn_2r b2 rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp_2g qb2 b2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_2g qb2 ck qb2_n vss sg13_lv_nmos w=1.2u l=0.13u
-xmn_2h qb2_n b2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_2g qb2 b2 qb2_n vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_2h qb2_n ck vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmp_2q q2 qb2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmn_2q q2 qb2 vss vss sg13_lv_nmos w=0.8u l=0.13u
 xmp_2k qb2 q2 vdd vdd sg13_lv_pmos w=0.15u l=0.4u
 xmn_2k qb2 q2 vss vss sg13_lv_nmos w=0.15u l=0.4u
 
 * stage 3
-xmp_3c a3_p ck vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp_3a a3 q2 a3_p vdd sg13_lv_pmos w=2u l=0.13u
+xmp_3a a3_p q2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp_3c a3 ck a3_p vdd sg13_lv_pmos w=2u l=0.13u
 xmn_3a a3 q2 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmp_3e b3_p rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmp_3f b3 ck b3_p vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -76,8 +76,8 @@ xmn_3e b3 a3 b3_n vss sg13_lv_nmos w=1u l=0.13u
 xmn_3f b3_n ck vss vss sg13_lv_nmos w=1u l=0.13u
 xmn_3r b3 rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmp_3g qb3 b3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_3g qb3 ck qb3_n vss sg13_lv_nmos w=1.2u l=0.13u
-xmn_3h qb3_n b3 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_3g qb3 b3 qb3_n vss sg13_lv_nmos w=1.2u l=0.13u
+xmn_3h qb3_n ck vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmp_3q q3 qb3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xmn_3q q3 qb3 vss vss sg13_lv_nmos w=0.8u l=0.13u
 xmp_3k qb3 q3 vdd vdd sg13_lv_pmos w=0.15u l=0.4u
