@@ -14,7 +14,7 @@ xmb5 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmpc_n pcas nbias vss vss sg13_lv_nmos w=10u l=8u
 xmpc_d pcas pcas vdd vdd sg13_lv_pmos w=2u l=2u     ; long and narrow to sit one source headroom above the cascode vsg
 xmnc_p ncas pcas vdd vdd sg13_lv_pmos w=2u l=2u
-xmnc_d ncas ncas vss vss sg13_lv_nmos w=1u l=8u
+xmnc_d ncas ncas vss vss sg13_lv_nmos w=1u l=8u      ; about 0.21 V across the feed and down-leg sources
 
 * feed into the pmos diode group
 xmf1 feed nbias vss vss sg13_lv_nmos w=10u l=8u
@@ -25,12 +25,13 @@ xmf5 feed nbias vss vss sg13_lv_nmos w=10u l=8u
 xmfc pbias ncas feed vss sg13_lv_nmos w=10u l=0.5u
 
 * pmos diode group, cascoded so its vsd equals that of the legs
+* mirror ratios are set by counting equal fingers, because current per um of W changes with W in this kit
 xmpd1 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
 xmpd2 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
 xmpd3 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
 xmpd4 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
 xmpd5 pdiode pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
-xmpdc pbias pcas pdiode vdd sg13_lv_pmos w=20u l=0.5u
+xmpdc pbias pcas pdiode vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
 * pmos feed into the nmos diode group
 xmpf1 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
@@ -38,15 +39,16 @@ xmpf2 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
 xmpf3 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
 xmpf4 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
 xmpf5 pfeed pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2
-xmpfc ndown pcas pfeed vdd sg13_lv_pmos w=20u l=0.5u
+xmpfc ndown pcas pfeed vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
 * nmos diode group for the down legs
-xmnd1 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
-xmnd2 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
-xmnd3 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
-xmnd4 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
-xmnd5 ndiode ndown vss vss sg13_lv_nmos w=10u l=8u ng=2
-xmndc ndown ncas ndiode vss sg13_lv_nmos w=10u l=0.5u
+* narrow 2u fingers raise vgs to about 0.43 V, which keeps this diode's cascode out of triode
+xmnd1 ndiode ndown vss vss sg13_lv_nmos w=4u l=20u ng=2
+xmnd2 ndiode ndown vss vss sg13_lv_nmos w=4u l=20u ng=2
+xmnd3 ndiode ndown vss vss sg13_lv_nmos w=4u l=20u ng=2
+xmnd4 ndiode ndown vss vss sg13_lv_nmos w=4u l=20u ng=2
+xmnd5 ndiode ndown vss vss sg13_lv_nmos w=4u l=20u ng=2
+xmndc ndown ncas ndiode vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * band select
 * leg 5 stops when its cascode gates are pulled to the rails
@@ -72,11 +74,11 @@ xmuc4 usum pcas uleg4 vdd sg13_lv_pmos w=10u l=0.5u
 xmuc5 usum pcas5 uleg5 vdd sg13_lv_pmos w=10u l=0.5u
 
 * down legs
-xmd1 dleg1 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
-xmd2 dleg2 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
-xmd3 dleg3 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
-xmd4 dleg4 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
-xmd5 dleg5 ndown vss vss sg13_lv_nmos w=25u l=8u ng=5
+xmd1 dleg1 ndown vss vss sg13_lv_nmos w=10u l=20u ng=5
+xmd2 dleg2 ndown vss vss sg13_lv_nmos w=10u l=20u ng=5
+xmd3 dleg3 ndown vss vss sg13_lv_nmos w=10u l=20u ng=5
+xmd4 dleg4 ndown vss vss sg13_lv_nmos w=10u l=20u ng=5
+xmd5 dleg5 ndown vss vss sg13_lv_nmos w=10u l=20u ng=5
 xmdc1 dsum ncas dleg1 vss sg13_lv_nmos w=5u l=0.5u
 xmdc2 dsum ncas dleg2 vss sg13_lv_nmos w=5u l=0.5u
 xmdc3 dsum ncas dleg3 vss sg13_lv_nmos w=5u l=0.5u
@@ -84,12 +86,16 @@ xmdc4 dsum ncas dleg4 vss sg13_lv_nmos w=5u l=0.5u
 xmdc5 dsum ncas5 dleg5 vss sg13_lv_nmos w=5u l=0.5u
 
 * steering switches
-xmus_o out upb usum vdd sg13_lv_pmos w=8u l=0.13u
-xmus_d dummy up usum vdd sg13_lv_pmos w=8u l=0.13u
-xmus_x out up out vdd sg13_lv_pmos w=4u l=0.13u
+* every pfd output sees one switch and one half-size dummy of the same width, so up and dn keep equal edges
+* switches stay small because wider ones carry more channel charge from out to the dummy side every cycle
+xmus_o out upb usum vdd sg13_lv_pmos w=2u l=0.13u
+xmus_d dummy up usum vdd sg13_lv_pmos w=2u l=0.13u
+xmus_x out up out vdd sg13_lv_pmos w=1u l=0.13u
+xmus_y dummy upb dummy vdd sg13_lv_pmos w=1u l=0.13u
 xmds_o out dn dsum vss sg13_lv_nmos w=2u l=0.13u
 xmds_d dummy dnb dsum vss sg13_lv_nmos w=2u l=0.13u
 xmds_x out dnb out vss sg13_lv_nmos w=1u l=0.13u
+xmds_y dummy dn dummy vss sg13_lv_nmos w=1u l=0.13u
 
 * dummy node reservoir
 * absorbs the gate feedthrough of the dummy-side switches, which the buffer is too slow to follow

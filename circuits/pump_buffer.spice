@@ -10,14 +10,18 @@ xml1 first mirror vdd vdd sg13_lv_pmos w=10u l=2u
 xml2 mirror mirror vdd vdd sg13_lv_pmos w=10u l=2u
 
 * output stage
-* the sink runs near 50 uA, so the stage can both take and give the full 25 uA of a pump direction
-xmo out first vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-xms1 out nbias vss vss sg13_lv_nmos w=40u l=1u ng=4
-xms2 out nbias vss vss sg13_lv_nmos w=40u l=1u ng=4
+* the sink runs near 50 uA, so the stage can take the full 25 uA of a pump direction
+* l = 4u keeps its ratio to the l = 8u bias diodes steady over temperature, where l = 1u fell short when cold
+xmo out first vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12    ; wide to give 80 uA with 0.28 V of vsd at vdd = 1.08 V
+xms1 out nbias vss vss sg13_lv_nmos w=40u l=4u ng=4
+xms2 out nbias vss vss sg13_lv_nmos w=40u l=4u ng=4
+xms3 out nbias vss vss sg13_lv_nmos w=40u l=4u ng=4
+xms4 out nbias vss vss sg13_lv_nmos w=40u l=4u ng=4
+xms5 out nbias vss vss sg13_lv_nmos w=40u l=4u ng=4
 
 * miller compensation
-xrz first zero vss rppd w=1u l=6u b=0
-xcc zero out cap_cmim w=16u l=16u
+xrz first zero vss rppd w=1u l=20u b=0     ; above 1/gm of xmo, so the zero sits in the left half plane
+xcc zero out cap_cmim w=24u l=24u
 
 * wire-load estimates
 xcw_in in vss cap_cmim w=1.6u l=1.6u

@@ -1,0 +1,71 @@
+pump buffer loop gain with the pump dummy node as its load
+
+.param band = 0
+.param vin = 0.6
+
+.include $ROOT/circuits/charge_pump.spice
+.include $ROOT/circuits/pump_buffer.spice
+
+vsupply vdd_in 0 {vdd}
+rsupply vdd_in vdd 1
+vground vss 0 0
+
+* bias
+ibias 0 ibias 10u
+rbias ibias 0 1meg
+vband band 0 {band*vdd}
+
+* both directions steered to dummy, the heaviest load on the buffer
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+
+vctrl vctrl 0 dc {vin} ac 1
+
+xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
+xbuffer vctrl dummy nbias vdd vss pump_buffer
+
+.control
+set num_threads=1
+save vctrl dummy
+
+* the cell closes its feedback wire at its own out pin, so the loop gain of the
+* follower is taken from its closed-loop response as t = h / (1 - h)
+let levels = vector(3)
+let levels[0] = 0.4
+let levels[1] = 0.6
+let levels[2] = 0.8
+let margins = vector(3)
+let index = 0
+while index < 3
+  let level = levels[index]
+  alterparam vin = $&level
+  reset
+  ac dec 40 1k 10g
+  let gain = v(dummy) / v(vctrl)
+  let loop = gain / (1 - gain)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop) * 180 / pi
+  let unity = 0
+  meas ac unity when loop_db=0 fall=1
+  if unity > 0
+    meas ac crossing_deg find loop_deg at=$&unity
+    let margins[index] = 180 + crossing_deg
+  else
+    let margins[index] = 0
+  end
+  let index = index + 1
+end
+
+let phase_margin_deg = vecmin(margins)
+let margin_low = margins[0]
+let margin_mid = margins[1]
+let margin_high = margins[2]
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "margin_at_0v40_deg = $&margin_low"
+echo "margin_at_0v60_deg = $&margin_mid"
+echo "margin_at_0v80_deg = $&margin_high"
+.endc
+
+.end
