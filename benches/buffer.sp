@@ -21,17 +21,18 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-vctrl vctrl 0 dc {vin} ac 1
+vctrl vctrl 0 dc {vin}
 
 xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
-xbuffer vctrl dummy nbias vdd vss pump_buffer
+xbuffer vctrl minus dummy nbias vdd vss pump_buffer
+
+* probe in the feedback wire from the output back to the inverting input
+vprobe minus dummy dc 0 ac 1
 
 .control
 set num_threads=1
-save vctrl dummy
+save minus dummy
 
-* the cell closes its feedback wire at its own out pin, so the loop gain of the
-* follower is taken from its closed-loop response as t = h / (1 - h)
 let levels = vector(3)
 let levels[0] = 0.4
 let levels[1] = 0.6
@@ -43,8 +44,7 @@ while index < 3
   alterparam vin = $&level
   reset
   ac dec 40 1k 10g
-  let gain = v(dummy) / v(vctrl)
-  let loop = gain / (1 - gain)
+  let loop = -v(dummy) / v(minus)
   let loop_db = db(loop)
   let loop_deg = cph(loop) * 180 / pi
   let unity = 0

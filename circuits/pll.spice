@@ -9,7 +9,7 @@
 
 xpfd ref fb enable up upb dn dnb vdd vss pfd
 xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
-xbuffer vctrl dummy nbias vdd vss pump_buffer
+xbuffer vctrl dummy dummy nbias vdd vss pump_buffer
 xfilter vctrl enable vdd vss loop_filter
 xvco vctrl band enable nbias clk_out tap vdd vss vco
 xdivider tap enable fb early late vdd vss divider

@@ -1,11 +1,11 @@
-.subckt pump_buffer in out nbias vdd vss
+.subckt pump_buffer in minus out nbias vdd vss
 
 * input pair and mirror
 * nmos pair, because its vgs of about 0.25 V leaves the tail room at in = 0.40 V
 xmt1 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmt2 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmi1 first in tail vss sg13_lv_nmos w=20u l=1u ng=2
-xmi2 mirror out tail vss sg13_lv_nmos w=20u l=1u ng=2
+xmi2 mirror minus tail vss sg13_lv_nmos w=20u l=1u ng=2
 xml1 first mirror vdd vdd sg13_lv_pmos w=10u l=2u
 xml2 mirror mirror vdd vdd sg13_lv_pmos w=10u l=2u
 
@@ -24,7 +24,7 @@ xrz first zero vss rppd w=1u l=20u b=0     ; above 1/gm of xmo, so the zero sits
 xcc zero out cap_cmim w=24u l=24u
 
 * wire-load estimates
-xcw_in in vss cap_cmim w=1.6u l=1.6u
-xcw_out out vss cap_cmim w=1.6u l=1.6u
+cw_in in vss 4f
+cw_out out vss 4f
 
 .ends pump_buffer
