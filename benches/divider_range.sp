@@ -39,13 +39,15 @@ xload vss fb vss up upb dn dnb vdd_bench vss pfd
 
 .control
 set num_threads=1
-save fb early late vdd vsupply#branch
+save fb early late vdd vsupply#branch xdut.q0 xdut.q1 xdut.q2 xdut.q3
 
-compose frequencies values 0.2e9 0.5e9 1e9 1.25e9 2e9 3e9 3.5e9 4e9 5e9
-set labels = ( _0p2ghz _0p5ghz _1ghz _1p25ghz _2ghz _3ghz _3p5ghz _4ghz _5ghz )
+* labels start with an underscore because ngspice would read 0p2 as a number
+compose frequencies values 0.2e9 0.5e9 1e9 1.25e9 2e9 3e9 3.5e9 4e9 4.5e9 5e9
+set labels = ( _0p2ghz _0p5ghz _1ghz _1p25ghz _2ghz _3ghz _3p5ghz _4ghz _4p5ghz _5ghz )
 compose states values 4 2 10 5 9 11 13 6
 set state_labels = ( _0100 _0010 _1010 _0101 _1001 _1011 _1101 _0110 )
-let results = vector(17)
+let count = length(frequencies)
+let results = vector(count + length(states))
 let steps = 40
 let index = 0
 let max_ok_ghz = 0
@@ -54,6 +56,8 @@ let current_1p25ghz_ua = 0
 let half = 0
 let recovered = 1
 let state_index = 0
+let start_code = 0
+let code = 0
 
 * frequency sweep from reset
 foreach label $labels
@@ -68,7 +72,7 @@ foreach label $labels
   tran $&step $&stop 0 $&step
   let half = v(vdd)[0]/2
   meas tran supply_current avg vsupply#branch from=$&start to=$&stop
-  if index eq 3
+  if frequency eq 1.25e9
     let current_1p25ghz_ua = -supply_current*1e6
   end
   linearize fb early late
@@ -78,18 +82,20 @@ foreach label $labels
   let fb_high = v(fb) gt half
   let early_high = v(early) gt half
   let late_high = v(late) gt half
+* fb must equal its copy eight clocks later and the complement of its copy four clocks later
   let window = fb_high[first,last]
   let shifted8 = fb_high[first+8*steps,last+8*steps]
   let shifted4 = fb_high[first+4*steps,last+4*steps]
   let repeat_error = mean(abs(window - shifted8))
   let inversion = mean(abs(window - shifted4))
   let duty = mean(window)
-  let e_window = early_high[first,last]
-  let l_window = late_high[first,last]
-  let lead_rise = 8*mean(e_window*(1 - window))
-  let lead_fall = 8*mean(window*(1 - e_window))
-  let lag_rise = 8*mean(window*(1 - l_window))
-  let lag_fall = 8*mean(l_window*(1 - window))
+  let early_window = early_high[first,last]
+  let late_window = late_high[first,last]
+* early leads and late lags fb by one clock, which is one eighth of the window each
+  let lead_rise = 8*mean(early_window*(1 - window))
+  let lead_fall = 8*mean(window*(1 - early_window))
+  let lag_rise = 8*mean(window*(1 - late_window))
+  let lag_fall = 8*mean(late_window*(1 - window))
   let edges = fb_high[1,last] - fb_high[0,last-1]
   let rises = mean(edges gt 0.5)*length(edges)
   let startup = fb_high[1,first] - fb_high[0,first-1]
@@ -122,12 +128,13 @@ foreach state $state_labels
   alterparam held = 1
   alterparam freq = 1.25e9
   reset
-  let period = 0.8e-9
+  let period = 1/1.25e9
   let start = 8*period
   let stop = start + 32*period + period/2
   let step = period/steps
   tran $&step $&stop 0 $&step
   let half = v(vdd)[0]/2
+  let start_code = 8*(v(xdut.q0)[0] gt half) + 4*(v(xdut.q1)[0] gt half) + 2*(v(xdut.q2)[0] gt half) + (v(xdut.q3)[0] gt half)
   linearize fb early late
   let first = floor(start/step)
   let last = first + 24*steps - 1
@@ -139,15 +146,15 @@ foreach state $state_labels
   let shifted4 = fb_high[first+4*steps,last+4*steps]
   let repeat_error = mean(abs(window - shifted8))
   let inversion = mean(abs(window - shifted4))
-  let e_window = early_high[first,last]
-  let l_window = late_high[first,last]
-  let lead_rise = 8*mean(e_window*(1 - window))
-  let lag_fall = 8*mean(l_window*(1 - window))
-  let ok = (repeat_error lt 0.02) and (inversion gt 0.96)
+  let early_window = early_high[first,last]
+  let late_window = late_high[first,last]
+  let lead_rise = 8*mean(early_window*(1 - window))
+  let lag_fall = 8*mean(late_window*(1 - window))
+  let ok = (start_code eq code) and (repeat_error lt 0.02) and (inversion gt 0.96)
   let ok = ok and (abs(lead_rise - 1) lt 0.25) and (abs(lag_fall - 1) lt 0.25)
   let recovered = recovered and ok
-  let results[9 + state_index] = ok
-  echo "recovery{$state}: $&repeat_error $&inversion $&lead_rise $&lag_fall"
+  let results[count + state_index] = ok
+  echo "recovery{$state}: $&start_code $&repeat_error $&inversion $&lead_rise $&lag_fall"
   let state_index = state_index + 1
 end
 
@@ -160,7 +167,7 @@ foreach label $labels
   let index = index + 1
 end
 foreach state $state_labels
-  let ok = results[9 + state_index]
+  let ok = results[count + state_index]
   echo "ok_from{$state} = $&ok"
   let state_index = state_index + 1
 end

@@ -1,4 +1,4 @@
-pfd pulse widths, gain near zero phase and input skew
+pfd pulse widths, gain near zero phase and skew
 
 .param band = 0
 .param phase = 0
@@ -28,14 +28,15 @@ cdnb dnb vss 5f
 
 .control
 set num_threads=1
-save up dn upb dnb vdd
-let points = vector(3)
+save up dn vdd
+let points = vector(4)
 let points[0] = 0
 let points[1] = 20e-12
 let points[2] = -20e-12
-let widths = vector(6)
+let points[3] = 10e-12
+let widths = vector(8)
 let index = 0
-while index < 3
+while index < 4
   let shift = points[index]
   alterparam phase = $&shift
   reset
@@ -55,11 +56,13 @@ let dn_width_ps = widths[1]*1e12
 let skew_ps = (widths[0] - widths[1])*1e12
 let gain_plus20_ps = (widths[2] - widths[3])*1e12
 let gain_minus20_ps = (widths[4] - widths[5])*1e12
+let gain_plus10_ps = (widths[6] - widths[7])*1e12
 echo "up_width_ps = $&up_width_ps"
 echo "dn_width_ps = $&dn_width_ps"
 echo "skew_ps = $&skew_ps"
 echo "gain_plus20_ps = $&gain_plus20_ps"
 echo "gain_minus20_ps = $&gain_minus20_ps"
+echo "gain_plus10_ps = $&gain_plus10_ps"
 .endc
 
 .end

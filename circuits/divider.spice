@@ -7,13 +7,15 @@ xmp_c2 ck clk_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmn_c2 ck clk_b vss vss sg13_lv_nmos w=3u l=0.13u
 
 * reset
+* rst pulls every b node low and cuts its precharge, so all outputs read 0 at either clock level
 xmp_r rst enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn_r rst enable vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* stage 0: input gate purges illegal states
-* a0 = not(qb3 and (qb2 or q1)), so q0 only sets when q3 is low and the pattern 0,1 on q1,q2 is absent
+* stage 0, self-correcting input
+* q0 takes not q3, but is held low while q1 is low and q2 is high, which clears every illegal state within five clocks
+* each clocked pmos sits next to its output node, so an input that falls while ck is high cannot share charge into it
 xmp_0a a0_p qb3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp_0b a0_x qb2 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmp_0b a0_x qb2 vdd vdd sg13_lv_pmos w=3u l=0.13u    ; wider for the series pair
 xmp_0d a0_p q1 a0_x vdd sg13_lv_pmos w=3u l=0.13u
 xmp_0c a0 ck a0_p vdd sg13_lv_pmos w=2u l=0.13u
 xmn_0a a0 qb3 a0_n vss sg13_lv_nmos w=0.8u l=0.13u
@@ -23,7 +25,7 @@ xmp_0e b0_p rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmp_0f b0 ck b0_p vdd sg13_lv_pmos w=1.5u l=0.13u
 xmn_0e b0 a0 b0_n vss sg13_lv_nmos w=1u l=0.13u
 xmn_0f b0_n ck vss vss sg13_lv_nmos w=1u l=0.13u
-xmn_0r b0 rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_0r b0 rst vss vss sg13_lv_nmos w=0.3u l=0.13u     ; reset only, not in the timing path
 xmp_0g qb0 b0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmn_0g qb0 b0 qb0_n vss sg13_lv_nmos w=1.2u l=0.13u
 xmn_0h qb0_n ck vss vss sg13_lv_nmos w=1.2u l=0.13u
