@@ -1,53 +1,61 @@
 .subckt vco_stage in out pgate ngate pband nband vdd vss
 
 * pmos starving legs
-xmp_leg1 psrc pgate vdd vdd sg13_lv_pmos w={plegw} l={plegl} ng=2
-xmp_leg2 psrc pgate vdd vdd sg13_lv_pmos w={plegw} l={plegl} ng=2
-xmp_leg3 psrc pgate vdd vdd sg13_lv_pmos w={plegw} l={plegl} ng=2
-xmp_leg4 psrc pgate vdd vdd sg13_lv_pmos w={plegw} l={plegl} ng=2
-xmp_band psrc pband vdd vdd sg13_lv_pmos w={plegw} l={plegl} ng=2
+xmp_leg1 psrc pgate vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; narrow minimum-length legs keep psrc small, see pgate
+xmp_leg2 psrc pgate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_leg3 psrc pgate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_leg4 psrc pgate vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp_band psrc pband vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * inverter
-xmp_inv out in psrc vdd sg13_lv_pmos w={pinvw} l=0.13u
-xmn_inv out in nsrc vss sg13_lv_nmos w={ninvw} l=0.13u
+xmp_inv out in psrc vdd sg13_lv_pmos w=1u l=0.13u     ; at full gate drive it carries several times the leg current, so the legs set the current
+xmn_inv out in nsrc vss sg13_lv_nmos w=0.5u l=0.13u
 
 * nmos starving legs
-xmn_leg1 nsrc ngate vss vss sg13_lv_nmos w={nlegw} l={nlegl} ng=2
-xmn_leg2 nsrc ngate vss vss sg13_lv_nmos w={nlegw} l={nlegl} ng=2
-xmn_leg3 nsrc ngate vss vss sg13_lv_nmos w={nlegw} l={nlegl} ng=2
-xmn_leg4 nsrc ngate vss vss sg13_lv_nmos w={nlegw} l={nlegl} ng=2
-xmn_band nsrc nband vss vss sg13_lv_nmos w={nlegw} l={nlegl} ng=2
+xmn_leg1 nsrc ngate vss vss sg13_lv_nmos w=0.3u l=0.13u    ; same current density as xmn_diode
+xmn_leg2 nsrc ngate vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_leg3 nsrc ngate vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_leg4 nsrc ngate vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn_band nsrc nband vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 .ends vco_stage
 
 
-.subckt vco vctrl band enable nbias clk_out tap vdd vss
+.subckt vco_bias vctrl band enable enable_b nbias pgate ngate pband nband vdd vss
 
-* control inverters
-xmp_enb enable_b enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmn_enb enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u
+* band inverter
 xmp_bandb band_b band vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn_bandb band_b band vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * vctrl to current
-xmn_in pgate vctrl degen vss sg13_lv_nmos w={win} l={lin} ng=4
-xr_degen degen degen_low vss rppd w={rw} l={rl} b=0
-xmn_en_in degen_low enable vss vss sg13_lv_nmos w=4u l=0.13u
+xmn_in pin vctrl degen vss sg13_lv_nmos w=4u l=1u     ; long l for vth near 0.25 V, narrow so that vgs rises with current
+xr_degen degen degen_low vss rppd w=0.5u l=7.5u b=0    ; 4 kohm, light degeneration, see below
+xmn_en_in degen_low enable vss vss sg13_lv_nmos w=4u l=0.13u     ; below the resistor, so its drop stays a few mV
 
 * floor current from nbias
-xmn_floor1 pgate nbias floor_low vss sg13_lv_nmos w=10u l=8u
-xmn_floor2 pgate nbias floor_low vss sg13_lv_nmos w=10u l=8u
+xmn_floor1 pin nbias floor_low vss sg13_lv_nmos w=10u l=8u    ; 2 uA each, about 20% of the current at target
+xmn_floor2 pin nbias floor_low vss sg13_lv_nmos w=10u l=8u
+xmn_floor3 pin nbias floor_low vss sg13_lv_nmos w=10u l=8u
 xmn_en_floor floor_low enable vss vss sg13_lv_nmos w=2u l=0.13u
 
-* pmos diode and copy into the nmos diode
-xmp_diode pgate pgate vdd vdd sg13_lv_pmos w={pdiodew} l={plegl} ng=4
-xmp_copy ngate pgate vdd vdd sg13_lv_pmos w={pdiodew} l={plegl} ng=4
-xmn_diode ngate ngate vss vss sg13_lv_nmos w={ndiodew} l={nlegl} ng=4
+* input diode, then nmos and pmos diodes at the leg current density
+* The legs run at a high current density (minimum length, narrow) so that the
+* charge parked on psrc and nsrc between edges stays small against the ring node.
+* That charge is dumped at every edge whatever the current, and with wide legs it
+* made the frequency grow only as the square root of the current. What compression
+* is left (frequency near current to the power 0.65) is cancelled by the light
+* degeneration of xmn_in, whose current grows faster than linearly in vctrl.
+* The slope then stays within 20% of its mean from 0.40 to 0.80 V.
+xmp_in_diode pin pin vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4    ; wide for low vsg, xmn_in keeps its vds up to vctrl = 0.8 V at 1.08 V
+xmp_in_copy ngate pin vdd vdd sg13_lv_pmos w=4.7u l=0.3u ng=4    ; ratio 0.59 sets the current scale and centres vctrl at target over the corners
+xmn_diode ngate ngate vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmn_copy pgate ngate vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmp_diode pgate pgate vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * enable off
+xmp_off_in pin enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmp_off_p pgate enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn_off_n ngate enable_b vss vss sg13_lv_nmos w=1u l=0.13u
-xmn_stop ring1 enable_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * band leg gates
 xmn_tg_p pband band pgate vss sg13_lv_nmos w=0.5u l=0.13u
@@ -57,6 +65,19 @@ xmn_tg_n nband band ngate vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_tg_n nband band_b ngate vdd sg13_lv_pmos w=1u l=0.13u
 xmn_off_nband nband band_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+.ends vco_bias
+
+
+.subckt vco vctrl band enable nbias clk_out tap vdd vss
+
+* enable inverter
+xmp_enb enable_b enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn_enb enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* bias and ring stop
+xbias vctrl band enable enable_b nbias pgate ngate pband nband vdd vss vco_bias
+xmn_stop ring1 enable_b vss vss sg13_lv_nmos w=1u l=0.13u
+
 * ring
 xstage1 ring5 ring1 pgate ngate pband nband vdd vss vco_stage
 xstage2 ring1 ring2 pgate ngate pband nband vdd vss vco_stage
@@ -65,14 +86,14 @@ xstage4 ring3 ring4 pgate ngate pband nband vdd vss vco_stage
 xstage5 ring4 ring5 pgate ngate pband nband vdd vss vco_stage
 
 * output buffer
-xmp_buf1 buf1 ring5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn_buf1 buf1 ring5 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp_buf2 buf2 buf1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmn_buf2 buf2 buf1 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmp_buf3 tap buf2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xmn_buf3 tap buf2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmp_buf4 clk_out tap vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xmn_buf4 clk_out tap vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmp_buf1 buf1 ring5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn_buf1 buf1 ring5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_buf2 buf2 buf1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmn_buf2 buf2 buf1 vss vss sg13_lv_nmos w=0.75u l=0.13u
+xmp_buf3 tap buf2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn_buf3 tap buf2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmp_buf4 clk_out tap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xmn_buf4 clk_out tap vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 * wire-load estimates
 xc_pgate pgate vss cap_cmim w=1.2u l=1.2u
