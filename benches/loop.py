@@ -155,7 +155,8 @@ def preset_search(settings):
 
 def loop_run(settings, vctrl, ref_delay, max_step, stop=None, enable_at=None):
     if stop is None:
-        stop = ref_delay + CYCLES * settings["ref_period"] + 0.3e-9
+        # half a period more, so the last reference edge has its fb edge
+        stop = ref_delay + (settings["cycles"] + 0.5) * settings["ref_period"]
     vdd = settings["vdd"]
     body = common_circuit(settings, ref_delay, enable_at) + f"""
 
@@ -196,12 +197,13 @@ def figures(settings, table):
     ref = measure.rising_edges(time, table["v(ref)"], half)
     fb = measure.rising_edges(time, table["v(fb)"], half)
     clk = measure.rising_edges(time, table["v(clk_out)"], half)
-    if ref.size < CYCLES:
+    if ref.size < settings["cycles"]:
         raise BenchError(f"only {ref.size} reference edges in the run")
-    start, stop = ref[-31], ref[-1]
+    window = min(30, ref.size - 1)
+    start, stop = ref[-window - 1], ref[-1]
     result = {
         "settle_cycles": measure.settle_cycles(ref, fb, settings["ref_period"]),
-        "phase_offset_ps": measure.phase_offset(ref, fb) * 1e12,
+        "phase_offset_ps": measure.phase_offset(ref, fb, window) * 1e12,
         "period_deviation_pct": measure.period_deviation(clk, start, stop),
         "frequency_error_pct": measure.frequency_error(clk, start, stop, settings["target"]),
         "lock_detected": 1 if table["v(lock)"][-1] > 0.75 * settings["vdd"] else 0,
@@ -244,6 +246,7 @@ def main():
     parser.add_argument("--max-step", type=float, default=4e-12, help="largest time step of the loop run")
     parser.add_argument("--from-enable", type=float, metavar="SECONDS",
                         help="run this long from enable with the filter discharged, in place of the preset run")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the preset run")
     arguments = parser.parse_args()
 
     band = int(float(environment("SIGNOFF_BAND")))
@@ -256,6 +259,7 @@ def main():
         "band": band,
         "ref_period": 1 / ref_frequency,
         "target": 8 * ref_frequency,
+        "cycles": arguments.cycles,
     }
     with open(settings["netlist"]) as handle:
         netlist = handle.read()

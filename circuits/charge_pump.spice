@@ -102,9 +102,9 @@ xmds_y dummy dn dummy vss sg13_lv_nmos w=1u l=0.13u
 xcdummy dummy vss cap_cmim w=26u l=26u
 
 * wire-load estimates
-xcw_out out vss cap_cmim w=1.6u l=1.6u
-xcw_usum usum vss cap_cmim w=1.14u l=1.14u
-xcw_dsum dsum vss cap_cmim w=1.14u l=1.14u
-xcw_nbias nbias vss cap_cmim w=2.6u l=2.6u
+cw_out out vss 5f
+cw_usum usum vss 3f
+cw_dsum dsum vss 3f
+cw_nbias nbias vss 11f
 
 .ends charge_pump

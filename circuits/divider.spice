@@ -100,9 +100,9 @@ xmp_l2 late late_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xmn_l2 late late_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * wire-load estimates
-xc_ck ck vss cap_cmim w=1.6u l=1.6u      ; clock spine over four stages
-xc_fb fb vss cap_cmim w=1.6u l=1.6u      ; runs to the pfd and the lock detector
-xc_early early vss cap_cmim w=1.14u l=1.14u
-xc_late late vss cap_cmim w=1.14u l=1.14u
+c_ck ck vss 5f      ; clock spine over four stages
+c_fb fb vss 5f      ; runs to the pfd and the lock detector
+c_early early vss 3f
+c_late late vss 3f
 
 .ends divider

@@ -81,11 +81,11 @@ xmp_r rst rstb vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 xmn_r rst rstb vss vss sg13_lv_nmos w=1.25u l=0.13u
 
 * wire-load estimates
-xc_rb rstb vss cap_cmim w=1.14u l=1.14u      ; runs to both flip-flops
-xc_r rst vss cap_cmim w=1.14u l=1.14u
-xc_up up vss cap_cmim w=1.14u l=1.14u      ; up to dnb run to the pump switches
-xc_upb upb vss cap_cmim w=1.14u l=1.14u
-xc_dn dn vss cap_cmim w=1.14u l=1.14u
-xc_dnb dnb vss cap_cmim w=1.14u l=1.14u
+c_rb rstb vss 3f      ; runs to both flip-flops
+c_r rst vss 3f
+c_up up vss 3f      ; up to dnb run to the pump switches
+c_upb upb vss 3f
+c_dn dn vss 3f
+c_dnb dnb vss 3f
 
 .ends pfd

@@ -96,9 +96,9 @@ xmp_buf4 clk_out tap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xmn_buf4 clk_out tap vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 * wire-load estimates
-xc_pgate pgate vss cap_cmim w=1.2u l=1.2u
-xc_ngate ngate vss cap_cmim w=1.2u l=1.2u
-xc_tap tap vss cap_cmim w=1.2u l=1.2u
-xc_clk clk_out vss cap_cmim w=2u l=2u
+c_pgate pgate vss 3f
+c_ngate ngate vss 3f
+c_tap tap vss 3f
+c_clk clk_out vss 7f
 
 .ends vco

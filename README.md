@@ -1,0 +1,47 @@
+# Achring
+
+Achring is a charge-pump clock multiplier IP on IHP SG13G2 for the transmit side of Gigabit Ethernet and 10G optical-module transceivers. It multiplies a 125 MHz or 156.25 MHz reference by 8, giving 1.0 GHz or 1.25 GHz into the serializer's 50 fF clock load, from 1.08 to 1.32 V and −40 to 85 °C. Its VCO is a current-starved ring whose starving mirrors are sized for a linear control-voltage-to-frequency curve, and a band pin adds starving legs and scales the pump current so that the loop bandwidth is the same in both ranges.
+
+```
+ref ──► PFD ──up/dn──► charge pump ──► loop filter ──vctrl──► VCO ──► buffer ──► clk_out (50 fF)
+         ▲              ▲ band, ibias  ▲ dummy    │              ▲ band            │
+         │              pump buffer ◄──┴──────────┘ (follows vctrl)                │
+         └── fb ◄─────── TSPC ÷8 (Johnson) ◄────────────────────────────── tap ◄──┘
+                 early, late ──► lock_detect (SystemVerilog) ──► lock
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ref | input | reference clock, CMOS levels |
+| band | input | 0 for 1.0 GHz, 1 for 1.25 GHz, changed while enable is low |
+| enable | input | 1 runs the loop, 0 stops the VCO, discharges the filter and resets PFD and divider |
+| ibias | input | 10 µA into the pin, ±10% |
+| clk_out | output | buffered VCO clock, 50 fF load |
+| fb | output | divided clock, 50% duty |
+| early, late | output | divider phases one VCO period before and after the rising edge of fb |
+
+The lock detector (`rtl/lock_detect.sv`) sits beside `pll` and takes ref, fb, early, late and enable. Its output `lock` rises after 16 consecutive reference edges that find fb's rising edge within one VCO period, and falls on one miss or when the reference stops.
+
+## Results
+
+RESULTS
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, and the top `pll.spice` |
+| `rtl/lock_detect.sv` | lock detector |
+| `benches/` | ngspice decks, the loop bench `loop.py` and its measurements `measure.py` |
+| `tests/` | measurement tests, the lock detector's testbench, and their inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review |
+
+## Building and testing
+
+`make` runs the loop at the typical corner in both bands and prints its figures. `make test` is the test command that CI runs through `.ci/run`: it builds the lock detector, runs the measurement tests and the lock detector's testbench, and runs `signoff run` on every configuration in `signoff/`.
+
+The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the sign-off command installed on the machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows not yet met stand in `signoff/pending` with their best figure, and `signoff run` ends in SIGNOFF OPEN while any does.
