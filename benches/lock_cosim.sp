@@ -20,8 +20,8 @@ vlate late 0 0
 * enable starts high and falls, because Icarus takes no reset from an input that is low from time 0
 venable enable 0 pwl(0 {vdd} 100p {vdd} 180p 0 {tfirst-tref/4} 0 {tfirst-tref/4+80p} {vdd})
 
-* bridges switch within 2 mV of vdd/2, with 1 ps delays
-.model to_logic adc_bridge(in_low={vdd/2-0.002} in_high={vdd/2+0.002} rise_delay=1e-12 fall_delay=1e-12)
+* bridges switch at vdd/2 with 1 ps delays; equal thresholds leave no unknown band, which Icarus reads as an extra edge
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12)
 .model detector d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lock_detect.vvp"] delay=1e-12
 abridge_in [ref fb early late enable] [ref_d fb_d early_d late_d enable_d] to_logic

@@ -164,7 +164,8 @@ def loop_run(settings, vctrl, ref_delay, max_step, stop=None, enable_at=None):
 * Its enable starts high and falls, because Icarus takes no reset from an
 * input that is low from time 0.
 vdetector_enable detector_enable 0 pwl(0 {{vdd}} 100p {{vdd}} 180p 0 400p 0 480p {{vdd}})
-.model to_logic adc_bridge(in_low={vdd / 2 - 0.002:.4f} in_high={vdd / 2 + 0.002:.4f} rise_delay=1e-12 fall_delay=1e-12)
+* Equal bridge thresholds leave no unknown band, which Icarus reads as an extra edge.
+.model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20e-12 t_fall=20e-12)
 .model detector d_cosim simulation="ivlng" sim_args=["{settings['vvp']}"] delay=1e-12
 abridge_in [ref fb early late detector_enable] [ref_d fb_d early_d late_d enable_d] to_logic

@@ -70,6 +70,6 @@ The architecture was reviewed by reading, before any block was designed, against
    * - DR-10
      - moderate
      - With adc_bridge's default thresholds every ref edge is two posedges in Icarus, so the loop would run a detector that counts twice as fast as the one its testbench checked.
-     - The bridges switch within 2 mV of vdd/2 with 1 ps delays.
+     - The bridges switch at vdd/2, with equal low and high thresholds, and 1 ps delays.
      - The ``lock_cosim`` bench (window held open, lock rises at reference edge 19, as in the testbench), and the loop bench prints the edge at which lock rose.
      - yes

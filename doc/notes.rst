@@ -12,5 +12,41 @@ Lock detector stalled itself after enable
 Lock detector counted from an unknown state in d_cosim
    In the ``lock_cosim`` bench lock rose at reference edge 18, one early. The detector's enable was low from time 0, so Icarus saw no falling edge, the asynchronous reset never acted and the fb toggle started unknown, which counted as a hit. The benches now start the detector's enable high and pull it low before the first reference edge, and read lock above 0.75 vdd so that an unknown output (vdd/2 from the bridge) never reads as lock. Run: ``signoff sim signoff/pll.toml lock_cosim --corner tt``, lock at edge 19 after the fix.
 
+Lock detector lost lock in the loop
+   In the first loop run at tt in band 1 the loop settled after 36 cycles, but lock rose only at reference edge 82 and fell at the next, so ``lock_detected`` read 0. The input bridges switched 2 mV either side of vdd/2, and a time point that fell inside that band gave fb an unknown value for 5 ps, which Icarus read as two falling edges. The fb toggle then changed twice between reference edges and the hit was lost. The bridges now have equal thresholds at vdd/2, so no input is ever unknown. With fb leading ref by 28 ps, the loop's offset, the ``lock_cosim`` deck now gives lock at edge 19 and holds it for 60 cycles (a scratch copy of the deck).
+
 PFD reset pulse too long
-   The first PFD gave up and down pulses of 552 ps at zero phase error (``pfd_check`` at tt), against about 120 ps in the plan, because its reset path was loaded by oversized wire-load estimates. See the PFD entry below for the fix.
+   The first PFD gave up and down pulses of 552 ps at zero phase error (``pfd_check`` at tt), against about 120 ps in the plan. Removing its two-inverter delay brought it only to 428 ps, because a cross-coupled latch on the outputs fought every edge and the slave's PMOS stack was slow. One AOI gate now resets the flip-flops when both are set and while enable is low, reading them directly so that the output drivers lie outside the reset loop, the clocked PMOS of the slave sits next to its output, and upb and dnb are matched to up and dn by an always-on pass gate. The pulses are now 147 ps at tt, 149 ps at ff_hot and 232 ps at ss_hot (``pfd_check``).
+
+PFD gain steep and asymmetric near zero
+   A ±20 ps phase step gave about ±27 ps of pulse-width difference, with 1.7 ps between the two signs, because the slow rise inside the flip-flop shortened the late side's pulse. Mirrored NMOS stacks in the reset gate removed the asymmetry, and the reordered slave brought the gain to ±22.3 ps (``pfd_check`` at tt). The remaining 11% excess shrinks with a wider pulse (±20.1 ps at 224 ps) and is kept, because a wider pulse costs offset through pump mismatch.
+
+Divider divided by 9 at 4 GHz
+   The path in which one stage's output falls and the next stage's input must rise was too slow. The input PMOS pair and the output inverters were widened (``divider_range`` at tt, now correct from 0.2 to 4.5 GHz).
+
+Divider skipped a state from 0100
+   Started from the illegal state 0100, the ring skipped 1111: when qb3 fell while the clock was high, charge from the node between the stacked PMOS reached the evaluation node and set the flip-flop. The clocked PMOS now sits next to the output, and every illegal state returns to the cycle within five clocks (``divider_range``, ``self_correct_ok = 1``).
+
+Pump legs gave 7.3 µA instead of 5 µA
+   Legs of w = 25 µm against diode units of w = 10 µm carried 7.3 µA, because in this kit the current per µm of W rises with W. Mirror ratios are now set by counting equal fingers.
+
+Pump systematic mismatch of 7 to 8.8%
+   The first 20-sample ``pump`` run at tt showed 7 to 8.8% up against down. The down diode's cascode sat in triode, because the NMOS Vgs was only 0.25 V, and the cascode widths differed. NMOS units of 2 µm by 20 µm fingers (Vgs about 0.43 V) with fingered cascodes give 1.1% at tt.
+
+Pump buffer phase margin 54°
+   ``buffer`` at tt and 1.08 V gave 54°. The Miller capacitor went from 0.38 to 0.86 pF and its series rppd from 6 to 20 µm long, for 81°.
+
+Pump buffer could not hold the dummy node
+   At ss, −40 °C and 1.32 V the buffer could not sink 25 µA (74 mV off) with l = 1 µm sinks, which are weak when cold, and at ss, 85 °C and vctrl = 0.80 V it could not source (47 mV off). The sinks are now l = 4 µm with twenty fingers and the output PMOS is 120 µm wide, and the dummy node follows within 3.7 mV in the worst of those cases.
+
+Pump charge offset of −65 to +54 ps
+   ``pump_charge`` first gave −30 ps, then −65 to +54 ps over vctrl. The PFD outputs were loaded unequally (12 µm of PMOS gate on up against 3 µm on dn), so the down pulse was 6 to 13 ps wider, and wide switches carried channel charge from out to the dummy side every cycle. With balanced loads, 2 µm switches and shorter cascodes the offset is +20.4 ps in band 0 and +20.5 ps in band 1 (``pump_charge`` at tt), both at vctrl = 0.80 V.
+
+VCO Kvco 1.35 GHz/V and a square-root tuning curve
+   Wide starving legs at low current density stored charge on each stage's internal supply node and dumped it at every edge, so the frequency went as the square root of the current. Minimum-length dense legs, with a separate wide input diode to keep the input device saturated up to 0.8 V, and light degeneration of the input device (w = 4 µm, l = 1 µm, 4 kΩ rppd), whose current rises faster than linearly, give a curve within about 20% of its mean slope from 0.40 to 0.80 V (``vco`` at tt).
+
+Heavy degeneration put the target at 0.44 V
+   An input device of 20 µm by 1 µm over 18.7 kΩ gave vctrl at target of 0.44 V with Kvco of 1.6 GHz/V. Light degeneration centred the corners (0.448 V at ff_hot band 0 and 0.747 V at ss_cold band 1, ``vco`` at 1.08 and 1.32 V).
+
+VCO bench found no edges after enable
+   The large gate capacitance on the bias line slews slowly after enable, so the ring gave no clk_out edge within 6 ns. The VCO bench, like the loop bench, now starts with enable high and the ring and divider set by .ic.
