@@ -134,23 +134,35 @@ wrdata preset{index}.txt v(clk_out) v(fb) v(ref)
 def preset_search(settings):
     target = PRESET_FRACTION * settings["target"]
     points = []
-    for index, vctrl in enumerate((0.45, 0.75)):
-        frequency, first_fb, ref_lag = preset_point(settings, vctrl, index)
+    runs = 0
+    for vctrl in (0.45, 0.75):
+        frequency, first_fb, ref_lag = preset_point(settings, vctrl, runs)
         points.append((vctrl, frequency))
-    for index in range(2, 7):
-        low = max((p for p in points if p[1] <= target), default=min(points))
-        high = min((p for p in points if p[1] >= target), default=max(points))
-        if low[1] > target or high[1] < target:
-            lowest = min(points, key=lambda p: p[1])
-            highest = max(points, key=lambda p: p[1])
-            raise BenchError(f"preset search: target {target / 1e9:.4f} GHz outside "
-                             f"{lowest[1] / 1e9:.4f} GHz at {lowest[0]} V to {highest[1] / 1e9:.4f} GHz at {highest[0]} V")
-        vctrl = measure.interpolate_root([low, high], target)
-        frequency, first_fb, ref_lag = preset_point(settings, vctrl, index)
+        runs += 1
+
+    # widen the bracket towards the rails where the target lies outside it
+    while not min(p[1] for p in points) <= target <= max(p[1] for p in points):
+        if target < min(p[1] for p in points):
+            vctrl = min(p[0] for p in points) - 0.2
+        else:
+            vctrl = max(p[0] for p in points) + 0.2
+        if not 0 <= vctrl <= settings["vdd"] or runs >= 4:
+            raise BenchError(f"preset search: target {target / 1e9:.4f} GHz outside the tuning range "
+                             + ", ".join(f"{f / 1e9:.4f} GHz at {v:.2f} V" for v, f in sorted(points)))
+        frequency, first_fb, ref_lag = preset_point(settings, vctrl, runs)
         points.append((vctrl, frequency))
+        runs += 1
+
+    while runs < 9:
+        low = max((p for p in points if p[1] <= target), key=lambda p: p[1])
+        high = min((p for p in points if p[1] >= target), key=lambda p: p[1])
+        vctrl = measure.interpolate_root([low, high], target) if low != high else low[0]
+        frequency, first_fb, ref_lag = preset_point(settings, vctrl, runs)
+        points.append((vctrl, frequency))
+        runs += 1
         if abs(frequency / target - 1) < 5e-4:
-            return vctrl, frequency, first_fb, ref_lag, index + 1
-    raise BenchError("preset search did not reach 0.05% of its target in seven runs")
+            return vctrl, frequency, first_fb, ref_lag, runs
+    raise BenchError("preset search did not reach 0.05% of its target in nine runs")
 
 
 def loop_run(settings, vctrl, ref_delay, max_step, stop=None, enable_at=None):
