@@ -3,6 +3,58 @@ Design notes
 
 Runs and design failures of the first circuit, in the order they were met. Every figure here is from the schematic (transistors with estimated wire loads) unless it says otherwise, and names the run that made it.
 
+Runs
+----
+
+Loop step
+   The loop bench's largest time step is 4 ps. One loop run at tt in band 0 was repeated with 2 ps (``benches/loop.py --max-step 2e-12`` under the signoff environment of tt, band 0), against the 4 ps run of ``signoff sim signoff/pll.toml loop --corner tt``. Both are schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 4 ps
+        - 2 ps
+        - Moved
+        - Margin to the limit
+      * - settle_cycles
+        - 27
+        - 27
+        - 0
+        - 43 cycles
+      * - phase_offset_ps
+        - −25.59
+        - −25.53
+        - 0.06 ps
+        - 24.4 ps
+      * - period_deviation_pct
+        - 0.0188
+        - 0.0191
+        - 0.0003
+        - 1.48
+      * - frequency_error_pct
+        - 0.00067
+        - 0.00068
+        - 0.00001
+        - 0.499
+      * - power_mw
+        - 0.7074
+        - 0.7072
+        - 0.0002 mW
+        - 1.29 mW
+      * - accepted_points
+        - 212,614
+        - 404,192
+        -
+        -
+      * - cpu_s
+        - 1216
+        - 2100
+        -
+        -
+
+   Every figure moved by far less than a tenth of its margin, so 4 ps stands. Both runs read lock as 1 at the end. The lock edges of the two runs (28 and 99) are not compared, because the 2 ps run still had the bridge thresholds 2 mV apart (see below).
+
 Design failures
 ---------------
 
