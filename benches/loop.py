@@ -140,15 +140,19 @@ def preset_search(settings):
         points.append((vctrl, frequency))
         runs += 1
 
-    # widen the bracket towards the rails where the target lies outside it
+    # widen the bracket towards the rails; a target beyond a rail is run from that rail
     while not min(p[1] for p in points) <= target <= max(p[1] for p in points):
         if target < min(p[1] for p in points):
-            vctrl = min(p[0] for p in points) - 0.2
+            edge = min(p[0] for p in points)
+            vctrl = max(0.0, edge - 0.2)
         else:
-            vctrl = max(p[0] for p in points) + 0.2
-        if not 0 <= vctrl <= settings["vdd"] or runs >= 4:
-            raise BenchError(f"preset search: target {target / 1e9:.4f} GHz outside the tuning range "
-                             + ", ".join(f"{f / 1e9:.4f} GHz at {v:.2f} V" for v, f in sorted(points)))
+            edge = max(p[0] for p in points)
+            vctrl = min(settings["vdd"], edge + 0.2)
+        if vctrl == edge:
+            print("preset: target " + f"{target / 1e9:.4f} GHz lies outside the tuning range ("
+                  + ", ".join(f"{f / 1e9:.4f} GHz at {v:.2f} V" for v, f in sorted(points))
+                  + f"), so the loop starts from {vctrl:.2f} V")
+            return vctrl, frequency, first_fb, ref_lag, runs
         frequency, first_fb, ref_lag = preset_point(settings, vctrl, runs)
         points.append((vctrl, frequency))
         runs += 1
