@@ -25,7 +25,7 @@ vdnb dnb 0 {upstate*vdd}
 vctrl out 0 0.6
 
 xpump up upb dn dnb band ibias nbias out dummy vdd vss charge_pump
-xbuffer out dummy nbias vdd vss pump_buffer
+xbuffer out dummy dummy nbias vdd vss pump_buffer
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ vhold vctrl 0 {vin}
 
 xpfd ref fb enable up upb dn dnb vdd vss pfd
 xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
-xbuffer vctrl dummy nbias vdd vss pump_buffer
+xbuffer vctrl dummy dummy nbias vdd vss pump_buffer
 
 * the filter is enabled from the operating point, so c1 starts charged to vctrl and draws no charge in the window
 xfilter vctrl vdd vdd vss loop_filter
