@@ -55,8 +55,81 @@ Loop step
 
    Every figure moved by far less than a tenth of its margin, so 4 ps stands. Both runs read lock as 1 at the end. The lock edges of the two runs (28 and 99) are not compared, because the 2 ps run still had the bridge thresholds 2 mV apart (see below).
 
+Divider range
+   The divider divides by 8 with the right phases from 0.2 to 4.5 GHz at tt and at ff_hot, and fails at 5 GHz (``divider_range``). At ss_hot it reaches 2.0 GHz in that bench and 2.5 GHz in a direct run. The VCO runs from its floor of 0.276 GHz (tt, band 0, 1.08 V) to 2.27 GHz at vctrl = vdd (tt, band 1, 1.32 V), and from 0.177 to 2.70 GHz over every corner and supply, with 1.84 GHz at ss_hot (``vco`` in the first whole ``signoff run``), so the divider covers the VCO's whole range at each corner.
+
+First whole signoff run
+   The first ``signoff run signoff/pll.toml`` of the whole circuit took 28.4 minutes of wall time and 178 CPU-minutes, while two more loop runs (the step halving and the start-up) shared the machine. Loop runs took 952 to 1360 s of CPU and 168,000 to 219,000 accepted points each. Its loop figures (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Preset vctrl
+        - Settling
+        - Offset
+        - Period deviation
+        - Power
+      * - tt, 0
+        - 0.582 V
+        - 27
+        - −25.6 ps
+        - 0.019%
+        - 0.71 mW
+      * - tt, 1
+        - 0.616 V
+        - 36
+        - −28.3 ps
+        - 0.050%
+        - 0.83 mW
+      * - ss_cold, 0
+        - 0.708 V
+        - 30
+        - −26.6 ps
+        - 0.031%
+        - 0.83 mW
+      * - ss_cold, 1
+        - 0.741 V
+        - 41
+        - −25.1 ps
+        - 0.062%
+        - 0.97 mW
+      * - ss_hot, 0
+        - 0.875 V
+        - not settled
+        - −176.7 ps
+        - 0.36%
+        - 0.63 mW
+      * - ss_hot, 1
+        - none
+        - no run
+        -
+        -
+        -
+      * - ff_hot, 0
+        - 0.445 V
+        - 25
+        - −7.3 ps
+        - 0.032%
+        - 0.60 mW
+      * - ff_hot, 1
+        - 0.476 V
+        - 33
+        - −8.6 ps
+        - 0.047%
+        - 0.70 mW
+
 Design failures
 ---------------
+
+VCO range collapses at 1.08 V
+   The first whole run found the VCO unable to reach 98% of 1.25 GHz at ss_hot (1.140 GHz at vctrl = 0.95 V), and vctrl at target was 0.908 V at ss_hot band 0 and above vdd at ss_cold at 1.08 V. The VCO had been checked at 1.2 V and at ss_cold and ff_hot at their own supplies only. At 1.08 V the top frequency falls from about 2.0 to 1.3 GHz at tt. The ss_hot rows stand in the pending list until the VCO is reworked.
+
+Pump benches lost their buffer
+   Bringing the pump buffer's inverting input out as a port left the ``pump`` and ``pump_charge`` decks with the old instance line, so every pump run of the first whole run failed. Both decks now tie the new port to the dummy node, as the top level does.
+
+Wire-load estimates below the capacitor model's range
+   The first block cuts carried their wire loads as cap_cmim of 1.1 to 2.6 µm, below the model's 7 µm minimum. They are now plain capacitors of 3 to 11 fF, because the kit has no wire device and an extraction gives plain capacitors too.
 
 Lock detector stalled itself after enable
    In the Icarus testbench lock rose at reference edge 23 instead of 19. The stopped-reference counter in the fb domain counted the synchroniser's own latency after enable as three idle fb edges, declared a stall and cleared the reference domain once. The counter now arms on the first reference edge that reaches the fb domain, and the stall is declared one idle edge early because the synchroniser hides one fb period. Run: ``make logic-test``.
