@@ -10,21 +10,6 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
                  early, late ──► lock_detect (SystemVerilog) ──► lock
 ```
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
-| ref | input | reference clock, CMOS levels |
-| band | input | 0 for 1.0 GHz, 1 for 1.25 GHz, changed while enable is low |
-| enable | input | 1 runs the loop, 0 stops the VCO, discharges the filter and resets PFD and divider |
-| ibias | input | 10 µA into the pin, ±10% |
-| clk_out | output | buffered VCO clock, 50 fF load |
-| fb | output | divided clock, 50% duty |
-| early, late | output | divider phases one VCO period before and after the rising edge of fb |
-
-The lock detector (`rtl/lock_detect.sv`) sits beside `pll` and takes ref, fb, early, late and enable. Its output `lock` rises after 16 consecutive reference edges that find fb's rising edge within one VCO period, and falls on one miss or when the reference stops.
-
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire loads), in the loop, vco, pump, buffer and noise benches of `signoff run signoff/pll.toml`. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles with the lock detector in d_cosim. No figure comes from the model or an extracted layout yet.
@@ -43,6 +28,21 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | Phase noise at 1 MHz, estimate | | −78.0 dBc/Hz | −85 dBc/Hz (stretch) | noise, tt |
 
 Over the four corners the loop settles in 25 to 41 cycles with offsets of −7.3 to −28.3 ps everywhere except slow and hot at 1.08 V (`ss_hot`), where the VCO cannot reach the high band's target and the low band needs vctrl = 0.875 V and does not settle. The VCO's range at 1.08 V is the open problem of this circuit. Every unmet row stands in `signoff/pending` with its best figure, and `doc/notes.rst` records the runs and the design failures met on the way.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ref | input | reference clock, CMOS levels |
+| band | input | 0 for 1.0 GHz, 1 for 1.25 GHz, changed while enable is low |
+| enable | input | 1 runs the loop, 0 stops the VCO, discharges the filter and resets PFD and divider |
+| ibias | input | 10 µA into the pin, ±10% |
+| clk_out | output | buffered VCO clock, 50 fF load |
+| fb | output | divided clock, 50% duty |
+| early, late | output | divider phases one VCO period before and after the rising edge of fb |
+
+The lock detector (`rtl/lock_detect.sv`) sits beside `pll` and takes ref, fb, early, late and enable. Its output `lock` rises after 16 consecutive reference edges that find fb's rising edge within one VCO period, and falls on one miss or when the reference stops.
 
 ## Files
 
