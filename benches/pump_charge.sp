@@ -46,6 +46,7 @@ save vhold#branch
 
 * the bias starts at its operating point, so one whole cycle after two is settled
 * the reset pulse moves by several ps with the time step, so the step is held at 0.5 ps
+* a positive offset is net up charge, which the loop cancels by letting fb lead ref
 let t_start = tfirst + 1.5*tref
 let t_stop = tfirst + 2.5*tref
 let offsets = vector(3)
