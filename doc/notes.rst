@@ -141,7 +141,7 @@ Lock detector lost lock in the loop
    In the first loop run at tt in band 1 the loop settled after 36 cycles, but lock rose only at reference edge 82 and fell at the next, so ``lock_detected`` read 0. The input bridges switched 2 mV either side of vdd/2, and a time point that fell inside that band gave fb an unknown value for 5 ps, which Icarus read as two falling edges. The fb toggle then changed twice between reference edges and the hit was lost. The bridges now have equal thresholds at vdd/2, so no input is ever unknown. With fb leading ref by 28 ps, the loop's offset, the ``lock_cosim`` deck now gives lock at edge 19 and holds it for 60 cycles (a scratch copy of the deck).
 
 PFD reset pulse too long
-   The first PFD gave up and down pulses of 552 ps at zero phase error (``pfd_check`` at tt), against about 120 ps in the plan. Removing its two-inverter delay brought it only to 428 ps, because a cross-coupled latch on the outputs fought every edge and the slave's PMOS stack was slow. One AOI gate now resets the flip-flops when both are set and while enable is low, reading them directly so that the output drivers lie outside the reset loop, the clocked PMOS of the slave sits next to its output, and upb and dnb are matched to up and dn by an always-on pass gate. The pulses are now 147 ps at tt, 149 ps at ff_hot and 232 ps at ss_hot (``pfd_check``).
+   The first PFD gave up and down pulses of 552 ps at zero phase error (``pfd_check`` at tt), against the intended 120 ps. Removing its two-inverter delay brought it only to 428 ps, because a cross-coupled latch on the outputs fought every edge and the slave's PMOS stack was slow. One AOI gate now resets the flip-flops when both are set and while enable is low, reading them directly so that the output drivers lie outside the reset loop, the clocked PMOS of the slave sits next to its output, and upb and dnb are matched to up and dn by an always-on pass gate. The pulses are now 147 ps at tt, 149 ps at ff_hot and 232 ps at ss_hot (``pfd_check``).
 
 PFD gain steep and asymmetric near zero
    A ±20 ps phase step gave about ±27 ps of pulse-width difference, with 1.7 ps between the two signs, because the slow rise inside the flip-flop shortened the late side's pulse. Mirrored NMOS stacks in the reset gate removed the asymmetry, and the reordered slave brought the gain to ±22.3 ps (``pfd_check`` at tt). The remaining 11% excess shrinks with a wider pulse (±20.1 ps at 224 ps) and is kept, because a wider pulse costs offset through pump mismatch.
