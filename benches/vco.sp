@@ -78,52 +78,72 @@ while index < 9
       let ftarget = 1.25e9
     end
   end
+  let edge_a = 0
+  let edge_b = 0
   meas tran edge_a when v(clk_out)=$&half rise=3
   meas tran edge_b when v(clk_out)=$&half rise=6
-  let freqs[index] = 3/(edge_b - edge_a)
-  let length = 0.4e-9 + 7/(0.45*freqs[index])
+  let freqs[index] = 0
+  let length = 40e-9
+  if edge_b > edge_a
+    let freqs[index] = 3/(edge_b - edge_a)
+    let length = 0.4e-9 + 7/(0.45*freqs[index])
+  end
   let index = index + 1
+end
+
+let floor_ghz = freqs[8]/1e9
+let top_ghz = freqs[0]/1e9
+let sweep_ghz = freqs/1e9
+print points sweep_ghz
+echo "floor_ghz = $&floor_ghz"
+echo "top_ghz = $&top_ghz"
+
+* no target figures outside the swept range, so the row fails as missing
+let reached = 1
+if freqs[0] < ftarget
+  let reached = 0
+  echo "vctrl_target: not reached, top_ghz = $&top_ghz"
+end
+if freqs[8] > ftarget
+  let reached = 0
+  echo "vctrl_target: not reached, floor_ghz = $&floor_ghz"
 end
 
 * bracket the target
-let index = 8
-while index > 0
-  if freqs[index] < ftarget
-    let upper = index - 1
+if reached > 0
+  let index = 8
+  while index > 0
+    if freqs[index] < ftarget
+      let upper = index - 1
+    end
+    let index = index - 1
   end
-  let index = index - 1
-end
-let guess = points[upper+1] + (ftarget - freqs[upper+1])*(points[upper] - points[upper+1])/(freqs[upper] - freqs[upper+1])
+  let guess = points[upper+1] + (ftarget - freqs[upper+1])*(points[upper] - points[upper+1])/(freqs[upper] - freqs[upper+1])
 
-* slope and supply current from runs 20 mV either side
-let length = 0.4e-9 + 7/(0.8*ftarget)
-let index = 0
-while index < 2
-  let value = guess + 0.04*index - 0.02
-  alter vctrl dc = $&value
-  tran 2p $&length 0 5p
-  meas tran edge_a when v(clk_out)=$&half rise=3
-  meas tran edge_b when v(clk_out)=$&half rise=6
-  meas tran supply avg vsense#branch from=$&edge_a to=$&edge_b
-  let near_f[index] = 3/(edge_b - edge_a)
-  let near_i[index] = supply
-  let index = index + 1
-end
+  * slope and supply current from runs 20 mV either side
+  let length = 0.4e-9 + 7/(0.8*ftarget)
+  let index = 0
+  while index < 2
+    let value = guess + 0.04*index - 0.02
+    alter vctrl dc = $&value
+    tran 2p $&length 0 5p
+    meas tran edge_a when v(clk_out)=$&half rise=3
+    meas tran edge_b when v(clk_out)=$&half rise=6
+    meas tran supply avg vsense#branch from=$&edge_a to=$&edge_b
+    let near_f[index] = 3/(edge_b - edge_a)
+    let near_i[index] = supply
+    let index = index + 1
+  end
 
-let slope = (near_f[1] - near_f[0])/0.04
-let fraction = (ftarget - near_f[0])/(near_f[1] - near_f[0])
-let vctrl_target_v = guess - 0.02 + 0.04*fraction
-let kvco_ghz_per_v = slope/1e9
-let floor_ghz = freqs[8]/1e9
-let top_ghz = freqs[0]/1e9
-let vco_current_ua = 1e6*(near_i[0] + fraction*(near_i[1] - near_i[0]))
-let sweep_ghz = freqs/1e9
-print points sweep_ghz
-echo "vctrl_target_v = $&vctrl_target_v"
-echo "kvco_ghz_per_v = $&kvco_ghz_per_v"
-echo "floor_ghz = $&floor_ghz"
-echo "top_ghz = $&top_ghz"
-echo "vco_current_ua = $&vco_current_ua"
+  let slope = (near_f[1] - near_f[0])/0.04
+  let fraction = (ftarget - near_f[0])/(near_f[1] - near_f[0])
+  let vctrl_target_v = guess - 0.02 + 0.04*fraction
+  let kvco_ghz_per_v = slope/1e9
+  let vco_current_ua = 1e6*(near_i[0] + fraction*(near_i[1] - near_i[0]))
+  echo "vctrl_target_v = $&vctrl_target_v"
+  echo "kvco_ghz_per_v = $&kvco_ghz_per_v"
+  echo "vco_current_ua = $&vco_current_ua"
+end
 .endc
 
 .end

@@ -55,6 +55,9 @@ Loop step
 
    Every figure moved by far less than a tenth of its margin, so 4 ps stands. Both runs read lock as 1 at the end. The lock edges of the two runs (28 and 99) are not compared, because the 2 ps run still had the bridge thresholds 2 mV apart (see below).
 
+Lock from enable
+   ``make startup`` runs the whole loop on transistors at tt in band 0 from enable with the filter discharged (vctrl and C1 at 0 V, enable rising at 2 ns) for 3 µs, with the lock detector in d_cosim. It settled to the settling criterion 1.156 µs after enable, against the specification's 3.0 µs for the model's lock time, and ended at vctrl = 0.592 V. Lock rose 1.532 µs after enable. The run took 4581 s of CPU and 787,210 accepted points, and used the bridge thresholds 2 mV apart that were later made equal, so its lock edge may be late by a lost hit. It is schematic and not part of CI.
+
 Divider range
    The divider divides by 8 with the right phases from 0.2 to 4.5 GHz at tt and at ff_hot, and fails at 5 GHz (``divider_range``). At ss_hot it reaches 2.0 GHz in that bench and 2.5 GHz in a direct run. The VCO runs from its floor of 0.276 GHz (tt, band 0, 1.08 V) to 2.27 GHz at vctrl = vdd (tt, band 1, 1.32 V), and from 0.177 to 2.70 GHz over every corner and supply, with 1.84 GHz at ss_hot (``vco`` in the first whole ``signoff run``), so the divider covers the VCO's whole range at each corner.
 
