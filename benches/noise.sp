@@ -1,7 +1,7 @@
 vco delay stage noise and phase noise estimate
 
 .param band = 0
-.param vctrl_bias = {0.586 + 0.036*band}
+.param vctrl_bias = {0.519 + 0.029*band}
 
 .include $ROOT/circuits/vco.spice
 

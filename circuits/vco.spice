@@ -53,7 +53,7 @@ xmn_copy pgate nmirror vss vss sg13_lv_nmos w=4.8u l=1u
 * curve flattened above 0.7 V at slow corners. Some compression is left near the top,
 * where the inverter starts to limit, and the light degeneration of xmn_in cancels
 * it with a current that grows faster than linearly in vctrl. The slope then stays
-* within 15% of its mean from 0.40 to 0.80 V.
+* within 16% of its mean from 0.40 to 0.80 V.
 xmn_diode ngate ngate vss vss sg13_lv_nmos w=2.2u l=0.13u
 xmp_diode pgate pgate vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 
