@@ -126,7 +126,15 @@ Design failures
 ---------------
 
 VCO range collapses at 1.08 V
-   The first whole run found the VCO unable to reach 98% of 1.25 GHz at ss_hot (1.140 GHz at vctrl = 0.95 V), and vctrl at target was 0.908 V at ss_hot band 0 and above vdd at ss_cold at 1.08 V. The VCO had been checked at 1.2 V and at ss_cold and ff_hot at their own supplies only. At 1.08 V the top frequency falls from about 2.0 to 1.3 GHz at tt. The ss_hot rows stand in the pending list until the VCO is reworked.
+   The first whole run found the VCO unable to reach 98% of 1.25 GHz at ss_hot (1.140 GHz at vctrl = 0.95 V), and vctrl at target was 0.908 V at ss_hot band 0 and above vdd at ss_cold at 1.08 V. The VCO had been checked at 1.2 V and at ss_cold and ff_hot at their own supplies only. A DC sweep at ss_cold and 1.08 V showed the cause: the dense starving legs needed gate drives of 0.80 V (NMOS) and 0.76 V below vdd (PMOS), so the four-device stack of each stage ran out of headroom, while the input device of the V-to-I kept 0.22 V across it. The legs are now three times wider at the same current, as two fingers sharing one drain, the inverter is 1.5 µm over 1 µm, the mirror copies facing vdd are 1 µm long, and the current gain is about 1.6 times higher. See the vctrl_target attempts below for the figures.
+
+vctrl at target spreads over 0.45 V
+   The window for vctrl at target is 0.40 V wide (0.40 to 0.80 V), and the ring's frequency at a given current depends on corner and supply more than the degenerated input does, so the spread of vctrl at target over the sixteen corner, supply and band cases is about 0.45 V at any current gain. A higher gain only moves the spread up or down. Two attempts are recorded, both schematic, from the ``vco`` bench:
+
+   1. First cut, light degeneration (w = 4 µm, l = 1 µm, 4 kΩ): 0.408 to 0.747 V in twelve cases, 1.143 V at ss_cold band 0 and 0.908 V at ss_hot band 0 at 1.08 V, and not reached at ss_cold and ss_hot band 1 at 1.08 V (first whole ``signoff run``).
+   2. Wider shared-drain legs, long mirror copies, 1.6 times the gain: 0.418 to 0.767 V in twelve cases, 0.822 V at ss_cold band 1 at 1.08 V, 0.391 V and 0.371 V at ff_hot band 0 at 1.08 and 1.32 V, and 0.383 V at ff_hot band 1 at 1.32 V (``signoff sim signoff/pll.toml vco --corner C --at band=B`` at each corner). Legs of l = 0.26 µm flattened the curve, decoupling on the mirror gates changed nothing, and starving devices next to the output were linear but three times too slow.
+
+   The row stays in the pending list. A third attempt would change the structure, for example a regulated ring supply that removes the supply term of the spread.
 
 Pump benches lost their buffer
    Bringing the pump buffer's inverting input out as a port left the ``pump`` and ``pump_charge`` decks with the old instance line, so every pump run of the first whole run failed. Both decks now tie the new port to the dummy node, as the top level does.
