@@ -122,8 +122,60 @@ First whole signoff run
         - 0.047%
         - 0.70 mW
 
+Loop at the corners with the second VCO
+   After the VCO was reworked for range at 1.08 V, the loop was run again at the three other corners in both bands (``signoff sim signoff/pll.toml loop --corner C``, schematic). Every run found its preset and locked, and lock rose at reference edge 19 in each.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Preset vctrl
+        - Settling
+        - Offset
+        - Period deviation
+        - Power
+      * - ss_cold, 0
+        - 0.637 V
+        - 26
+        - −22.4 ps
+        - 0.031%
+        - 0.94 mW
+      * - ss_cold, 1
+        - 0.663 V
+        - 34
+        - −19.6 ps
+        - 0.054%
+        - 1.09 mW
+      * - ss_hot, 0
+        - 0.685 V
+        - 31
+        - −65.1 ps
+        - 0.042%
+        - 0.71 mW
+      * - ss_hot, 1
+        - 0.753 V
+        - 48
+        - −76.3 ps
+        - 0.066%
+        - 0.83 mW
+      * - ff_hot, 0
+        - 0.391 V
+        - 22
+        - −3.5 ps
+        - 0.018%
+        - 0.66 mW
+      * - ff_hot, 1
+        - 0.416 V
+        - 29
+        - +0.3 ps
+        - 0.035%
+        - 0.77 mW
+
 Design failures
 ---------------
+
+Static phase offset at ss_hot
+   With the second VCO the loop locks at ss_hot, but with fb leading ref by 65.1 ps in band 0 and 76.3 ps in band 1, against 50 ps. At that corner the PFD's pulses are 232 ps long (147 ps at tt) and vctrl sits at 0.69 to 0.77 V, where ``pump_charge`` at tt already shows +21 ps of net up charge. The cause has not been separated yet between pump mismatch over the longer pulse, charge injection and PFD skew, and the row stands in the pending list.
 
 VCO range collapses at 1.08 V
    The first whole run found the VCO unable to reach 98% of 1.25 GHz at ss_hot (1.140 GHz at vctrl = 0.95 V), and vctrl at target was 0.908 V at ss_hot band 0 and above vdd at ss_cold at 1.08 V. The VCO had been checked at 1.2 V and at ss_cold and ff_hot at their own supplies only. A DC sweep at ss_cold and 1.08 V showed the cause: the dense starving legs needed gate drives of 0.80 V (NMOS) and 0.76 V below vdd (PMOS), so the four-device stack of each stage ran out of headroom, while the input device of the V-to-I kept 0.22 V across it. The legs are now three times wider at the same current, as two fingers sharing one drain, the inverter is 1.5 µm over 1 µm, the mirror copies facing vdd are 1 µm long, and the current gain is about 1.6 times higher. See the vctrl_target attempts below for the figures.
