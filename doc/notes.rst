@@ -171,6 +171,9 @@ Loop at the corners with the second VCO
         - 0.035%
         - 0.77 mW
 
+CI run
+   One whole ``.ci/run`` in a fresh clone with an empty HOME (``make test``: build, measurement tests, logic testbench and ``signoff run signoff/pll.toml``) took 1579 s (26.3 minutes) of wall time on 8 cores and ended in SIGNOFF OPEN with exit 0. Its loop runs at tt took 1187 s (band 0) and 970 s (band 1) of CPU. Every row of the specification that has a bench ran and printed. The open rows are phase_offset at ss_hot, vctrl_target in 4 of 16 cases, and the rows of the model, logic and flow benches, which are not built.
+
 Design failures
 ---------------
 

@@ -12,22 +12,22 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), in the loop, vco, pump, buffer and noise benches of `signoff run signoff/pll.toml`. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles with the lock detector in d_cosim. No figure comes from the model or an extracted layout yet.
+Every figure below comes from the schematic (transistors with estimated wire loads), from the CI run of `signoff run signoff/pll.toml` on this version (benches loop, vco, pump, buffer and noise). The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles with the lock detector in d_cosim. No figure comes from the model or an extracted layout yet.
 
 | Figure | Band 0 (1.0 GHz) | Band 1 (1.25 GHz) | Limit | Run |
 |---|---|---|---|---|
-| Settling from the preset | 27 cycles | 36 cycles | 70 cycles | loop, tt |
-| Static phase offset | −25.6 ps | −28.3 ps | ±50 ps | loop, tt |
-| Period deviation in lock | 0.019% | 0.050% | 1.5% | loop, tt |
-| Frequency error in lock | 0.0007% | 0.0012% | ±0.5% | loop, tt |
+| Settling from the preset | 24 cycles | 31 cycles | 70 cycles | loop, tt |
+| Static phase offset | −17.9 ps | −17.3 ps | ±50 ps | loop, tt |
+| Period deviation in lock | 0.018% | 0.049% | 1.5% | loop, tt |
+| Frequency error in lock | 0.0008% | 0.0025% | ±0.5% | loop, tt |
 | Lock detected (reference edge) | 1 (19) | 1 (19) | 1 | loop, tt |
-| Supply power in lock | 0.71 mW | 0.83 mW | 2.0 mW (band 1) | loop, tt |
-| vctrl at target, 1.08 / 1.32 V | 0.658 / 0.548 V | 0.725 / 0.572 V | 0.40 to 0.80 V | vco, tt |
-| Pump up/down mismatch, 1.2 V | 1.12% | 1.15% | 8% | pump, tt, nominal |
-| Pump buffer phase margin | 81.0° at 1.32 V, 81.2° at 1.08 V | | 60° | buffer, tt |
-| Phase noise at 1 MHz, estimate | | −78.0 dBc/Hz | −85 dBc/Hz (stretch) | noise, tt |
+| Supply power in lock | 0.79 mW | 0.92 mW | 2.0 mW (band 1) | loop, tt |
+| vctrl at target, 1.08 / 1.32 V | 0.562 / 0.493 V | 0.601 / 0.515 V | 0.40 to 0.80 V | vco, tt |
+| Pump up/down mismatch, worst of 320 fixed-seed samples | 2.66% | 2.55% | 8% | pump, every corner, 1.08 and 1.32 V |
+| Pump buffer phase margin, worst | 78.2° | | 60° | buffer, every corner, 1.08 and 1.32 V |
+| Phase noise at 1 MHz, an estimate from .noise | | −80.0 dBc/Hz | −85 dBc/Hz (stretch) | noise, tt |
 
-Over the four corners the loop settles in 25 to 41 cycles with offsets of −7.3 to −28.3 ps everywhere except slow and hot at 1.08 V (`ss_hot`), where the VCO cannot reach the high band's target and the low band needs vctrl = 0.875 V and does not settle. The VCO's range at 1.08 V is the open problem of this circuit. Every unmet row stands in `signoff/pending` with its best figure, and `doc/notes.rst` records the runs and the design failures met on the way.
+Over the four corners the loop locks in both bands, settles in 22 to 48 cycles and holds its period within 0.066%. The static phase offset is −17.3 to +0.3 ps everywhere except slow and hot at 1.08 V (`ss_hot`), where it is −65.1 ps in band 0 and −76.3 ps in band 1. vctrl at target lies between 0.40 and 0.80 V in 12 of the 16 corner, supply and band cases, and spreads from 0.371 V (ff_hot, 1.32 V) to 0.822 V (ss_cold, 1.08 V). Every unmet row stands in `signoff/pending` with its best figure, and `doc/notes.rst` records the runs and the design failures met on the way.
 
 ## Ports
 
