@@ -219,7 +219,7 @@ Divider skipped a state from 0100
    Started from the illegal state 0100, the ring skipped 1111: when qb3 fell while the clock was high, charge from the node between the stacked PMOS reached the evaluation node and set the flip-flop. The clocked PMOS now sits next to the output, and every illegal state returns to the cycle within five clocks (``divider_range``, ``self_correct_ok = 1``).
 
 Pump legs gave 7.3 µA instead of 5 µA
-   Legs of w = 25 µm against diode units of w = 10 µm carried 7.3 µA, because in this kit the current per µm of W rises with W. Mirror ratios are now set by counting equal fingers.
+   Legs of w = 25 µm against diode units of w = 10 µm carried 7.3 µA, because in this kit the current per µm of W rises with W. Mirror ratios are now set by counting equal fingers, which gives 24.2 µA up and 24.4 µA down in band 0 (``pump`` at tt, nominal). The failure was seen in scratch operating-point runs of the pump alone.
 
 Pump systematic mismatch of 7 to 8.8%
    The first 20-sample ``pump`` run at tt showed 7 to 8.8% up against down. The down diode's cascode sat in triode, because the NMOS Vgs was only 0.25 V, and the cascode widths differed. NMOS units of 2 µm by 20 µm fingers (Vgs about 0.43 V) with fingered cascodes give 1.1% at tt.
@@ -228,7 +228,7 @@ Pump buffer phase margin 54°
    ``buffer`` at tt and 1.08 V gave 54°. The Miller capacitor went from 0.38 to 0.86 pF and its series rppd from 6 to 20 µm long, for 81°.
 
 Pump buffer could not hold the dummy node
-   At ss, −40 °C and 1.32 V the buffer could not sink 25 µA (74 mV off) with l = 1 µm sinks, which are weak when cold, and at ss, 85 °C and vctrl = 0.80 V it could not source (47 mV off). The sinks are now l = 4 µm with twenty fingers and the output PMOS is 120 µm wide, and the dummy node follows within 3.7 mV in the worst of those cases.
+   At ss, −40 °C and 1.32 V the buffer could not sink 25 µA (74 mV off) with l = 1 µm sinks, which are weak when cold, and at ss, 85 °C and vctrl = 0.80 V it could not source (47 mV off). The sinks are now l = 4 µm with twenty fingers and the output PMOS is 120 µm wide, and the dummy node follows within 3.7 mV in the worst of those cases (scratch operating-point runs of the pump and buffer at those corners, then ``buffer`` at every corner in the CI run, worst margin 78.2°).
 
 Pump charge offset of −65 to +54 ps
    ``pump_charge`` first gave −30 ps, then −65 to +54 ps over vctrl. The PFD outputs were loaded unequally (12 µm of PMOS gate on up against 3 µm on dn), so the down pulse was 6 to 13 ps wider, and wide switches carried channel charge from out to the dummy side every cycle. With balanced loads, 2 µm switches and shorter cascodes the offset is +20.4 ps in band 0 and +20.5 ps in band 1 (``pump_charge`` at tt), both at vctrl = 0.80 V.
@@ -240,4 +240,4 @@ Heavy degeneration put the target at 0.44 V
    An input device of 20 µm by 1 µm over 18.7 kΩ gave vctrl at target of 0.44 V with Kvco of 1.6 GHz/V. Light degeneration centred the corners (0.448 V at ff_hot band 0 and 0.747 V at ss_cold band 1, ``vco`` at 1.08 and 1.32 V).
 
 VCO bench found no edges after enable
-   The large gate capacitance on the bias line slews slowly after enable, so the ring gave no clk_out edge within 6 ns. The VCO bench, like the loop bench, now starts with enable high and the ring and divider set by .ic.
+   The large gate capacitance on the bias line slews slowly after enable, so the ring gave no clk_out edge within 6 ns. The VCO bench, like the loop bench, now starts with enable high and the ring and divider set by .ic (``vco`` at tt).
