@@ -16,6 +16,10 @@ REF_SOURCE_OHMS = 200
 CYCLES = 100
 PRESET_FRACTION = 0.98
 
+# a failed operating point falls back to a transient one and leaves latches undefined,
+# and an .ic on a missing node is only a warning, so both stop the bench
+FAILURE_SIGNS = ("timestep too small", "non-existent node", "Transient op started")
+
 
 class BenchError(Exception):
     pass
@@ -63,8 +67,9 @@ rsupply vdd_in vdd 1
 vground vss 0 0
 vband band 0 {{band*vdd}}
 {enable}
-iibias 0 ibias 10u
-ribias ibias 0 1meg
+vbias_supply vdd_bias 0 {{vdd}}
+iibias vdd_bias ibias 10u
+ribias vdd_bias ibias 1meg
 
 vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {ref_period / 2 - REF_EDGE:.6e} {ref_period:.6e})
 rref ref_src ref {REF_SOURCE_OHMS}
@@ -75,7 +80,7 @@ cload clk_out vss 50f
 
 
 def initial_conditions(settings, vctrl):
-    nodes = [f"v(xpll.vctrl)={vctrl:.6f}", f"v(xpll.xfilter.integ)={vctrl:.6f}"]
+    nodes = [f"v(vctrl)={vctrl:.6f}", f"v(xpll.xfilter.integ)={vctrl:.6f}"]
     high = settings["vdd"]
     for stage in range(1, 6):
         nodes.append(f"v(xpll.xvco.ring{stage})={high if stage % 2 == 0 else 0}")
@@ -96,7 +101,7 @@ def run_ngspice(settings, name, text):
     with open(log, errors="replace") as handle:
         lines = handle.read().splitlines()
     errors = [line for line in lines if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-              or "timestep too small" in line]
+              or any(sign in line for sign in FAILURE_SIGNS)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3]) or 'see ' + log}")
     return cpu
@@ -221,6 +226,8 @@ def figures(settings, table):
     result = {
         "settle_cycles": measure.settle_cycles(ref, fb, settings["ref_period"]),
         "phase_offset_ps": measure.phase_offset(ref, fb, window) * 1e12,
+        "phase_offset_70_85_ps": measure.mean_phase_error(ref[70:85], fb) * 1e12,
+        "phase_offset_85_100_ps": measure.mean_phase_error(ref[85:100], fb) * 1e12,
         "period_deviation_pct": measure.period_deviation(clk, start, stop),
         "frequency_error_pct": measure.frequency_error(clk, start, stop, settings["target"]),
         "lock_detected": 1 if table["v(lock)"][-1] > 0.75 * settings["vdd"] else 0,

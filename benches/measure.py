@@ -105,6 +105,14 @@ def phase_offset(ref_edges, fb_edges, last=30):
     return float(np.mean(phase_errors(ref_edges[-last:], fb_edges)))
 
 
+def mean_phase_error(ref_edges, fb_edges):
+    """Mean t(fb) - t(ref) over the given reference edges."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size == 0:
+        raise MeasurementError("no reference edges in the window")
+    return float(np.mean(phase_errors(ref_edges, fb_edges)))
+
+
 def window_periods(edges, start, stop):
     """Periods between consecutive edges that lie inside start..stop."""
     edges = np.asarray(edges, dtype=float)

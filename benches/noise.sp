@@ -10,8 +10,10 @@ rsupply vdd_in vdd 1
 vground vss 0 0
 
 * bias from the pump's diode group
-ibias vdd nbias dc 10u
-rbias vdd nbias 1meg
+* 10 uA with 1 Mohm to vdd, as from the SoC's pmos source
+vbias_supply vdd_bias 0 {vdd}
+ibias vdd_bias nbias 10u
+rbias vdd_bias nbias 1meg
 xmn_bias1 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias2 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias3 nbias nbias vss vss sg13_lv_nmos w=10u l=8u

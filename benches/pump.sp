@@ -11,8 +11,10 @@ rsupply vdd_in vdd 1
 vground vss 0 0
 
 * bias and band
-ibias 0 ibias 10u
-rbias ibias 0 1meg
+* 10 uA with 1 Mohm to vdd, as from the SoC's pmos source
+vbias_supply vdd_bias 0 {vdd}
+ibias vdd_bias ibias 10u
+rbias vdd_bias ibias 1meg
 vband band 0 {band*vdd}
 
 * one direction held on, the other steered to dummy

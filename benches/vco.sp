@@ -13,8 +13,10 @@ vground vss 0 0
 vsense vdd vdd_vco 0
 
 * bias from the pump's diode group
-ibias vdd nbias dc 10u
-rbias vdd nbias 1meg
+* 10 uA with 1 Mohm to vdd, as from the SoC's pmos source
+vbias_supply vdd_bias 0 {vdd}
+ibias vdd_bias nbias 10u
+rbias vdd_bias nbias 1meg
 xmn_bias1 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias2 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias3 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
@@ -62,6 +64,7 @@ let guess = 0
 let edge_a = 0
 let edge_b = 0
 let supply = 0
+let measured = 0
 
 * sweep down from vdd, each run sized from the period of the one above it
 let index = 0
@@ -111,6 +114,7 @@ end
 
 * bracket the target
 if reached > 0
+  let measured = 1
   let index = 8
   while index > 0
     if freqs[index] < ftarget
@@ -127,14 +131,24 @@ if reached > 0
     let value = guess + 0.04*index - 0.02
     alter vctrl dc = $&value
     tran 2p $&length 0 5p
+    let edge_a = 0
+    let edge_b = 0
     meas tran edge_a when v(clk_out)=$&half rise=3
     meas tran edge_b when v(clk_out)=$&half rise=6
-    meas tran supply avg vsense#branch from=$&edge_a to=$&edge_b
-    let near_f[index] = 3/(edge_b - edge_a)
-    let near_i[index] = supply
+    if edge_b > edge_a
+      meas tran supply avg vsense#branch from=$&edge_a to=$&edge_b
+      let near_f[index] = 3/(edge_b - edge_a)
+      let near_i[index] = supply
+    else
+      let measured = 0
+      echo "vctrl_target: no clk_out edges at vctrl = $&value"
+    end
     let index = index + 1
   end
+end
 
+* no figures from a failed slope run, so the row fails as missing
+if measured > 0
   let slope = (near_f[1] - near_f[0])/0.04
   let fraction = (ftarget - near_f[0])/(near_f[1] - near_f[0])
   let vctrl_target_v = guess - 0.02 + 0.04*fraction

@@ -68,6 +68,16 @@ class Phase(unittest.TestCase):
         with self.assertRaises(measure.MeasurementError):
             measure.phase_offset(np.arange(10) * 8e-9, np.arange(10) * 8e-9)
 
+    def test_half_windows_see_the_tail(self):
+        ref = np.arange(100) * 8e-9
+        fb = ref + np.where(np.arange(100) < 85, -20e-12, -12e-12)
+        self.assertAlmostEqual(measure.mean_phase_error(ref[70:85], fb), -20e-12, delta=1e-16)
+        self.assertAlmostEqual(measure.mean_phase_error(ref[85:100], fb), -12e-12, delta=1e-16)
+
+    def test_empty_half_window_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.mean_phase_error(np.array([]), np.arange(10) * 8e-9)
+
 
 class Settling(unittest.TestCase):
 
