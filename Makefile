@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
 
-.PHONY: all loop build test measure-test logic-test signoff startup clean
+.PHONY: all loop build test measure-test rules-test logic-test signoff startup clean
 
 all: loop
 
@@ -23,13 +23,16 @@ $(LOGIC)/lock_detect_tb.vvp: rtl/lock_detect.sv tests/lock_detect_tb.sv
 measure-test:
 	$(PYTHON) tests/test_measure.py
 
+rules-test:
+	$(PYTHON) tests/test_rules.py
+
 logic-test: $(LOGIC)/lock_detect_tb.vvp
 	vvp -n $<
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: build measure-test logic-test signoff
+test: build measure-test rules-test logic-test signoff
 
 # whole loop from enable with the filter discharged, band 0, 3 us; not part of CI
 startup: build
