@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
 
-.PHONY: all loop build test measure-test rules-test logic-test signoff startup clean
+.PHONY: all loop build test measure-test rules-test logic-test signoff startup crossings loop-mismatch clean
 
 all: loop
 
@@ -37,6 +37,27 @@ test: build measure-test rules-test logic-test signoff
 # whole loop from enable with the filter discharged, band 0, 3 us; not part of CI
 startup: build
 	signoff sim signoff/pll.toml startup --corner tt --at band=0
+
+# each block's shortest bench at the crossings of the ranges that the corners leave out; not part of CI
+CROSSING_CORNERS := ss_cold_high:1.32 ff_hot_low:1.08 ff_cold_high:1.32 ss_cold_bcs:1.08 ff_hot_wcs:1.32
+CROSSING_BENCHES := pfd_check pump buffer vco divider_range pump_charge
+crossings: build
+	@mkdir -p build/crossings
+	@for pair in $(CROSSING_CORNERS); do corner=$${pair%%:*}; vdd=$${pair##*:}; \
+	  for bench in $(CROSSING_BENCHES); do for band in 0 1; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --at band=$$band --at vdd=$$vdd \
+	      > build/crossings/$$bench.$$corner.band$$band.log 2>&1 || echo "$$bench $$corner band $$band: failed"; \
+	    grep -h "^$$bench " build/crossings/$$bench.$$corner.band$$band.log; \
+	  done; done; done
+	@for ibias in 9 11; do for bench in $(CROSSING_BENCHES); do for band in 0 1; do \
+	    signoff sim benches/crossings.toml $$bench --corner tt --at band=$$band --at ibias_ua=$$ibias \
+	      > build/crossings/$$bench.ibias$$ibias.band$$band.log 2>&1 || echo "$$bench ibias $$ibias band $$band: failed"; \
+	    grep -h "^$$bench " build/crossings/$$bench.ibias$$ibias.band$$band.log; \
+	  done; done; done
+
+# the loop at tt in band 1 with fixed-seed mismatch samples; not part of CI
+loop-mismatch: build
+	signoff sim signoff/pll.toml loop --corner tt --at band=1 --samples 8
 
 clean:
 	rm -rf build
