@@ -1,8 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
+DRAWN := pump_buffer
 
-.PHONY: all loop build test measure-test logic-test signoff startup clean
+.PHONY: all loop build layout test measure-test logic-test signoff startup clean
 
 all: loop
 
@@ -20,13 +22,19 @@ $(LOGIC)/lock_detect_tb.vvp: rtl/lock_detect.sv tests/lock_detect_tb.sv
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -Wall -o $@ $^
 
+# one GDS a drawn cell, from the core's layout script
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py $*
+
 measure-test:
 	$(PYTHON) tests/test_measure.py
 
 logic-test: $(LOGIC)/lock_detect_tb.vvp
 	vvp -n $<
 
-signoff: build
+signoff: build layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: build measure-test logic-test signoff

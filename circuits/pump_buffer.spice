@@ -23,8 +23,4 @@ xms5 out nbias vss vss sg13_lv_nmos w=40u l=4u ng=4
 xrz first zero vss rppd w=1u l=20u b=0     ; above 1/gm of xmo, so the zero sits in the left half plane
 xcc zero out cap_cmim w=24u l=24u
 
-* wire-load estimates
-cw_in in vss 4f
-cw_out out vss 4f
-
 .ends pump_buffer

@@ -1,0 +1,378 @@
+import os
+import sys
+
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+NWELL = (31, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+UNIT_GAP = 0.6
+TAP_GAP = 0.8
+TAP_PITCH = 30.0
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+CHANNEL_MARGIN = 0.8
+COLUMN_PITCH = 0.8
+COLUMN_WIDTH = 0.3
+
+
+def um(value):
+    return "%gu" % value
+
+
+class Unit:
+    """A placed PCell with its pins, relative to the row's baseline."""
+
+    def __init__(self, cell, pins, kind=None, extra=()):
+        self.cell = cell
+        self.pins = pins
+        self.kind = kind
+        self.extra = list(extra)
+        box = cell.dbbox()
+        for _, shape in self.extra:
+            box += shape
+        self.box = box
+        self.width = box.width()
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self.cache = {}
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cache[key]
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+    def via(self, x, y, top="Metal2", bottom="Metal1"):
+        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
+
+        # the stack's own landing pads on the middle metals are below the minimum area
+        if top in ("Metal5", "TopMetal1"):
+            for layer in (METAL2, METAL3, METAL4):
+                self.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.layout.layer(*METAL1_LABEL)).insert(
+            pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+    def write(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        self.layout.write(os.path.join(folder, self.name + ".gds"))
+
+
+# devices
+
+def mos(canvas, model, w, l, gate, nets):
+    """One MOS PCell of len(nets) - 1 fingers of width w. nets name its stripes left to right."""
+    fingers = len(nets) - 1
+    cell = canvas.pcell("nmos" if model == NMOS else "pmos", model=model, w=um(w * fingers),
+                        l=um(l), ng=fingers)
+    layout = canvas.layout
+    stripes = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3), round(s.dbbox().top, 3))
+                      for s in cell.shapes(layout.layer(*METAL1)).each()})
+    polys = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3), round(s.dbbox().bottom, 3))
+                    for s in cell.shapes(layout.layer(*GATPOLY)).each()})
+    assert len(stripes) == fingers + 1 and len(polys) == fingers
+
+    pins = [(left, right, top, net, "up") for (left, right, top), net in zip(stripes, nets)]
+
+    # gate strap under the channel, one contact a finger
+    bottom = polys[0][2]
+    strap = pya.DBox(polys[0][0], bottom - 0.3, polys[-1][1], bottom)
+    middle = bottom - 0.15
+    centres = [(left + right) / 2 for left, right, _ in polys]
+    bar = pya.DBox(centres[0] - 0.13, middle - 0.08, centres[-1] + 0.13, middle + 0.08)
+    extra = [(GATPOLY, strap), (METAL1, bar)]
+    extra += [("contact", pya.DBox(x, middle, x, middle)) for x in centres]
+    centre = (centres[0] + centres[-1]) / 2
+    pins.append((centre - 0.08, centre + 0.08, bar.bottom, gate, "down"))
+    return Unit(cell, pins, "n" if model == NMOS else "p", extra)
+
+
+def nmos(canvas, w, l, gate, nets):
+    return mos(canvas, NMOS, w, l, gate, nets)
+
+
+def pmos(canvas, w, l, gate, nets):
+    return mos(canvas, PMOS, w, l, gate, nets)
+
+
+def dummy(canvas, model, w, l, rail):
+    return mos(canvas, model, w, l, rail, [rail, rail])
+
+
+def tap(canvas, kind, height, net):
+    if kind == "n":
+        cell = canvas.pcell("ptap1", w=um(0.78), l=um(height))
+    else:
+        cell = canvas.pcell("ntap1", w=um(1.0), l=um(height))
+    metal = max((s.dbbox() for s in cell.shapes(canvas.layout.layer(*METAL1)).each()),
+                key=lambda box: box.area())
+    return Unit(cell, [(metal.left, metal.right, metal.top, net, "up")], "tap")
+
+
+def rppd(canvas, w, l, bottom_net, top_net):
+    cell = canvas.pcell("rppd", w=um(w), l=um(l), b=0)
+    heads = [s.dbbox() for s in cell.shapes(canvas.layout.layer(*METAL1)).each()]
+    low = min(heads, key=lambda box: box.bottom)
+    high = max(heads, key=lambda box: box.top)
+    centre = w / 2
+    pins = [(centre - 0.08, centre + 0.08, low.bottom, bottom_net, "down"),
+            (centre - 0.08, centre + 0.08, high.top, top_net, "up")]
+    return Unit(cell, pins)
+
+
+def cmim(canvas, w, l, top_net, bottom_net):
+    """MIM with both plates brought down to Metal1 below its bottom edge."""
+    cell = canvas.pcell("cmim", w=um(w), l=um(l))
+    plate = pya.DBox(1.0, -2.2, 2.0, -0.6)
+    lead = pya.DBox(w - 4.0, -5.0, w - 2.0, 1.0)
+    extra = [(METAL5, plate), (TOPMETAL1, lead),
+             ("Metal5", pya.DBox(1.5, -1.7, 1.5, -1.7)), ("TopMetal1", pya.DBox(w - 3.0, -4.0, w - 3.0, -4.0))]
+    pins = [(1.42, 1.58, -1.8, bottom_net, "down"), (w - 3.08, w - 2.92, -4.1, top_net, "down")]
+    return Unit(cell, pins, None, extra)
+
+
+# rows
+
+class Row:
+    def __init__(self, kind, units):
+        self.kind = kind
+        self.units = units
+
+
+def with_taps(canvas, kind, units, rail):
+    """Ties at both ends and wherever the run since the last one passes TAP_PITCH."""
+    height = max(round(max(p[2] for u in units if u.kind == kind for p in u.pins if p[4] == "up"), 3), 0.78)
+    result = [tap(canvas, kind, height, rail)]
+    run = 0.0
+    for unit in units:
+        if run + unit.width > TAP_PITCH and run > 0:
+            result.append(tap(canvas, kind, height, rail))
+            run = 0.0
+        result.append(unit)
+        run += unit.width + UNIT_GAP
+    result.append(tap(canvas, kind, height, rail))
+    return result
+
+
+def nrow(canvas, units, rail="vss"):
+    return Row("n", with_taps(canvas, "n", units, rail))
+
+
+def prow(canvas, units, rail="vdd"):
+    return Row("p", with_taps(canvas, "p", units, rail))
+
+
+def passive_row(units):
+    return Row(None, units)
+
+
+# assembly
+
+def assemble(canvas, rows, ports, x0=0.0):
+    """Place rows bottom to top with a channel of Metal2 tracks between each pair."""
+    placed = []
+    widths = []
+    for row in rows:
+        x = 0.0
+        positions = []
+        for index, unit in enumerate(row.units):
+            if index:
+                previous = row.units[index - 1]
+                x += TAP_GAP if "tap" in (unit.kind, previous.kind) else UNIT_GAP
+            positions.append(x - unit.box.left)
+            x += unit.width
+        placed.append(positions)
+        widths.append(x)
+
+    # rows centred on one axis
+    widest = max(widths)
+    placed = [[x0 + (widest - width) / 2 + x for x in positions] for positions, width in zip(placed, widths)]
+
+    # channels: up pins of the row below, then down pins of the row above
+    channels = []
+    for index in range(len(rows) + 1):
+        lower = [] if index == 0 else sorted({p[3] for u in rows[index - 1].units for p in u.pins if p[4] == "up"})
+        upper = [] if index == len(rows) else sorted({p[3] for u in rows[index].units for p in u.pins if p[4] == "down"})
+        channels.append((lower, upper))
+
+    tracks = {}
+    y = 0.0
+    baselines = []
+    for index, row in enumerate(rows):
+        lower, upper = channels[index]
+        y += CHANNEL_MARGIN
+        for upper_band, nets in ((False, lower), (True, upper)):
+            for net in nets:
+                tracks.setdefault(net, []).append([index, upper_band, y, []])
+                y += TRACK_PITCH
+        bottom = min(unit.box.bottom for unit in row.units)
+        bottom = min(bottom, min(p[2] for u in row.units for p in u.pins if p[4] == "down"))
+        baseline = y + CHANNEL_MARGIN - bottom
+        baselines.append(baseline)
+        top = max(unit.box.top for unit in row.units)
+        top = max(top, max((p[2] for u in row.units for p in u.pins if p[4] == "up"), default=top))
+        y = baseline + top
+    y += CHANNEL_MARGIN
+    for net in channels[-1][0]:
+        tracks.setdefault(net, []).append([len(rows), False, y, []])
+        y += TRACK_PITCH
+    height = y
+
+    def track_of(net, channel, upper):
+        for track in tracks[net]:
+            if track[0] == channel and track[1] == upper:
+                return track
+        raise KeyError((net, channel, upper))
+
+    # units, wells and stubs
+    for index, (row, positions, baseline) in enumerate(zip(rows, placed, baselines)):
+        for unit, x in zip(row.units, positions):
+            canvas.place(unit.cell, x, baseline)
+            for layer, shape in unit.extra:
+                moved = shape.moved(x, baseline)
+                if layer == "contact":
+                    canvas.via(moved.left, moved.bottom, top="Metal1", bottom="GatPoly")
+                elif isinstance(layer, str):
+                    canvas.via(moved.left, moved.bottom, top=layer)
+                else:
+                    canvas.box(layer, moved.left, moved.bottom, moved.right, moved.top)
+            for left, right, end, net, side in unit.pins:
+                if side == "up":
+                    track = track_of(net, index + 1, False)
+                else:
+                    track = track_of(net, index, True)
+                centre = x + (left + right) / 2
+                canvas.box(METAL1, x + left, baseline + end + (-0.1 if side == "up" else 0.1),
+                           x + right, track[2] + (0.105 if side == "up" else -0.105))
+                canvas.via(centre, track[2])
+                track[3].append(centre)
+        if row.kind == "p":
+            well = None
+            for unit, x in zip(row.units, positions):
+                box = unit.cell.dbbox().moved(x, baseline)
+                well = box if well is None else well + box
+            canvas.box(NWELL, well.left - 0.31, well.bottom - 0.31, well.right + 0.31, well.top + 0.31)
+
+    # columns join the tracks of one net and carry the port labels
+    left_edge = x0
+    right_edge = x0 + widest
+    middle = (left_edge + right_edge) / 2
+    columns = {}
+    for net in sorted(tracks):
+        if len(tracks[net]) > 1 or net in ports:
+            xs = [x for track in tracks[net] for x in track[3]]
+            side = "left" if sum(xs) / len(xs) < middle else "right"
+            count = sum(1 for s in columns.values() if s[0] == side)
+            if side == "left":
+                columns[net] = (side, left_edge - 1.5 - count * COLUMN_PITCH)
+            else:
+                columns[net] = (side, right_edge + 1.5 + count * COLUMN_PITCH)
+    for net, (_, x) in columns.items():
+        ys = [track[2] for track in tracks[net]]
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        canvas.box(METAL1, x - COLUMN_WIDTH / 2, low, x + COLUMN_WIDTH / 2, high)
+        for track in tracks[net]:
+            canvas.via(x, track[2])
+            track[3].append(x)
+        if net in ports:
+            canvas.label(net, x, (low + high) / 2)
+
+    for net, net_tracks in tracks.items():
+        for track in net_tracks:
+            xs = track[3]
+            canvas.box(METAL2, min(xs) - 0.3, track[2] - TRACK_WIDTH / 2, max(xs) + 0.3, track[2] + TRACK_WIDTH / 2)
+
+    missing = set(ports) - set(columns)
+    assert not missing, missing
+    return height
+
+
+# cells
+
+def pump_buffer(canvas):
+    c = canvas
+    wide = 10.0
+
+    # sinks, twenty fingers in five units over two rows
+    def sinks(count):
+        units = [nmos(c, wide, 4.0, "nbias", ["vss", "out", "vss", "out", "vss"]) for _ in range(count)]
+        return [dummy(c, NMOS, wide, 4.0, "vss")] + units + [dummy(c, NMOS, wide, 4.0, "vss")]
+
+    # tail and input pair, common centroid
+    pair = [dummy(c, NMOS, wide, 8.0, "vss"), nmos(c, wide, 8.0, "nbias", ["vss", "tail"])]
+    pair += [nmos(c, wide, 1.0, "in", ["tail", "first"]), nmos(c, wide, 1.0, "minus", ["tail", "mirror"]),
+             nmos(c, wide, 1.0, "minus", ["mirror", "tail"]), nmos(c, wide, 1.0, "in", ["first", "tail"])]
+    pair += [nmos(c, wide, 8.0, "nbias", ["tail", "vss"]), dummy(c, NMOS, wide, 8.0, "vss")]
+
+    # mirror load and output device
+    loads = [dummy(c, PMOS, wide, 2.0, "vdd"), pmos(c, wide, 2.0, "mirror", ["vdd", "first"]),
+             pmos(c, wide, 2.0, "mirror", ["mirror", "vdd"]), dummy(c, PMOS, wide, 2.0, "vdd")]
+    output = pmos(c, wide, 0.5, "first", ["vdd", "out"] * 6 + ["vdd"])
+    loads += [dummy(c, PMOS, wide, 0.5, "vdd"), output, dummy(c, PMOS, wide, 0.5, "vdd")]
+
+    # miller compensation
+    compensation = [rppd(c, 1.0, 20.0, "first", "zero"), cmim(c, 24.0, 24.0, "zero", "out")]
+
+    rows = [nrow(c, sinks(3)), nrow(c, sinks(2)), nrow(c, pair), prow(c, loads), passive_row(compensation)]
+    assemble(c, rows, ["in", "minus", "out", "nbias", "vdd", "vss"])
+
+
+CELLS = {"pump_buffer": pump_buffer}
+
+
+def picture(gds, png, width=600, height=600):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+def main():
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    folder = os.path.join(root, "build", "gds")
+    arguments = sys.argv[1:]
+    pictures = "--pictures" in arguments
+    names = [name for name in arguments if name != "--pictures"] or list(CELLS)
+    for name in names:
+        canvas = Canvas(name)
+        CELLS[name](canvas)
+        canvas.write(folder)
+        if pictures:
+            picture(os.path.join(folder, name + ".gds"), os.path.join(root, "doc", name + "_layout.png"))
+
+
+if __name__ == "__main__":
+    main()
