@@ -101,10 +101,4 @@ xmds_y dummy dn dummy vss sg13_lv_nmos w=1u l=0.13u
 * absorbs the gate feedthrough of the dummy-side switches, which the buffer is too slow to follow
 xcdummy dummy vss cap_cmim w=26u l=26u
 
-* wire-load estimates
-cw_out out vss 5f
-cw_usum usum vss 3f
-cw_dsum dsum vss 3f
-cw_nbias nbias vss 11f
-
 .ends charge_pump

@@ -196,6 +196,51 @@ def passive_row(units):
     return Row(None, units)
 
 
+def centroid(groups):
+    """A sequence of group names that is symmetric about its middle, groups spread from the ends inwards.
+
+    A group of odd count leaves one unit over. One of these takes the middle slot when the total is
+    odd, and the rest share the innermost pairs, so their centroids sit within a slot of the middle.
+    """
+    remaining = dict(groups)
+    total = sum(remaining.values())
+    slots = [None] * total
+    odd = [name for name, count in groups if count % 2]
+    if total % 2:
+        middle = min(odd, key=lambda name: remaining[name])
+        slots[total // 2] = middle
+        remaining[middle] -= 1
+        odd.remove(middle)
+    for name in odd:
+        remaining[name] -= 1
+    pairs = [(index, total - 1 - index) for index in range(total // 2)]
+    shared = len(odd) // 2
+    for (left, right), first, second in zip(reversed(pairs), odd[0::2], odd[1::2]):
+        slots[left], slots[right] = first, second
+
+    start = dict(remaining)
+    for left, right in pairs[:len(pairs) - shared]:
+        name = max((name for name, _ in groups if remaining[name] >= 2),
+                   key=lambda name: remaining[name] / start[name])
+        slots[left] = slots[right] = name
+        remaining[name] -= 2
+    return slots
+
+
+def mirror_rows(canvas, model, w, l, gate, rail, groups, count):
+    """Single fingers of a mirror in count rows, common centroid, a dummy at each row's ends."""
+    sequence = centroid(groups)
+    length = len(sequence) // count
+    assert length * count == len(sequence)
+    rows = []
+    for index in range(count):
+        fingers = [mos(canvas, model, w, l, gate, [rail, drain])
+                   for drain in sequence[index * length:(index + 1) * length]]
+        units = [dummy(canvas, model, w, l, rail)] + fingers + [dummy(canvas, model, w, l, rail)]
+        rows.append(nrow(canvas, units, rail) if model == NMOS else prow(canvas, units, rail))
+    return rows
+
+
 # assembly
 
 def assemble(canvas, rows, ports, x0=0.0):
@@ -347,7 +392,47 @@ def pump_buffer(canvas):
     assemble(c, rows, ["in", "minus", "out", "nbias", "vdd", "vss"])
 
 
-CELLS = {"pump_buffer": pump_buffer}
+def charge_pump(canvas):
+    c = canvas
+    legs = range(1, 6)
+
+    # bias mirror from ibias, with the feed and the cascode bias source
+    bias = mirror_rows(c, NMOS, 10.0, 8.0, "nbias", "vss", [("nbias", 5), ("feed", 5), ("pcas", 1)], 1)
+
+    # down mirror: diode group and five legs, 2 um fingers
+    down = mirror_rows(c, NMOS, 2.0, 20.0, "ndown", "vss",
+                       [("ndiode", 10)] + [("dleg%d" % leg, 5) for leg in legs], 7)
+
+    # up mirror: diode group, feed and five legs, 5 um fingers
+    up = mirror_rows(c, PMOS, 5.0, 4.0, "pbias", "vdd",
+                     [("pdiode", 10), ("pfeed", 10)] + [("uleg%d" % leg, 5) for leg in legs], 3)
+
+    # nmos cascodes, band select and down switches
+    lower = [nmos(c, 5.0, 0.5, "ncas", ["ndiode", "ndown", "ndiode"]), nmos(c, 10.0, 0.5, "ncas", ["feed", "pbias"])]
+    lower += [nmos(c, 5.0, 0.5, "ncas5" if leg == 5 else "ncas", ["dleg%d" % leg, "dsum"]) for leg in legs]
+    lower += [nmos(c, 1.0, 8.0, "ncas", ["vss", "ncas"])]
+    lower += [nmos(c, 0.3, 0.13, "band", ["vss", "bandb"]), nmos(c, 0.5, 0.13, "bandb", ["pcas", "pcas5"]),
+              nmos(c, 0.5, 0.13, "bandb", ["ncas", "ncas5"]), nmos(c, 0.5, 0.13, "band", ["vss", "ncas5"])]
+    lower += [nmos(c, 2.0, 0.13, "dn", ["dsum", "out"]), nmos(c, 2.0, 0.13, "dnb", ["dsum", "dummy"]),
+              nmos(c, 1.0, 0.13, "dnb", ["out", "out"]), nmos(c, 1.0, 0.13, "dn", ["dummy", "dummy"])]
+
+    # pmos cascodes, band select and up switches
+    upper = [pmos(c, 10.0, 0.5, "pcas", ["pdiode", "pbias", "pdiode"]), pmos(c, 10.0, 0.5, "pcas", ["pfeed", "ndown", "pfeed"])]
+    upper += [pmos(c, 10.0, 0.5, "pcas5" if leg == 5 else "pcas", ["uleg%d" % leg, "usum"]) for leg in legs]
+    upper += [pmos(c, 2.0, 2.0, "pcas", ["vdd", "pcas"]), pmos(c, 2.0, 2.0, "pcas", ["vdd", "ncas"])]
+    upper += [pmos(c, 0.5, 0.13, "band", ["vdd", "bandb"]), pmos(c, 0.5, 0.13, "band", ["pcas", "pcas5"]),
+              pmos(c, 0.5, 0.13, "bandb", ["vdd", "pcas5"]), pmos(c, 0.5, 0.13, "band", ["ncas", "ncas5"])]
+    upper += [pmos(c, 2.0, 0.13, "upb", ["usum", "out"]), pmos(c, 2.0, 0.13, "up", ["usum", "dummy"]),
+              pmos(c, 1.0, 0.13, "up", ["out", "out"]), pmos(c, 1.0, 0.13, "upb", ["dummy", "dummy"])]
+
+    # bias link from the pin and the dummy node reservoir
+    passive = [rppd(c, 2.0, 0.5, "ibias", "nbias"), cmim(c, 26.0, 26.0, "dummy", "vss")]
+
+    rows = bias + down + [nrow(c, lower), prow(c, upper)] + up + [passive_row(passive)]
+    assemble(c, rows, ["up", "upb", "dn", "dnb", "band", "ibias", "nbias", "out", "dummy", "vdd", "vss"])
+
+
+CELLS = {"pump_buffer": pump_buffer, "charge_pump": charge_pump}
 
 
 def picture(gds, png, width=600, height=600):
