@@ -7,7 +7,6 @@ sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
@@ -38,14 +37,17 @@ def um(value):
 class Unit:
     """A placed PCell with its pins, relative to the row's baseline."""
 
-    def __init__(self, cell, pins, kind=None, extra=()):
+    def __init__(self, cell, pins, kind=None, shapes=(), vias=()):
         self.cell = cell
         self.pins = pins
         self.kind = kind
-        self.extra = list(extra)
+        self.shapes = list(shapes)
+        self.vias = list(vias)
         box = cell.dbbox()
-        for _, shape in self.extra:
+        for _, shape in self.shapes:
             box += shape
+        for x, y, _, _ in self.vias:
+            box += pya.DPoint(x, y)
         self.box = box
         self.width = box.width()
 
@@ -110,11 +112,11 @@ def mos(canvas, model, w, l, gate, nets):
     middle = bottom - 0.15
     centres = [(left + right) / 2 for left, right, _ in polys]
     bar = pya.DBox(centres[0] - 0.13, middle - 0.08, centres[-1] + 0.13, middle + 0.08)
-    extra = [(GATPOLY, strap), (METAL1, bar)]
-    extra += [("contact", pya.DBox(x, middle, x, middle)) for x in centres]
+    shapes = [(GATPOLY, strap), (METAL1, bar)]
+    vias = [(x, middle, "GatPoly", "Metal1") for x in centres]
     centre = (centres[0] + centres[-1]) / 2
     pins.append((centre - 0.08, centre + 0.08, bar.bottom, gate, "down"))
-    return Unit(cell, pins, "n" if model == NMOS else "p", extra)
+    return Unit(cell, pins, "n" if model == NMOS else "p", shapes, vias)
 
 
 def nmos(canvas, w, l, gate, nets):
@@ -155,10 +157,9 @@ def cmim(canvas, w, l, top_net, bottom_net):
     cell = canvas.pcell("cmim", w=um(w), l=um(l))
     plate = pya.DBox(1.0, -2.2, 2.0, -0.6)
     lead = pya.DBox(w - 4.0, -5.0, w - 2.0, 1.0)
-    extra = [(METAL5, plate), (TOPMETAL1, lead),
-             ("Metal5", pya.DBox(1.5, -1.7, 1.5, -1.7)), ("TopMetal1", pya.DBox(w - 3.0, -4.0, w - 3.0, -4.0))]
+    vias = [(1.5, -1.7, "Metal1", "Metal5"), (w - 3.0, -4.0, "Metal1", "TopMetal1")]
     pins = [(1.42, 1.58, -1.8, bottom_net, "down"), (w - 3.08, w - 2.92, -4.1, top_net, "down")]
-    return Unit(cell, pins, None, extra)
+    return Unit(cell, pins, None, [(METAL5, plate), (TOPMETAL1, lead)], vias)
 
 
 # rows
@@ -303,14 +304,11 @@ def assemble(canvas, rows, ports, x0=0.0):
     for index, (row, positions, baseline) in enumerate(zip(rows, placed, baselines)):
         for unit, x in zip(row.units, positions):
             canvas.place(unit.cell, x, baseline)
-            for layer, shape in unit.extra:
+            for layer, shape in unit.shapes:
                 moved = shape.moved(x, baseline)
-                if layer == "contact":
-                    canvas.via(moved.left, moved.bottom, top="Metal1", bottom="GatPoly")
-                elif isinstance(layer, str):
-                    canvas.via(moved.left, moved.bottom, top=layer)
-                else:
-                    canvas.box(layer, moved.left, moved.bottom, moved.right, moved.top)
+                canvas.box(layer, moved.left, moved.bottom, moved.right, moved.top)
+            for via_x, via_y, bottom, top in unit.vias:
+                canvas.via(x + via_x, baseline + via_y, top=top, bottom=bottom)
             for left, right, end, net, side in unit.pins:
                 if side == "up":
                     track = track_of(net, index + 1, False)
