@@ -35,21 +35,29 @@ def um(value):
 
 
 class Unit:
-    """A placed PCell with its pins, relative to the row's baseline."""
+    """A PCell with its pins, relative to the row's baseline."""
 
-    def __init__(self, cell, pins, kind=None, shapes=(), vias=()):
+    def __init__(self, cell, pins, kind=None, shapes=(), vias=(), mirrored=False):
         self.cell = cell
         self.pins = pins
         self.kind = kind
         self.shapes = list(shapes)
         self.vias = list(vias)
-        box = cell.dbbox()
+        self.mirrored = mirrored
+        box = cell.dbbox().transformed(pya.DTrans(0, mirrored, pya.DVector()))
         for _, shape in self.shapes:
             box += shape
         for x, y, _, _ in self.vias:
             box += pya.DPoint(x, y)
         self.box = box
         self.width = box.width()
+
+    def flipped(self):
+        """The same unit mirrored about its baseline, so its stripes reach down and its gate up."""
+        pins = [(left, right, -end, net, "down" if side == "up" else "up") for left, right, end, net, side in self.pins]
+        shapes = [(layer, pya.DBox(box.left, -box.top, box.right, -box.bottom)) for layer, box in self.shapes]
+        vias = [(x, -y, bottom, top) for x, y, bottom, top in self.vias]
+        return Unit(self.cell, pins, self.kind, shapes, vias, not self.mirrored)
 
 
 class Canvas:
@@ -70,8 +78,8 @@ class Canvas:
         self.top.shapes(self.layout.layer(*layer)).insert(
             pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    def place(self, cell, x, y, mirrored=False):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirrored, pya.DVector(x, y))))
 
     def via(self, x, y, top="Metal2", bottom="Metal1"):
         self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
@@ -165,9 +173,9 @@ def cmim(canvas, w, l, top_net, bottom_net):
 # rows
 
 class Row:
-    def __init__(self, kind, units):
+    def __init__(self, kind, units, flipped=False):
         self.kind = kind
-        self.units = units
+        self.units = [unit.flipped() for unit in units] if flipped else units
 
 
 def with_taps(canvas, kind, units, rail):
@@ -185,12 +193,12 @@ def with_taps(canvas, kind, units, rail):
     return result
 
 
-def nrow(canvas, units, rail="vss"):
-    return Row("n", with_taps(canvas, "n", units, rail))
+def nrow(canvas, units, rail="vss", flipped=False):
+    return Row("n", with_taps(canvas, "n", units, rail), flipped)
 
 
-def prow(canvas, units, rail="vdd"):
-    return Row("p", with_taps(canvas, "p", units, rail))
+def prow(canvas, units, rail="vdd", flipped=False):
+    return Row("p", with_taps(canvas, "p", units, rail), flipped)
 
 
 def passive_row(units):
@@ -244,8 +252,34 @@ def mirror_rows(canvas, model, w, l, gate, rail, groups, count):
 
 # assembly
 
-def assemble(canvas, rows, ports, x0=0.0):
-    """Place rows bottom to top with a channel of Metal2 tracks between each pair."""
+def order_shared(shared, below, above):
+    """Tracks that both rows of a channel can reach, ordered bottom to top, and those that cannot.
+
+    A stub from the row below runs up to its track and crosses the stubs that come down to any
+    shared track under it, so a net whose rising stubs lie near another's falling stubs must sit
+    below it. A net caught in a cycle of that rule gets a track in each band instead.
+    """
+    def near(low, high):
+        return any(abs(x - other) < 0.6 for x in below.get(high, []) for other in above.get(low, []))
+
+    remaining = list(shared)
+    order, dropped = [], []
+    while remaining:
+        free = [net for net in remaining if not any(near(net, other) for other in remaining if other != net)]
+        if free:
+            order.append(free[0])
+            remaining.remove(free[0])
+        else:
+            worst = max(remaining, key=lambda net: sum(near(net, o) + near(o, net) for o in remaining))
+            dropped.append(worst)
+            remaining.remove(worst)
+    return order, dropped
+
+
+def assemble(canvas, rows, ports):
+    """Rows bottom to top, with a channel of Metal2 tracks below, between and above them."""
+
+    # units left to right, rows centred on one axis
     placed = []
     widths = []
     for row in rows:
@@ -259,105 +293,108 @@ def assemble(canvas, rows, ports, x0=0.0):
             x += unit.width
         placed.append(positions)
         widths.append(x)
-
-    # rows centred on one axis
     widest = max(widths)
-    placed = [[x0 + (widest - width) / 2 + x for x in positions] for positions, width in zip(placed, widths)]
+    placed = [[(widest - width) / 2 + x for x in positions] for positions, width in zip(placed, widths)]
 
-    # channels: up pins of the row below, then down pins of the row above
+    def pins(index, side):
+        found = {}
+        if 0 <= index < len(rows):
+            for unit, x in zip(rows[index].units, placed[index]):
+                for left, right, _, net, pin_side in unit.pins:
+                    if pin_side == side:
+                        found.setdefault(net, []).append(x + (left + right) / 2)
+        return found
+
+    # channel index: stripes of the row below, tracks both rows share, gates of the row above
     channels = []
     for index in range(len(rows) + 1):
-        lower = [] if index == 0 else sorted({p[3] for u in rows[index - 1].units for p in u.pins if p[4] == "up"})
-        upper = [] if index == len(rows) else sorted({p[3] for u in rows[index].units for p in u.pins if p[4] == "down"})
-        channels.append((lower, upper))
+        below, above = pins(index - 1, "up"), pins(index, "down")
+        shared, _ = order_shared(sorted(set(below) & set(above)), below, above)
+        bands = [(net, "lower") for net in sorted(set(below) - set(shared))]
+        bands += [(net, "shared") for net in shared]
+        bands += [(net, "upper") for net in sorted(set(above) - set(shared))]
+        channels.append(bands)
 
     tracks = {}
-    y = 0.0
     baselines = []
-    for index, row in enumerate(rows):
-        lower, upper = channels[index]
+    y = 0.0
+    for index in range(len(rows) + 1):
         y += CHANNEL_MARGIN
-        for upper_band, nets in ((False, lower), (True, upper)):
-            for net in nets:
-                tracks.setdefault(net, []).append([index, upper_band, y, []])
-                y += TRACK_PITCH
-        bottom = min(unit.box.bottom for unit in row.units)
-        bottom = min(bottom, min(p[2] for u in row.units for p in u.pins if p[4] == "down"))
+        for net, band in channels[index]:
+            tracks.setdefault(net, []).append({"channel": index, "band": band, "y": y, "xs": []})
+            y += TRACK_PITCH
+        if index == len(rows):
+            break
+        units = rows[index].units
+        bottom = min([unit.box.bottom for unit in units] + [p[2] for u in units for p in u.pins if p[4] == "down"])
+        top = max([unit.box.top for unit in units] + [p[2] for u in units for p in u.pins if p[4] == "up"])
         baseline = y + CHANNEL_MARGIN - bottom
         baselines.append(baseline)
-        top = max(unit.box.top for unit in row.units)
-        top = max(top, max((p[2] for u in row.units for p in u.pins if p[4] == "up"), default=top))
         y = baseline + top
-    y += CHANNEL_MARGIN
-    for net in channels[-1][0]:
-        tracks.setdefault(net, []).append([len(rows), False, y, []])
-        y += TRACK_PITCH
-    height = y
 
-    def track_of(net, channel, upper):
-        for track in tracks[net]:
-            if track[0] == channel and track[1] == upper:
-                return track
-        raise KeyError((net, channel, upper))
+    def track_of(net, channel, up):
+        bands = ("lower", "shared") if up else ("upper", "shared")
+        return next(t for t in tracks[net] if t["channel"] == channel and t["band"] in bands)
 
-    # units, wells and stubs
+    # units, their stubs and wells
+    labels = {}
     for index, (row, positions, baseline) in enumerate(zip(rows, placed, baselines)):
         for unit, x in zip(row.units, positions):
-            canvas.place(unit.cell, x, baseline)
+            canvas.place(unit.cell, x, baseline, unit.mirrored)
             for layer, shape in unit.shapes:
                 moved = shape.moved(x, baseline)
                 canvas.box(layer, moved.left, moved.bottom, moved.right, moved.top)
             for via_x, via_y, bottom, top in unit.vias:
                 canvas.via(x + via_x, baseline + via_y, top=top, bottom=bottom)
             for left, right, end, net, side in unit.pins:
-                if side == "up":
-                    track = track_of(net, index + 1, False)
-                else:
-                    track = track_of(net, index, True)
+                up = side == "up"
+                track = track_of(net, index + 1 if up else index, up)
                 centre = x + (left + right) / 2
-                canvas.box(METAL1, x + left, baseline + end + (-0.1 if side == "up" else 0.1),
-                           x + right, track[2] + (0.105 if side == "up" else -0.105))
-                canvas.via(centre, track[2])
-                track[3].append(centre)
+                canvas.box(METAL1, x + left, baseline + end + (-0.1 if up else 0.1),
+                           x + right, track["y"] + (0.105 if up else -0.105))
+
+                # a stub from the other side that lands next to one of its own net shares its via
+                close = [other for other in track["xs"] if abs(other - centre) < 0.5]
+                if close:
+                    span = close + [centre]
+                    canvas.box(METAL1, min(span) - 0.145, track["y"] - 0.105, max(span) + 0.145, track["y"] + 0.105)
+                else:
+                    canvas.via(centre, track["y"])
+                track["xs"].append(centre)
+                labels.setdefault(net, (centre, track["y"]))
         if row.kind == "p":
             well = None
             for unit, x in zip(row.units, positions):
-                box = unit.cell.dbbox().moved(x, baseline)
+                box = unit.cell.dbbox().transformed(pya.DTrans(0, unit.mirrored, pya.DVector(x, baseline)))
                 well = box if well is None else well + box
             canvas.box(NWELL, well.left - 0.31, well.bottom - 0.31, well.right + 0.31, well.top + 0.31)
 
-    # columns join the tracks of one net and carry the port labels
-    left_edge = x0
-    right_edge = x0 + widest
-    middle = (left_edge + right_edge) / 2
-    columns = {}
+    # columns at the sides join the tracks of a net that reaches more than one channel
+    middle = widest / 2
+    count = {"left": 0, "right": 0}
     for net in sorted(tracks):
-        if len(tracks[net]) > 1 or net in ports:
-            xs = [x for track in tracks[net] for x in track[3]]
-            side = "left" if sum(xs) / len(xs) < middle else "right"
-            count = sum(1 for s in columns.values() if s[0] == side)
-            if side == "left":
-                columns[net] = (side, left_edge - 1.5 - count * COLUMN_PITCH)
-            else:
-                columns[net] = (side, right_edge + 1.5 + count * COLUMN_PITCH)
-    for net, (_, x) in columns.items():
-        ys = [track[2] for track in tracks[net]]
-        low, high = min(ys) - 0.5, max(ys) + 0.5
-        canvas.box(METAL1, x - COLUMN_WIDTH / 2, low, x + COLUMN_WIDTH / 2, high)
+        if len(tracks[net]) == 1:
+            continue
+        xs = [x for track in tracks[net] for x in track["xs"]]
+        side = "left" if sum(xs) / len(xs) < middle else "right"
+        offset = 1.5 + count[side] * COLUMN_PITCH
+        count[side] += 1
+        x = -offset if side == "left" else widest + offset
+        ys = [track["y"] for track in tracks[net]]
+        canvas.box(METAL1, x - COLUMN_WIDTH / 2, min(ys) - 0.3, x + COLUMN_WIDTH / 2, max(ys) + 0.3)
         for track in tracks[net]:
-            canvas.via(x, track[2])
-            track[3].append(x)
-        if net in ports:
-            canvas.label(net, x, (low + high) / 2)
+            canvas.via(x, track["y"])
+            track["xs"].append(x)
+        labels[net] = (x, (min(ys) + max(ys)) / 2)
 
-    for net, net_tracks in tracks.items():
+    for net_tracks in tracks.values():
         for track in net_tracks:
-            xs = track[3]
-            canvas.box(METAL2, min(xs) - 0.3, track[2] - TRACK_WIDTH / 2, max(xs) + 0.3, track[2] + TRACK_WIDTH / 2)
+            canvas.box(METAL2, min(track["xs"]) - 0.3, track["y"] - TRACK_WIDTH / 2,
+                       max(track["xs"]) + 0.3, track["y"] + TRACK_WIDTH / 2)
 
-    missing = set(ports) - set(columns)
-    assert not missing, missing
-    return height
+    # port labels sit on a stub or a column, both drawn here
+    for net in ports:
+        canvas.label(net, *labels[net])
 
 
 # cells
@@ -426,7 +463,7 @@ def charge_pump(canvas):
     # bias link from the pin and the dummy node reservoir
     passive = [rppd(c, 2.0, 0.5, "ibias", "nbias"), cmim(c, 26.0, 26.0, "dummy", "vss")]
 
-    rows = bias + down + [nrow(c, lower), prow(c, upper)] + up + [passive_row(passive)]
+    rows = bias + down + [nrow(c, lower), prow(c, upper, flipped=True)] + up + [passive_row(passive)]
     assemble(c, rows, ["up", "upb", "dn", "dnb", "band", "ibias", "nbias", "out", "dummy", "vdd", "vss"])
 
 
