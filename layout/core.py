@@ -22,6 +22,7 @@ PMOS = "sg13_lv_pmos"
 
 UNIT_GAP = 0.6
 TAP_GAP = 0.8
+PASSIVE_GAP = 1.5
 TAP_PITCH = 30.0
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
@@ -288,7 +289,10 @@ def assemble(canvas, rows, ports):
         for index, unit in enumerate(row.units):
             if index:
                 previous = row.units[index - 1]
-                x += TAP_GAP if "tap" in (unit.kind, previous.kind) else UNIT_GAP
+                if None in (unit.kind, previous.kind):
+                    x += PASSIVE_GAP
+                else:
+                    x += TAP_GAP if "tap" in (unit.kind, previous.kind) else UNIT_GAP
             positions.append(x - unit.box.left)
             x += unit.width
         placed.append(positions)
@@ -364,7 +368,7 @@ def assemble(canvas, rows, ports):
                 labels.setdefault(net, (centre, track["y"]))
         if row.kind == "p":
             well = None
-            for unit, x in zip(row.units, positions):
+            for unit, x in [(u, x) for u, x in zip(row.units, positions) if u.kind is not None]:
                 box = unit.cell.dbbox().transformed(pya.DTrans(0, unit.mirrored, pya.DVector(x, baseline)))
                 well = box if well is None else well + box
             canvas.box(NWELL, well.left - 0.31, well.bottom - 0.31, well.right + 0.31, well.top + 0.31)
@@ -420,10 +424,11 @@ def pump_buffer(canvas):
     output = pmos(c, wide, 0.5, "first", ["vdd", "out"] * 6 + ["vdd"])
     loads += [dummy(c, PMOS, wide, 0.5, "vdd"), output, dummy(c, PMOS, wide, 0.5, "vdd")]
 
-    # miller compensation
-    compensation = [rppd(c, 1.0, 20.0, "first", "zero"), cmim(c, 24.0, 24.0, "zero", "out")]
+    # miller compensation, the resistor beside the loads so that both its ends stay local
+    loads = prow(c, loads)
+    loads.units.append(rppd(c, 1.0, 20.0, "first", "zero"))
 
-    rows = [nrow(c, sinks(3)), nrow(c, sinks(2)), nrow(c, pair), prow(c, loads), passive_row(compensation)]
+    rows = [nrow(c, sinks(3)), nrow(c, sinks(2)), nrow(c, pair), loads, passive_row([cmim(c, 24.0, 24.0, "zero", "out")])]
     assemble(c, rows, ["in", "minus", "out", "nbias", "vdd", "vss"])
 
 
