@@ -22,16 +22,35 @@ xmn_ua up_a up_s vss vss sg13_lv_nmos w=1.25u l=0.13u
 xmp_usk up_s up_a vdd vdd sg13_lv_pmos w=0.15u l=0.5u     ; weak keeper
 xmn_usk up_s up_a vss vss sg13_lv_nmos w=0.15u l=0.5u
 
-* ref flip-flop: complementary drivers
-* the always-on pass gate matches the inverter that makes up_t, so up and upb cross together
-xmn_uc up_a vdd up_c vss sg13_lv_nmos w=1u l=0.13u
-xmp_uc up_a vss up_c vdd sg13_lv_pmos w=2u l=0.13u
-xmp_ut up_t up_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmn_ut up_t up_a vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmp_uo up up_c vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_uo up up_c vss vss sg13_lv_nmos w=1u l=0.13u
-xmp_uob upb up_t vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_uob upb up_t vss vss sg13_lv_nmos w=1u l=0.13u
+* ref flip-flop: make-before-break drivers
+* up_a to up_d5 form one inverter chain, and either switch of a pair turns on when a chain
+* tap falls at its own nand, so the on-edges of the two switches come from equal inverters
+xmp_ud2 up_d2 up_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; sized as xmp_ua, so the taps match
+xmn_ud2 up_d2 up_a vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_ud3 up_d3 up_d2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmn_ud3 up_d3 up_d2 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_ud4 up_d4 up_d3 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmn_ud4 up_d4 up_d3 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_ud5 up_d5 up_d4 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmn_ud5 up_d5 up_d4 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_ud6 up_d6 up_d5 vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; load only, so up_d5 sees what up_d4 sees
+xmn_ud6 up_d6 up_d5 vss vss sg13_lv_nmos w=1.25u l=0.13u
+
+* nand of the in-phase taps for the dummy switch, of the inverted taps for the out switch
+xmp_un1a up_n1 up_d2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmp_un1b up_n1 up_d4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmn_un1a up_n1 up_d4 up_n1x vss sg13_lv_nmos w=1.5u l=0.13u
+xmn_un1b up_n1x up_d2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmp_un2a up_n2 up_d3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmp_un2b up_n2 up_d5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmn_un2a up_n2 up_d5 up_n2x vss sg13_lv_nmos w=1.5u l=0.13u
+xmn_un2b up_n2x up_d3 vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* up rises late and falls at once, upb falls at once and rises late
+xmp_uo up up_n1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_uo up up_n1 vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_uob upb up_n2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_uob upb up_n2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * fb flip-flop: clock inverter
 xmp_dr fb_b fb vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -55,15 +74,40 @@ xmn_da dn_a dn_s vss vss sg13_lv_nmos w=1.25u l=0.13u
 xmp_dsk dn_s dn_a vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xmn_dsk dn_s dn_a vss vss sg13_lv_nmos w=0.15u l=0.5u
 
-* fb flip-flop: complementary drivers
-xmn_dc dn_a vdd dn_c vss sg13_lv_nmos w=1u l=0.13u
-xmp_dc dn_a vss dn_c vdd sg13_lv_pmos w=2u l=0.13u
-xmp_dt dn_t dn_a vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmn_dt dn_t dn_a vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmp_do dn dn_c vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_do dn dn_c vss vss sg13_lv_nmos w=1u l=0.13u
-xmp_dob dnb dn_t vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_dob dnb dn_t vss vss sg13_lv_nmos w=1u l=0.13u
+* fb flip-flop: make-before-break drivers
+* dn_a to dn_d5 form one inverter chain, and either switch of a pair turns on when a chain
+* tap falls at its own nand, so the on-edges of the two switches come from equal inverters
+xmp_dd2 dn_d2 dn_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; sized as xmp_da, so the taps match
+xmn_dd2 dn_d2 dn_a vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_dd3 dn_d3 dn_d2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmn_dd3 dn_d3 dn_d2 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_dd4 dn_d4 dn_d3 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmn_dd4 dn_d4 dn_d3 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_dd5 dn_d5 dn_d4 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmn_dd5 dn_d5 dn_d4 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmp_dd6 dn_d6 dn_d5 vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; load only, so dn_d5 sees what dn_d4 sees
+xmn_dd6 dn_d6 dn_d5 vss vss sg13_lv_nmos w=1.25u l=0.13u
+
+* nand of the in-phase taps for the dummy switch, of the inverted taps for the out switch
+xmp_dn1a dn_n1 dn_d2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmp_dn1b dn_n1 dn_d4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmn_dn1a dn_n1 dn_d4 dn_n1x vss sg13_lv_nmos w=1.5u l=0.13u
+xmn_dn1b dn_n1x dn_d2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmp_dn2a dn_n2 dn_d3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmp_dn2b dn_n2 dn_d5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmn_dn2a dn_n2 dn_d5 dn_n2x vss sg13_lv_nmos w=1.5u l=0.13u
+xmn_dn2b dn_n2x dn_d3 vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* one more inversion for the nmos switches, with the first stage as the up drivers so the nand loads match
+* dn rises at once and falls late, dnb falls late and rises at once
+xmp_db1 dn_m1 dn_n1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_db1 dn_m1 dn_n1 vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_db2 dn_m2 dn_n2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_db2 dn_m2 dn_n2 vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_dob dnb dn_m1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_dob dnb dn_m1 vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_do dn dn_m2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_do dn dn_m2 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * clear when both slaves are set, or while enable is low
 * the gate reads up_s and dn_s to keep the output drivers out of the reset loop
