@@ -86,18 +86,33 @@ xmp_3k qb3 q3 vdd vdd sg13_lv_pmos w=0.15u l=0.4u
 xmn_3k qb3 q3 vss vss sg13_lv_nmos w=0.15u l=0.4u
 
 * output buffers
+* a tapered chain gives fb an edge like the reference's, about 65 ps into the pfd and its wire,
+* because the pfd's input inverter turns a slower edge into extra delay against ref
+* early and late get the same chain to stay one clock either side of fb
 xmp_e1 early_b q0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn_e1 early_b q0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmp_e2 early early_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xmn_e2 early early_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmp_e2 early_c early_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_e2 early_c early_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_e3 early_d early_c vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmn_e3 early_d early_c vss vss sg13_lv_nmos w=2u l=0.13u
+xmp_e4 early early_d vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmn_e4 early early_d vss vss sg13_lv_nmos w=4u l=0.13u
 xmp_f1 fb_b q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn_f1 fb_b q1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmp_f2 fb fb_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xmn_f2 fb fb_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmp_f2 fb_c fb_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_f2 fb_c fb_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_f3 fb_d fb_c vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmn_f3 fb_d fb_c vss vss sg13_lv_nmos w=2u l=0.13u
+xmp_f4 fb fb_d vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmn_f4 fb fb_d vss vss sg13_lv_nmos w=4u l=0.13u
 xmp_l1 late_b q2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn_l1 late_b q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmp_l2 late late_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xmn_l2 late late_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmp_l2 late_c late_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_l2 late_c late_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_l3 late_d late_c vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmn_l3 late_d late_c vss vss sg13_lv_nmos w=2u l=0.13u
+xmp_l4 late late_d vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmn_l4 late late_d vss vss sg13_lv_nmos w=4u l=0.13u
 
 * wire-load estimates
 c_ck ck vss 5f      ; clock spine over four stages
