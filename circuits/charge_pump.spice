@@ -86,6 +86,7 @@ xmdc4 dsum ncas dleg4 vss sg13_lv_nmos w=5u l=0.5u
 xmdc5 dsum ncas5 dleg5 vss sg13_lv_nmos w=5u l=0.5u
 
 * steering switches
+* the pfd turns each pair make-before-break, so usum and dsum always have a path and hold their level
 * every pfd output sees one switch and one half-size dummy of the same width, so up and dn keep equal edges
 * switches stay small because wider ones carry more channel charge from out to the dummy side every cycle
 xmus_o out upb usum vdd sg13_lv_pmos w=2u l=0.13u
