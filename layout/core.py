@@ -447,23 +447,25 @@ def charge_pump(canvas):
     up = mirror_rows(c, PMOS, 5.0, 4.0, "pbias", "vdd",
                      [("pdiode", 10), ("pfeed", 10)] + [("uleg%d" % leg, 5) for leg in legs], 3)
 
-    # nmos cascodes, band select and down switches
+    # nmos cascodes with the down switches between legs 2 and 3, then band select
+    switches = [nmos(c, 2.0, 0.13, "dn", ["dsum", "out"]), nmos(c, 1.0, 0.13, "dnb", ["out", "out"]),
+                nmos(c, 1.0, 0.13, "dn", ["dummy", "dummy"]), nmos(c, 2.0, 0.13, "dnb", ["dsum", "dummy"])]
+    cascodes = [nmos(c, 5.0, 0.5, "ncas5" if leg == 5 else "ncas", ["dleg%d" % leg, "dsum"]) for leg in legs]
     lower = [nmos(c, 5.0, 0.5, "ncas", ["ndiode", "ndown", "ndiode"]), nmos(c, 10.0, 0.5, "ncas", ["feed", "pbias"])]
-    lower += [nmos(c, 5.0, 0.5, "ncas5" if leg == 5 else "ncas", ["dleg%d" % leg, "dsum"]) for leg in legs]
+    lower += cascodes[:2] + switches + cascodes[2:]
     lower += [nmos(c, 1.0, 8.0, "ncas", ["vss", "ncas"])]
     lower += [nmos(c, 0.3, 0.13, "band", ["vss", "bandb"]), nmos(c, 0.5, 0.13, "bandb", ["pcas", "pcas5"]),
               nmos(c, 0.5, 0.13, "bandb", ["ncas", "ncas5"]), nmos(c, 0.5, 0.13, "band", ["vss", "ncas5"])]
-    lower += [nmos(c, 2.0, 0.13, "dn", ["dsum", "out"]), nmos(c, 2.0, 0.13, "dnb", ["dsum", "dummy"]),
-              nmos(c, 1.0, 0.13, "dnb", ["out", "out"]), nmos(c, 1.0, 0.13, "dn", ["dummy", "dummy"])]
 
-    # pmos cascodes, band select and up switches
+    # pmos cascodes with the up switches between legs 2 and 3, then band select
+    switches = [pmos(c, 2.0, 0.13, "upb", ["usum", "out"]), pmos(c, 1.0, 0.13, "up", ["out", "out"]),
+                pmos(c, 1.0, 0.13, "upb", ["dummy", "dummy"]), pmos(c, 2.0, 0.13, "up", ["usum", "dummy"])]
+    cascodes = [pmos(c, 10.0, 0.5, "pcas5" if leg == 5 else "pcas", ["uleg%d" % leg, "usum"]) for leg in legs]
     upper = [pmos(c, 10.0, 0.5, "pcas", ["pdiode", "pbias", "pdiode"]), pmos(c, 10.0, 0.5, "pcas", ["pfeed", "ndown", "pfeed"])]
-    upper += [pmos(c, 10.0, 0.5, "pcas5" if leg == 5 else "pcas", ["uleg%d" % leg, "usum"]) for leg in legs]
+    upper += cascodes[:2] + switches + cascodes[2:]
     upper += [pmos(c, 2.0, 2.0, "pcas", ["vdd", "pcas"]), pmos(c, 2.0, 2.0, "pcas", ["vdd", "ncas"])]
     upper += [pmos(c, 0.5, 0.13, "band", ["vdd", "bandb"]), pmos(c, 0.5, 0.13, "band", ["pcas", "pcas5"]),
               pmos(c, 0.5, 0.13, "bandb", ["vdd", "pcas5"]), pmos(c, 0.5, 0.13, "band", ["ncas", "ncas5"])]
-    upper += [pmos(c, 2.0, 0.13, "upb", ["usum", "out"]), pmos(c, 2.0, 0.13, "up", ["usum", "dummy"]),
-              pmos(c, 1.0, 0.13, "up", ["out", "out"]), pmos(c, 1.0, 0.13, "upb", ["dummy", "dummy"])]
 
     # bias link from the pin and the dummy node reservoir
     passive = [rppd(c, 2.0, 0.5, "ibias", "nbias"), cmim(c, 26.0, 26.0, "dummy", "vss")]
