@@ -9,7 +9,7 @@ DRAWN := pump_buffer charge_pump
 all: loop
 
 # the loop at the typical corner in both bands
-loop: build
+loop: build layout
 	signoff sim signoff/pll.toml loop --corner tt
 
 build: $(LOGIC)/lock_detect.vvp $(LOGIC)/lock_detect_tb.vvp
@@ -40,7 +40,7 @@ signoff: build layout
 test: build measure-test logic-test signoff
 
 # whole loop from enable with the filter discharged, band 0, 3 us; not part of CI
-startup: build
+startup: build layout
 	signoff sim signoff/pll.toml startup --corner tt --at band=0
 
 clean:
