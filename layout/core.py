@@ -1,0 +1,505 @@
+import os
+import sys
+
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+GATPOLY = (5, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+NWELL = (31, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+UNIT_GAP = 0.6
+TAP_GAP = 0.8
+PASSIVE_GAP = 1.5
+TAP_PITCH = 30.0
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+CHANNEL_MARGIN = 0.8
+COLUMN_PITCH = 0.8
+COLUMN_WIDTH = 0.3
+
+
+def um(value):
+    return "%gu" % value
+
+
+class Unit:
+    """A PCell with its pins, relative to the row's baseline."""
+
+    def __init__(self, cell, pins, kind=None, shapes=(), vias=(), mirrored=False):
+        self.cell = cell
+        self.pins = pins
+        self.kind = kind
+        self.shapes = list(shapes)
+        self.vias = list(vias)
+        self.mirrored = mirrored
+        box = cell.dbbox().transformed(pya.DTrans(0, mirrored, pya.DVector()))
+        for _, shape in self.shapes:
+            box += shape
+        for x, y, _, _ in self.vias:
+            box += pya.DPoint(x, y)
+        self.box = box
+        self.width = box.width()
+
+    def flipped(self):
+        """The same unit mirrored about its baseline, so its stripes reach down and its gate up."""
+        pins = [(left, right, -end, net, "down" if side == "up" else "up") for left, right, end, net, side in self.pins]
+        shapes = [(layer, pya.DBox(box.left, -box.top, box.right, -box.bottom)) for layer, box in self.shapes]
+        vias = [(x, -y, bottom, top) for x, y, bottom, top in self.vias]
+        return Unit(self.cell, pins, self.kind, shapes, vias, not self.mirrored)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self.cache = {}
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cache[key]
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def place(self, cell, x, y, mirrored=False):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirrored, pya.DVector(x, y))))
+
+    def via(self, x, y, top="Metal2", bottom="Metal1"):
+        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
+
+        # the stack's own landing pads on the middle metals are below the minimum area
+        if top in ("Metal5", "TopMetal1"):
+            for layer in (METAL2, METAL3, METAL4):
+                self.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.layout.layer(*METAL1_LABEL)).insert(
+            pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+    def write(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        self.layout.write(os.path.join(folder, self.name + ".gds"))
+
+
+# devices
+
+def mos(canvas, model, w, l, gate, nets):
+    """One MOS PCell of len(nets) - 1 fingers of width w. nets name its stripes left to right."""
+    fingers = len(nets) - 1
+    cell = canvas.pcell("nmos" if model == NMOS else "pmos", model=model, w=um(w * fingers),
+                        l=um(l), ng=fingers)
+    layout = canvas.layout
+    stripes = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3), round(s.dbbox().top, 3))
+                      for s in cell.shapes(layout.layer(*METAL1)).each()})
+    polys = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3), round(s.dbbox().bottom, 3))
+                    for s in cell.shapes(layout.layer(*GATPOLY)).each()})
+    assert len(stripes) == fingers + 1 and len(polys) == fingers
+
+    pins = [(left, right, top, net, "up") for (left, right, top), net in zip(stripes, nets)]
+
+    # gate strap under the channel, one contact a finger
+    bottom = polys[0][2]
+    strap = pya.DBox(polys[0][0], bottom - 0.3, polys[-1][1], bottom)
+    middle = bottom - 0.15
+    centres = [(left + right) / 2 for left, right, _ in polys]
+    bar = pya.DBox(centres[0] - 0.13, middle - 0.08, centres[-1] + 0.13, middle + 0.08)
+    shapes = [(GATPOLY, strap), (METAL1, bar)]
+    vias = [(x, middle, "GatPoly", "Metal1") for x in centres]
+    centre = (centres[0] + centres[-1]) / 2
+    pins.append((centre - 0.08, centre + 0.08, bar.bottom, gate, "down"))
+    return Unit(cell, pins, "n" if model == NMOS else "p", shapes, vias)
+
+
+def nmos(canvas, w, l, gate, nets):
+    return mos(canvas, NMOS, w, l, gate, nets)
+
+
+def pmos(canvas, w, l, gate, nets):
+    return mos(canvas, PMOS, w, l, gate, nets)
+
+
+def dummy(canvas, model, w, l, rail):
+    return mos(canvas, model, w, l, rail, [rail, rail])
+
+
+def tap(canvas, kind, height, net):
+    if kind == "n":
+        cell = canvas.pcell("ptap1", w=um(0.78), l=um(height))
+    else:
+        cell = canvas.pcell("ntap1", w=um(1.0), l=um(height))
+    metal = max((s.dbbox() for s in cell.shapes(canvas.layout.layer(*METAL1)).each()),
+                key=lambda box: box.area())
+    return Unit(cell, [(metal.left, metal.right, metal.top, net, "up")], "tap")
+
+
+def rppd(canvas, w, l, bottom_net, top_net):
+    cell = canvas.pcell("rppd", w=um(w), l=um(l), b=0)
+    heads = [s.dbbox() for s in cell.shapes(canvas.layout.layer(*METAL1)).each()]
+    low = min(heads, key=lambda box: box.bottom)
+    high = max(heads, key=lambda box: box.top)
+    centre = w / 2
+    pins = [(centre - 0.08, centre + 0.08, low.bottom, bottom_net, "down"),
+            (centre - 0.08, centre + 0.08, high.top, top_net, "up")]
+    return Unit(cell, pins)
+
+
+def cmim(canvas, w, l, top_net, bottom_net):
+    """MIM with both plates brought down to Metal1 below its bottom edge."""
+    cell = canvas.pcell("cmim", w=um(w), l=um(l))
+    plate = pya.DBox(1.0, -2.2, 2.0, -0.6)
+    lead = pya.DBox(w - 4.0, -5.0, w - 2.0, 1.0)
+    vias = [(1.5, -1.7, "Metal1", "Metal5"), (w - 3.0, -4.0, "Metal1", "TopMetal1")]
+    pins = [(1.42, 1.58, -1.8, bottom_net, "down"), (w - 3.08, w - 2.92, -4.1, top_net, "down")]
+    return Unit(cell, pins, None, [(METAL5, plate), (TOPMETAL1, lead)], vias)
+
+
+# rows
+
+class Row:
+    def __init__(self, kind, units, flipped=False):
+        self.kind = kind
+        self.units = [unit.flipped() for unit in units] if flipped else units
+
+
+def with_taps(canvas, kind, units, rail):
+    """Ties at both ends and wherever the run since the last one passes TAP_PITCH."""
+    height = max(round(max(p[2] for u in units if u.kind == kind for p in u.pins if p[4] == "up"), 3), 0.78)
+    result = [tap(canvas, kind, height, rail)]
+    run = 0.0
+    for unit in units:
+        if run + unit.width > TAP_PITCH and run > 0:
+            result.append(tap(canvas, kind, height, rail))
+            run = 0.0
+        result.append(unit)
+        run += unit.width + UNIT_GAP
+    result.append(tap(canvas, kind, height, rail))
+    return result
+
+
+def nrow(canvas, units, rail="vss", flipped=False):
+    return Row("n", with_taps(canvas, "n", units, rail), flipped)
+
+
+def prow(canvas, units, rail="vdd", flipped=False):
+    return Row("p", with_taps(canvas, "p", units, rail), flipped)
+
+
+def passive_row(units):
+    return Row(None, units)
+
+
+def centroid(groups):
+    """A sequence of group names that is symmetric about its middle, groups spread from the ends inwards.
+
+    A group of odd count leaves one unit over. One of these takes the middle slot when the total is
+    odd, and the rest share the innermost pairs, so their centroids sit within a slot of the middle.
+    """
+    remaining = dict(groups)
+    total = sum(remaining.values())
+    slots = [None] * total
+    odd = [name for name, count in groups if count % 2]
+    if total % 2:
+        middle = min(odd, key=lambda name: remaining[name])
+        slots[total // 2] = middle
+        remaining[middle] -= 1
+        odd.remove(middle)
+    for name in odd:
+        remaining[name] -= 1
+    pairs = [(index, total - 1 - index) for index in range(total // 2)]
+    shared = len(odd) // 2
+    for (left, right), first, second in zip(reversed(pairs), odd[0::2], odd[1::2]):
+        slots[left], slots[right] = first, second
+
+    start = dict(remaining)
+    for left, right in pairs[:len(pairs) - shared]:
+        name = max((name for name, _ in groups if remaining[name] >= 2),
+                   key=lambda name: remaining[name] / start[name])
+        slots[left] = slots[right] = name
+        remaining[name] -= 2
+    return slots
+
+
+def mirror_rows(canvas, model, w, l, gate, rail, groups, count):
+    """Single fingers of a mirror in count rows, common centroid, a dummy at each row's ends."""
+    sequence = centroid(groups)
+    length = len(sequence) // count
+    assert length * count == len(sequence)
+    rows = []
+    for index in range(count):
+        fingers = [mos(canvas, model, w, l, gate, [rail, drain])
+                   for drain in sequence[index * length:(index + 1) * length]]
+        units = [dummy(canvas, model, w, l, rail)] + fingers + [dummy(canvas, model, w, l, rail)]
+        rows.append(nrow(canvas, units, rail) if model == NMOS else prow(canvas, units, rail))
+    return rows
+
+
+# assembly
+
+def order_shared(shared, below, above):
+    """Tracks that both rows of a channel can reach, ordered bottom to top, and those that cannot.
+
+    A stub from the row below runs up to its track and crosses the stubs that come down to any
+    shared track under it, so a net whose rising stubs lie near another's falling stubs must sit
+    below it. A net caught in a cycle of that rule gets a track in each band instead.
+    """
+    def near(low, high):
+        return any(abs(x - other) < 0.6 for x in below.get(high, []) for other in above.get(low, []))
+
+    remaining = list(shared)
+    order, dropped = [], []
+    while remaining:
+        free = [net for net in remaining if not any(near(net, other) for other in remaining if other != net)]
+        if free:
+            order.append(free[0])
+            remaining.remove(free[0])
+        else:
+            worst = max(remaining, key=lambda net: sum(near(net, o) + near(o, net) for o in remaining))
+            dropped.append(worst)
+            remaining.remove(worst)
+    return order, dropped
+
+
+def assemble(canvas, rows, ports):
+    """Rows bottom to top, with a channel of Metal2 tracks below, between and above them."""
+
+    # units left to right, rows centred on one axis
+    placed = []
+    widths = []
+    for row in rows:
+        x = 0.0
+        positions = []
+        for index, unit in enumerate(row.units):
+            if index:
+                previous = row.units[index - 1]
+                if None in (unit.kind, previous.kind):
+                    x += PASSIVE_GAP
+                else:
+                    x += TAP_GAP if "tap" in (unit.kind, previous.kind) else UNIT_GAP
+            positions.append(x - unit.box.left)
+            x += unit.width
+        placed.append(positions)
+        widths.append(x)
+    widest = max(widths)
+    placed = [[(widest - width) / 2 + x for x in positions] for positions, width in zip(placed, widths)]
+
+    def pins(index, side):
+        found = {}
+        if 0 <= index < len(rows):
+            for unit, x in zip(rows[index].units, placed[index]):
+                for left, right, _, net, pin_side in unit.pins:
+                    if pin_side == side:
+                        found.setdefault(net, []).append(x + (left + right) / 2)
+        return found
+
+    # channel index: stripes of the row below, tracks both rows share, gates of the row above
+    channels = []
+    for index in range(len(rows) + 1):
+        below, above = pins(index - 1, "up"), pins(index, "down")
+        shared, _ = order_shared(sorted(set(below) & set(above)), below, above)
+        bands = [(net, "lower") for net in sorted(set(below) - set(shared))]
+        bands += [(net, "shared") for net in shared]
+        bands += [(net, "upper") for net in sorted(set(above) - set(shared))]
+        channels.append(bands)
+
+    tracks = {}
+    baselines = []
+    y = 0.0
+    for index in range(len(rows) + 1):
+        y += CHANNEL_MARGIN
+        for net, band in channels[index]:
+            tracks.setdefault(net, []).append({"channel": index, "band": band, "y": y, "xs": []})
+            y += TRACK_PITCH
+        if index == len(rows):
+            break
+        units = rows[index].units
+        bottom = min([unit.box.bottom for unit in units] + [p[2] for u in units for p in u.pins if p[4] == "down"])
+        top = max([unit.box.top for unit in units] + [p[2] for u in units for p in u.pins if p[4] == "up"])
+        baseline = y + CHANNEL_MARGIN - bottom
+        baselines.append(baseline)
+        y = baseline + top
+
+    def track_of(net, channel, up):
+        bands = ("lower", "shared") if up else ("upper", "shared")
+        return next(t for t in tracks[net] if t["channel"] == channel and t["band"] in bands)
+
+    # units, their stubs and wells
+    labels = {}
+    for index, (row, positions, baseline) in enumerate(zip(rows, placed, baselines)):
+        for unit, x in zip(row.units, positions):
+            canvas.place(unit.cell, x, baseline, unit.mirrored)
+            for layer, shape in unit.shapes:
+                moved = shape.moved(x, baseline)
+                canvas.box(layer, moved.left, moved.bottom, moved.right, moved.top)
+            for via_x, via_y, bottom, top in unit.vias:
+                canvas.via(x + via_x, baseline + via_y, top=top, bottom=bottom)
+            for left, right, end, net, side in unit.pins:
+                up = side == "up"
+                track = track_of(net, index + 1 if up else index, up)
+                centre = x + (left + right) / 2
+                canvas.box(METAL1, x + left, baseline + end + (-0.1 if up else 0.1),
+                           x + right, track["y"] + (0.105 if up else -0.105))
+
+                # a stub from the other side that lands next to one of its own net shares its via
+                close = [other for other in track["xs"] if abs(other - centre) < 0.5]
+                if close:
+                    span = close + [centre]
+                    canvas.box(METAL1, min(span) - 0.145, track["y"] - 0.105, max(span) + 0.145, track["y"] + 0.105)
+                else:
+                    canvas.via(centre, track["y"])
+                track["xs"].append(centre)
+                labels.setdefault(net, (centre, track["y"]))
+        if row.kind == "p":
+            well = None
+            for unit, x in [(u, x) for u, x in zip(row.units, positions) if u.kind is not None]:
+                box = unit.cell.dbbox().transformed(pya.DTrans(0, unit.mirrored, pya.DVector(x, baseline)))
+                well = box if well is None else well + box
+            canvas.box(NWELL, well.left - 0.31, well.bottom - 0.31, well.right + 0.31, well.top + 0.31)
+
+    # columns at the sides join the tracks of a net that reaches more than one channel
+    middle = widest / 2
+    count = {"left": 0, "right": 0}
+    for net in sorted(tracks):
+        if len(tracks[net]) == 1:
+            continue
+        xs = [x for track in tracks[net] for x in track["xs"]]
+        side = "left" if sum(xs) / len(xs) < middle else "right"
+        offset = 1.5 + count[side] * COLUMN_PITCH
+        count[side] += 1
+        x = -offset if side == "left" else widest + offset
+        ys = [track["y"] for track in tracks[net]]
+        canvas.box(METAL1, x - COLUMN_WIDTH / 2, min(ys) - 0.3, x + COLUMN_WIDTH / 2, max(ys) + 0.3)
+        for track in tracks[net]:
+            canvas.via(x, track["y"])
+            track["xs"].append(x)
+        labels[net] = (x, (min(ys) + max(ys)) / 2)
+
+    for net_tracks in tracks.values():
+        for track in net_tracks:
+            canvas.box(METAL2, min(track["xs"]) - 0.3, track["y"] - TRACK_WIDTH / 2,
+                       max(track["xs"]) + 0.3, track["y"] + TRACK_WIDTH / 2)
+
+    # port labels sit on a stub or a column, both drawn here
+    for net in ports:
+        canvas.label(net, *labels[net])
+
+
+# cells
+
+def pump_buffer(canvas):
+    c = canvas
+    wide = 10.0
+
+    # sinks, twenty fingers in five units over two rows
+    def sinks(count):
+        units = [nmos(c, wide, 4.0, "nbias", ["vss", "out", "vss", "out", "vss"]) for _ in range(count)]
+        return [dummy(c, NMOS, wide, 4.0, "vss")] + units + [dummy(c, NMOS, wide, 4.0, "vss")]
+
+    # tail and input pair, common centroid
+    pair = [dummy(c, NMOS, wide, 8.0, "vss"), nmos(c, wide, 8.0, "nbias", ["vss", "tail"])]
+    pair += [nmos(c, wide, 1.0, "in", ["tail", "first"]), nmos(c, wide, 1.0, "minus", ["tail", "mirror"]),
+             nmos(c, wide, 1.0, "minus", ["mirror", "tail"]), nmos(c, wide, 1.0, "in", ["first", "tail"])]
+    pair += [nmos(c, wide, 8.0, "nbias", ["tail", "vss"]), dummy(c, NMOS, wide, 8.0, "vss")]
+
+    # mirror load and output device
+    loads = [dummy(c, PMOS, wide, 2.0, "vdd"), pmos(c, wide, 2.0, "mirror", ["vdd", "first"]),
+             pmos(c, wide, 2.0, "mirror", ["mirror", "vdd"]), dummy(c, PMOS, wide, 2.0, "vdd")]
+    output = pmos(c, wide, 0.5, "first", ["vdd", "out"] * 6 + ["vdd"])
+    loads += [dummy(c, PMOS, wide, 0.5, "vdd"), output, dummy(c, PMOS, wide, 0.5, "vdd")]
+
+    # miller compensation, the resistor beside the loads so that both its ends stay local
+    loads = prow(c, loads)
+    loads.units.append(rppd(c, 1.0, 20.0, "first", "zero"))
+
+    rows = [nrow(c, sinks(3)), nrow(c, sinks(2)), nrow(c, pair), loads, passive_row([cmim(c, 24.0, 24.0, "zero", "out")])]
+    assemble(c, rows, ["in", "minus", "out", "nbias", "vdd", "vss"])
+
+
+def charge_pump(canvas):
+    c = canvas
+    legs = range(1, 6)
+
+    # bias mirror from ibias, with the feed and the cascode bias source
+    bias = mirror_rows(c, NMOS, 10.0, 8.0, "nbias", "vss", [("nbias", 5), ("feed", 5), ("pcas", 1)], 1)
+
+    # down mirror: diode group and five legs, 2 um fingers
+    down = mirror_rows(c, NMOS, 2.0, 20.0, "ndown", "vss",
+                       [("ndiode", 10)] + [("dleg%d" % leg, 5) for leg in legs], 7)
+
+    # up mirror: diode group, feed and five legs, 5 um fingers
+    up = mirror_rows(c, PMOS, 5.0, 4.0, "pbias", "vdd",
+                     [("pdiode", 10), ("pfeed", 10)] + [("uleg%d" % leg, 5) for leg in legs], 3)
+
+    # nmos cascodes with the down switches between legs 2 and 3, then band select
+    switches = [nmos(c, 2.0, 0.13, "dn", ["dsum", "out"]), nmos(c, 1.0, 0.13, "dnb", ["out", "out"]),
+                nmos(c, 1.0, 0.13, "dn", ["dummy", "dummy"]), nmos(c, 2.0, 0.13, "dnb", ["dsum", "dummy"])]
+    cascodes = [nmos(c, 5.0, 0.5, "ncas5" if leg == 5 else "ncas", ["dleg%d" % leg, "dsum"]) for leg in legs]
+    lower = [nmos(c, 5.0, 0.5, "ncas", ["ndiode", "ndown", "ndiode"]), nmos(c, 10.0, 0.5, "ncas", ["feed", "pbias"])]
+    lower += cascodes[:2] + switches + cascodes[2:]
+    lower += [nmos(c, 1.0, 8.0, "ncas", ["vss", "ncas"])]
+    lower += [nmos(c, 0.3, 0.13, "band", ["vss", "bandb"]), nmos(c, 0.5, 0.13, "bandb", ["pcas", "pcas5"]),
+              nmos(c, 0.5, 0.13, "bandb", ["ncas", "ncas5"]), nmos(c, 0.5, 0.13, "band", ["vss", "ncas5"])]
+
+    # pmos cascodes with the up switches between legs 2 and 3, then band select
+    switches = [pmos(c, 2.0, 0.13, "upb", ["usum", "out"]), pmos(c, 1.0, 0.13, "up", ["out", "out"]),
+                pmos(c, 1.0, 0.13, "upb", ["dummy", "dummy"]), pmos(c, 2.0, 0.13, "up", ["usum", "dummy"])]
+    cascodes = [pmos(c, 10.0, 0.5, "pcas5" if leg == 5 else "pcas", ["uleg%d" % leg, "usum"]) for leg in legs]
+    upper = [pmos(c, 10.0, 0.5, "pcas", ["pdiode", "pbias", "pdiode"]), pmos(c, 10.0, 0.5, "pcas", ["pfeed", "ndown", "pfeed"])]
+    upper += cascodes[:2] + switches + cascodes[2:]
+    upper += [pmos(c, 2.0, 2.0, "pcas", ["vdd", "pcas"]), pmos(c, 2.0, 2.0, "pcas", ["vdd", "ncas"])]
+    upper += [pmos(c, 0.5, 0.13, "band", ["vdd", "bandb"]), pmos(c, 0.5, 0.13, "band", ["pcas", "pcas5"]),
+              pmos(c, 0.5, 0.13, "bandb", ["vdd", "pcas5"]), pmos(c, 0.5, 0.13, "band", ["ncas", "ncas5"])]
+
+    # bias link from the pin and the dummy node reservoir
+    passive = [rppd(c, 2.0, 0.5, "ibias", "nbias"), cmim(c, 26.0, 26.0, "dummy", "vss")]
+
+    rows = bias + down + [nrow(c, lower), prow(c, upper, flipped=True)] + up + [passive_row(passive)]
+    assemble(c, rows, ["up", "upb", "dn", "dnb", "band", "ibias", "nbias", "out", "dummy", "vdd", "vss"])
+
+
+CELLS = {"pump_buffer": pump_buffer, "charge_pump": charge_pump}
+
+
+def picture(gds, png, width=600, height=600):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+def main():
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    folder = os.path.join(root, "build", "gds")
+    arguments = sys.argv[1:]
+    pictures = "--pictures" in arguments
+    names = [name for name in arguments if name != "--pictures"] or list(CELLS)
+    for name in names:
+        canvas = Canvas(name)
+        CELLS[name](canvas)
+        canvas.write(folder)
+        if pictures:
+            picture(os.path.join(folder, name + ".gds"), os.path.join(root, "doc", name + "_layout.png"))
+
+
+if __name__ == "__main__":
+    main()
