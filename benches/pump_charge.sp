@@ -8,11 +8,13 @@ net pump charge a reference cycle with ref and fb in phase
 .csparam tref = {tref}
 .csparam tfirst = {tfirst}
 .csparam icp = {icp}
+.csparam half = {vdd/2}
 
 .include $ROOT/circuits/pfd.spice
 .include $ROOT/circuits/charge_pump.spice
 .include $ROOT/circuits/pump_buffer.spice
 .include $ROOT/circuits/loop_filter.spice
+.include $ROOT/circuits/divider.spice
 
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1
@@ -25,12 +27,16 @@ ibias vdd_bias ibias 10u
 rbias vdd_bias ibias 1meg
 vband band 0 {band*vdd}
 
-* reference and feedback in phase
+venable enable 0 pwl(0 0 1n 0 1.08n {vdd})
+
+* reference, placed on fb by the first run
 vref ref_src 0 pulse(0 {vdd} {tfirst} 80p 80p {tref/2-80p} {tref})
 rref ref_src ref 200
-vfb fb_src 0 pulse(0 {vdd} {tfirst} 80p 80p {tref/2-80p} {tref})
-rfb fb_src fb 200
-venable enable 0 pwl(0 0 1n 0 1.08n {vdd})
+
+* fb from the divider's own output chain, clocked at eight times the reference
+vclock clock_src 0 pulse(0 {vdd} 0.3n 40p 40p {tref/16-40p} {tref/8})
+rclock clock_src tap 200
+xdivider tap enable fb early late vdd vss divider
 
 * vctrl held by the bench
 vhold vctrl 0 {vin}
@@ -42,16 +48,40 @@ xbuffer vctrl dummy dummy nbias vdd vss pump_buffer
 * the filter is enabled from the operating point, so c1 starts charged to vctrl and draws no charge in the window
 xfilter vctrl vdd vdd vss loop_filter
 
+* wire loads of the top level, and the lock detector's inputs
+cw_up up vss 8f
+cw_upb upb vss 8f
+cw_dn dn vss 8f
+cw_dnb dnb vss 8f
+cw_dummy dummy vss 8f
+cw_nbias nbias vss 15f
+cw_tap tap vss 6f
+cw_fb fb vss 12f
+cdetector_fb fb vss 2f
+cdetector_early early vss 2f
+cdetector_late late vss 2f
+
+.ic v(xdivider.q0)=0 v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.q3)=0
+
 .control
 set num_threads=1
-save vhold#branch
+save vhold#branch ref fb
 
-* the bias starts at its operating point, so one whole cycle after two is settled
-* the reset pulse moves by several ps with the time step, so the step is held at 0.5 ps
+* find the first rising edge of fb and move ref onto it
+tran 2p 5n 0 2p
+meas tran fb_first when v(fb)=$&half rise=1 from=1.5n
+meas tran ref_first when v(ref)=$&half rise=1
+setplot const
+let delay = tfirst + tran1.fb_first - tran1.ref_first
+alterparam tfirst = $&delay
+
+* the bias starts at its operating point, so the second cycle is already settled
 * a positive offset is net up charge, which the loop cancels by letting fb lead ref
-let t_start = tfirst + 1.5*tref
-let t_stop = tfirst + 2.5*tref
+let t_start = tran1.fb_first + 0.5*tref
+let t_stop = tran1.fb_first + 1.5*tref
+let t_end = t_stop + 0.2n
 let offsets = vector(3)
+let phases = vector(3)
 let levels = vector(3)
 let levels[0] = 0.4
 let levels[1] = 0.6
@@ -61,23 +91,32 @@ while index < 3
   let level = levels[index]
   alterparam vin = $&level
   reset
-  tran 0.5p $&t_stop 0 0.5p
+  tran 1p $&t_end 0 1p
   let charge = 0
+  let ref_edge = 0
+  let fb_edge = 0
   meas tran charge integ vhold#branch from=$&t_start to=$&t_stop
+  meas tran ref_edge when v(ref)=$&half rise=1 from=$&t_start
+  meas tran fb_edge when v(fb)=$&half rise=1 from=$&t_start
   if charge = 0
     echo "error: no charge integral at vctrl = $&level"
     let offsets[index] = 1e6
   else
     let offsets[index] = charge / icp * 1e12
   end
+  let phases[index] = (fb_edge - ref_edge) * 1e12
   let index = index + 1
 end
 
 let worst = 0
+let worst_phase = 0
 let index = 0
 while index < 3
   if abs(offsets[index]) > abs(worst)
     let worst = offsets[index]
+  end
+  if abs(phases[index]) > abs(worst_phase)
+    let worst_phase = phases[index]
   end
   let index = index + 1
 end
@@ -86,10 +125,12 @@ let offset_ps = worst
 let offset_0v40_ps = offsets[0]
 let offset_0v60_ps = offsets[1]
 let offset_0v80_ps = offsets[2]
+let phase_error_ps = worst_phase
 echo "offset_ps = $&offset_ps"
 echo "offset_0v40_ps = $&offset_0v40_ps"
 echo "offset_0v60_ps = $&offset_0v60_ps"
 echo "offset_0v80_ps = $&offset_0v80_ps"
+echo "phase_error_ps = $&phase_error_ps"
 .endc
 
 .end
