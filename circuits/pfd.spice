@@ -23,8 +23,8 @@ xmp_usk up_s up_a vdd vdd sg13_lv_pmos w=0.15u l=0.5u     ; weak keeper
 xmn_usk up_s up_a vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * ref flip-flop: make-before-break drivers
-* up_a to up_d5 form one inverter chain, and either switch of a pair turns on when a chain
-* tap falls at its own nand, so the on-edges of the two switches come from equal inverters
+* up_a to up_d5 is one inverter chain, and either switch of a pair turns on when a tap falls at its nand
+* and off when a later tap rises, so the pair overlaps at both edges and both on-edges come from equal inverters
 xmp_ud2 up_d2 up_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; sized as xmp_ua, so the taps match
 xmn_ud2 up_d2 up_a vss vss sg13_lv_nmos w=1.25u l=0.13u
 xmp_ud3 up_d3 up_d2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
@@ -75,8 +75,8 @@ xmp_dsk dn_s dn_a vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xmn_dsk dn_s dn_a vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * fb flip-flop: make-before-break drivers
-* dn_a to dn_d5 form one inverter chain, and either switch of a pair turns on when a chain
-* tap falls at its own nand, so the on-edges of the two switches come from equal inverters
+* dn_a to dn_d5 is one inverter chain, and either switch of a pair turns on when a tap falls at its nand
+* and off when a later tap rises, so the pair overlaps at both edges and both on-edges come from equal inverters
 xmp_dd2 dn_d2 dn_a vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; sized as xmp_da, so the taps match
 xmn_dd2 dn_d2 dn_a vss vss sg13_lv_nmos w=1.25u l=0.13u
 xmp_dd3 dn_d3 dn_d2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
