@@ -49,7 +49,6 @@ ccheck check 0 1p
 
 .control
 set num_threads=1
-save clk_out vdd band
 
 * vectors made before the first analysis live in the const plot and outlast every tran
 let points = vector(4)
@@ -103,14 +102,17 @@ if found > 0
   op
 
   * rppd thermal noise against 4kTR at 1 MHz, 27 C and the typical sheet resistance
+  * the spectrum is the plot made just before the integrated one, whatever their numbers
   noise v(check) vcheck dec 10 1e5 1e7
-  let check_density = noise1.onoise_spectrum[10]^2
+  setplot previous
+  let check_density = onoise_spectrum[10]^2
   let rppd_noise_ratio = check_density/(4*1.380649e-23*(273.15 + 27)*r_check)
   echo "rppd_noise_ratio = $&rppd_noise_ratio"
 
   * current noise of the stage in mid transition, a 1 ohm transresistance
   noise v(sense_out) vin dec 10 1e5 1e7
-  let current_density = noise3.onoise_spectrum[10]^2
+  setplot previous
+  let current_density = onoise_spectrum[10]^2
 
   * starving current with the input low, so that only the pmos side conducts
   alter vin dc = 0

@@ -53,6 +53,11 @@ xmn_en_floor floor_low enable vss vss sg13_lv_nmos w=2u l=0.13u
 xmp_floor floor floor vdd vdd sg13_lv_pmos w=6u l=1u ng=2
 xmp_floor_copy nmirror floor vdd vdd sg13_lv_pmos w=4.5u l=1u ng=2    ; 3 uA, 10 to 25% of the mirror current at target
 
+* keeper
+* Below about 0.3 V of vctrl both sides of vco_amp are off and would leave drive floating.
+* 0.13 uA holds xmp_vi off there and costs the amplifier about 1 mV of offset.
+xmp_keep drive floor vdd vdd sg13_lv_pmos w=0.2u l=1u
+
 * expanding mirror
 * The ring's frequency grows as about the 0.6 power of its current. The degenerated
 * diode makes the copy grow faster than linearly, (1 + rs sqrt(k i))^2 times its input,

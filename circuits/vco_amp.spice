@@ -12,15 +12,15 @@ xmi2 side_b in tail vss sg13_lv_nmos w=8u l=1u ng=2
 * mirrors to the output
 * Every side folds back through a mirror, so out swings to within 0.1 V of either rail
 * whatever in is, and the current keeps rising up to in = vdd.
-xmp_a side_a side_a vdd vdd sg13_lv_pmos w=3u l=1u
-xmp_a_copy out side_a vdd vdd sg13_lv_pmos w=3u l=1u
-xmp_b side_b side_b vdd vdd sg13_lv_pmos w=3u l=1u
-xmp_b_copy fold side_b vdd vdd sg13_lv_pmos w=3u l=1u
+xmp_a side_a side_a vdd vdd sg13_lv_pmos w=6u l=1u
+xmp_a_copy out side_a vdd vdd sg13_lv_pmos w=6u l=1u
+xmp_b side_b side_b vdd vdd sg13_lv_pmos w=6u l=1u
+xmp_b_copy fold side_b vdd vdd sg13_lv_pmos w=6u l=1u
 xmn_fold fold fold vss vss sg13_lv_nmos w=2u l=1u
 xmn_fold_copy out fold vss vss sg13_lv_nmos w=2u l=1u
 
 * miller compensation across the V-to-I device it drives, whose drain is minus
-xrz out zero vss rppd w=0.5u l=19u b=0    ; 10k, near 1/gm of the V-to-I device, so the zero stays out of the right half plane
+xrz out zero vss rppd w=0.5u l=38u b=0    ; 20k, above 1/gm of the V-to-I device at its least current, so the zero stays out of the right half plane
 xcc zero minus cap_cmim w=12u l=12u
 
 .ends vco_amp
