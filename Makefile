@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
-DRAWN := pump_buffer charge_pump
+DRAWN := pump_buffer charge_pump vco vco_amp
 
 .PHONY: all loop build layout test measure-test logic-test signoff startup clean
 

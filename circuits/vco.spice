@@ -23,10 +23,6 @@ xmn_stop out stop vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_load load out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn_load load out vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* wire-load estimates
-c_psrc psrc vdd 0.5f
-c_nsrc nsrc vss 0.5f
-
 .ends vco_stage
 
 
@@ -37,13 +33,13 @@ xmp_bandb band_b band vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn_bandb band_b band vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * vctrl to current
-* vco_amp drives xmp_vi until sense equals vctrl, so xmp_vi carries (vctrl - 0.28 vdd)/16.4k
+* vco_amp drives xmp_vi until sense equals vctrl, so xmp_vi carries (vctrl - 0.28 vdd)/14.4k
 * with no threshold in it. The 0.28 vdd offset lowers the current as vdd rises, as the ring needs.
 xmp_vi sense drive vdd vdd sg13_lv_pmos w=12u l=1u ng=4    ; wide for low vsg, keeps saturation at vctrl = 0.80 V and vdd = 1.08 V
-xr_low sense low vss rppd w=0.5u l=44u b=0    ; 22.8k
+xr_low sense low vss rppd w=0.5u l=38.8u b=0    ; 20.1k
 xmn_en_vi low enable vss vss sg13_lv_nmos w=2u l=0.13u    ; below the resistor, so its drop stays a few mV
-xr_high1 vdd high vss rppd w=0.5u l=57u b=0    ; 58.5k in two, sets the offset at 0.28 vdd
-xr_high2 high sense vss rppd w=0.5u l=57u b=0
+xr_high1 vdd high vss rppd w=0.5u l=49.8u b=0    ; 51.5k in two, sets the offset at 0.28 vdd
+xr_high2 high sense vss rppd w=0.5u l=49.8u b=0
 xmp_vi_copy nmirror drive vdd vdd sg13_lv_pmos w=14u l=1u ng=2    ; ratio 1.17, 1 um long as its drain voltage follows vdd
 
 * floor current from nbias
@@ -116,19 +112,5 @@ xmp_buf3 tap buf2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xmn_buf3 tap buf2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xmp_buf4 clk_out tap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xmn_buf4 clk_out tap vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-
-* wire-load estimates
-* stages in a loop of two rows, every ring wire padded to one stage height, about 20 um
-c_ring1 ring1 vss 2f
-c_ring2 ring2 vss 2f
-c_ring3 ring3 vss 2f
-c_ring4 ring4 vss 2f
-c_ring5 ring5 vss 2f
-c_drive drive vss 2f
-c_sense sense vss 2f
-c_pgate pgate vss 3f
-c_ngate ngate vss 3f
-c_tap tap vss 3f
-c_clk clk_out vss 7f
 
 .ends vco

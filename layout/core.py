@@ -14,6 +14,7 @@ METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
 NWELL = (31, 0)
+PSD = (14, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
 
@@ -474,7 +475,353 @@ def charge_pump(canvas):
     assemble(c, rows, ["up", "upb", "dn", "dnb", "band", "ibias", "nbias", "out", "dummy", "vdd", "vss"])
 
 
-CELLS = {"pump_buffer": pump_buffer, "charge_pump": charge_pump}
+def vco_amp(canvas):
+    c = canvas
+    wide = 10.0
+
+    # tail, four units from nbias
+    tails = [nmos(c, wide, 8.0, "nbias", ["vss", "tail"]) for _ in range(4)]
+    tails = [dummy(c, NMOS, wide, 8.0, "vss")] + tails + [dummy(c, NMOS, wide, 8.0, "vss")]
+
+    # input pair, common centroid, and the folding mirror
+    pair = [dummy(c, NMOS, 4.0, 1.0, "vss"),
+            nmos(c, 4.0, 1.0, "minus", ["tail", "side_a"]), nmos(c, 4.0, 1.0, "in", ["tail", "side_b"]),
+            nmos(c, 4.0, 1.0, "in", ["side_b", "tail"]), nmos(c, 4.0, 1.0, "minus", ["side_a", "tail"]),
+            dummy(c, NMOS, 4.0, 1.0, "vss")]
+    pair += [dummy(c, NMOS, 2.0, 1.0, "vss"), nmos(c, 2.0, 1.0, "fold", ["vss", "fold"]),
+             nmos(c, 2.0, 1.0, "fold", ["out", "vss"]), dummy(c, NMOS, 2.0, 1.0, "vss")]
+
+    # pmos mirrors, each diode beside its copy
+    loads = [dummy(c, PMOS, 6.0, 1.0, "vdd"),
+             pmos(c, 6.0, 1.0, "side_a", ["vdd", "side_a"]), pmos(c, 6.0, 1.0, "side_a", ["out", "vdd"]),
+             pmos(c, 6.0, 1.0, "side_b", ["vdd", "fold"]), pmos(c, 6.0, 1.0, "side_b", ["side_b", "vdd"]),
+             dummy(c, PMOS, 6.0, 1.0, "vdd")]
+    loads = prow(c, loads)
+    loads.units.append(rppd(c, 0.5, 38.0, "out", "zero"))
+
+    rows = [nrow(c, tails), nrow(c, pair), loads, passive_row([cmim(c, 12.0, 12.0, "zero", "minus")])]
+    assemble(c, rows, ["in", "minus", "out", "nbias", "vdd", "vss"])
+
+
+def subcanvas(canvas, name):
+    """A cell of its own in the same layout, for a block that is placed more than once."""
+    sub = Canvas.__new__(Canvas)
+    sub.layout = canvas.layout
+    sub.top = canvas.layout.create_cell(name)
+    sub.name = name
+    sub.cache = canvas.cache
+    return sub
+
+
+def take_labels(canvas, nets):
+    """Where assemble labelled each of nets, on its own Metal2, with those labels removed."""
+    layer = canvas.layout.layer(*METAL1_LABEL)
+    tracks = [s.dbbox() for s in canvas.top.shapes(canvas.layout.layer(*METAL2)).each()]
+    found = {}
+    for shape in list(canvas.top.shapes(layer).each()):
+        name = shape.text.string
+        if name not in nets:
+            continue
+        x, y = shape.text.x * canvas.layout.dbu, shape.text.y * canvas.layout.dbu
+        point = pya.DPoint(x, y)
+        if not any(track.contains(point) for track in tracks):
+            # a column: the end of one of its own tracks
+            ends = [track for track in tracks
+                    if abs(track.left - (x - 0.3)) < 1e-3 or abs(track.right - (x + 0.3)) < 1e-3]
+            point = pya.DPoint(x, ends[0].center().y)
+        found[name] = point
+        canvas.top.shapes(layer).erase(shape)
+    return found
+
+
+def put(canvas, unit, x, y):
+    """A unit with its gate strap and contacts, its baseline at y."""
+    canvas.place(unit.cell, x, y, unit.mirrored)
+    for layer, shape in unit.shapes:
+        moved = shape.moved(x, y)
+        canvas.box(layer, moved.left, moved.bottom, moved.right, moved.top)
+    for via_x, via_y, bottom, top in unit.vias:
+        canvas.via(x + via_x, y + via_y, top=top, bottom=bottom)
+    return {(net, index): (x + (left + right) / 2, y + end)
+            for index, (left, right, end, net, _) in enumerate(unit.pins)}
+
+
+def vco_stage(canvas):
+    """One delay stage drawn by hand, legs outside and the inverter in the middle.
+
+    in and out meet at the middle of the cell, so the ring wires stay short. Legs tie their
+    sources to Metal2 rails and their drains to Metal1 bars at the inverter's side.
+    """
+    c = canvas
+    nlegs = nmos(c, 1.1, 0.13, "ngate", ["vss", "nsrc"] * 4 + ["vss"])
+    nband = nmos(c, 1.1, 0.13, "nband", ["vss", "nsrc", "vss"])
+    ninv = nmos(c, 1.0, 0.13, "in", ["nsrc", "out", "nsrc"]).flipped()
+    nstop = nmos(c, 0.5, 0.13, "stop", ["vss", "out"]).flipped()
+    nload = nmos(c, 0.3, 0.13, "out", ["vss", "load"]).flipped()
+    pinv = pmos(c, 2.25, 0.13, "in", ["psrc", "out", "psrc"])
+    pload = pmos(c, 0.6, 0.13, "out", ["vdd", "load"])
+    plegs = pmos(c, 2.7, 0.13, "pgate", ["vdd", "psrc"] * 4 + ["vdd"]).flipped()
+    pband = pmos(c, 2.7, 0.13, "pband", ["vdd", "psrc", "vdd"]).flipped()
+
+    # baselines, bottom to top
+    legs_n, inverter_n, inverter_p, legs_p = 0.6, 3.8, 5.8, 11.75
+    pins = {}
+    for unit, x, y in ((nlegs, -1.5, legs_n), (nband, 3.4, legs_n), (ninv, 0.0, inverter_n), (nstop, -1.6, inverter_n),
+                       (nload, 2.0, inverter_n), (pinv, 0.0, inverter_p), (pload, 2.0, inverter_p),
+                       (plegs, -1.5, legs_p), (pband, 3.4, legs_p)):
+        for (net, index), point in put(c, unit, x, y).items():
+            pins.setdefault((id(unit), net), []).append(point)
+
+    def stripes(unit, net):
+        return [point for point in pins[(id(unit), net)]]
+
+    def via(x, y, pad=False):
+        c.via(x, y)
+        if pad:
+            c.box(METAL1, x - 0.13, y - 0.22, x + 0.13, y + 0.22)
+
+    # leg drains to Metal1 bars beside the inverter
+    for unit in (nlegs, nband):
+        for x, top in stripes(unit, "nsrc"):
+            c.box(METAL1, x - 0.08, top - 0.1, x + 0.08, 2.4)
+    for x, bottom in stripes(ninv, "nsrc"):
+        c.box(METAL1, x - 0.08, 2.2, x + 0.08, bottom + 0.1)
+    c.box(METAL1, -1.0, 2.2, 4.22, 2.4)
+    for unit in (plegs, pband):
+        for x, bottom in stripes(unit, "psrc"):
+            c.box(METAL1, x - 0.08, 8.55, x + 0.08, bottom + 0.1)
+    for x, top in stripes(pinv, "psrc"):
+        c.box(METAL1, x - 0.08, top - 0.1, x + 0.08, 8.75)
+    c.box(METAL1, -1.0, 8.55, 4.22, 8.75)
+
+    # leg sources to Metal2 rails, with the ties at the left
+    for unit in (nlegs, nband):
+        for x, _ in stripes(unit, "vss"):
+            via(x, 1.15)
+    c.box(METAL2, -2.75, 1.0, 4.8, 1.3)
+    for unit in (plegs, pband):
+        for x, _ in stripes(unit, "vdd"):
+            via(x, 10.35)
+    c.box(METAL2, -2.9, 10.2, 4.8, 10.5)
+    ptap = tap(c, "n", 1.1, "vss")
+    c.place(ptap.cell, -3.2, legs_n)
+    via(-2.81, legs_n + 0.55)
+    ntap = tap(c, "p", 2.7, "vdd")
+    c.place(ntap.cell, -3.4, legs_p - 2.7)
+    via(-2.9, 10.35)
+    c.box(METAL2, -3.05, 10.2, -2.75, 10.5)
+    c.box(NWELL, -3.75, 5.49, 5.05, 12.1)
+    c.box(PSD, -1.68, legs_p - 3.0, 4.9, legs_p + 0.3)
+
+    # out: inverter drains on Metal2, the stop device's drain beside it, the load gates by Metal1
+    (x_out_p, _), = stripes(pinv, "out")
+    (x_out_n, _), = stripes(ninv, "out")
+    via(x_out_p, 6.2)
+    via(x_out_n, 3.35)
+    c.box(METAL2, x_out_p - 0.1, 3.25, x_out_p + 0.1, 6.3)
+    (x_stop, _), = stripes(nstop, "out")
+    via(x_stop, 3.55, True)
+    c.box(METAL2, x_stop - 0.1, 3.45, x_out_p + 0.1, 3.65)
+    c.box(METAL1, 2.275, 4.05, 2.435, 5.55)
+    c.box(METAL1, 1.3, 4.67, 2.435, 4.93)
+    via(1.45, 4.8)
+    c.box(METAL2, x_out_p - 0.1, 4.7, 1.6, 4.9)
+
+    # in: both inverter gates joined at their left ends
+    c.box(METAL1, 0.275, 4.05, 0.435, 5.55)
+    c.box(METAL1, -0.6, 4.67, 0.435, 4.93)
+    via(-0.45, 4.8)
+
+    # load: the dummy buffer input's drains
+    (x_load_n, _), = stripes(nload, "load")
+    (x_load_p, _), = stripes(pload, "load")
+    via(x_load_n, 3.65, True)
+    via(x_load_p, 6.1, True)
+    c.box(METAL2, x_load_n - 0.1, 3.55, x_load_n + 0.1, 6.2)
+    (x_vss_n, _), = stripes(nload, "vss")
+    via(x_vss_n, 3.65, True)
+    c.box(METAL2, x_vss_n - 0.1, 1.0, x_vss_n + 0.1, 3.75)
+    (x_vss_stop, _), = stripes(nstop, "vss")
+    via(x_vss_stop, 3.55, True)
+    c.box(METAL2, x_vss_stop - 0.1, 1.0, x_vss_stop + 0.1, 3.65)
+    (x_vdd_p, _), = stripes(pload, "vdd")
+    via(x_vdd_p, 6.1, True)
+    c.box(METAL2, x_vdd_p - 0.1, 6.0, x_vdd_p + 0.1, 10.5)
+
+    # gate ports
+    ports = {"in": (-0.45, 4.8), "out": (x_out_p, 4.8), "load": (x_load_n, 4.8),
+             "vdd": (-1.0, 10.35), "vss": (-2.0, 1.15)}
+    for net, unit, y in (("stop", nstop, inverter_n + 0.33), ("ngate", nlegs, legs_n - 0.33),
+                         ("nband", nband, legs_n - 0.33), ("pgate", plegs, legs_p + 0.33),
+                         ("pband", pband, legs_p + 0.33)):
+        (x, _), = [p for p in pins[(id(unit), net)]]
+        via(x, y)
+        c.box(METAL1, x - 0.25, y - 0.1, x + 0.25, y + 0.1)
+        ports[net] = (x, y)
+    for x, y in ports.values():
+        c.box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    return {net: pya.DPoint(x, y) for net, (x, y) in ports.items()}
+
+
+def vco(canvas):
+    c = canvas
+
+    # bias and enable inverter
+    lower = [nmos(c, 10.0, 8.0, "nbias", ["floor_low", "floor"]), nmos(c, 10.0, 8.0, "nbias", ["floor", "floor_low"]),
+             nmos(c, 2.0, 0.13, "enable", ["vss", "floor_low"]), nmos(c, 2.0, 0.13, "enable", ["vss", "low"]),
+             nmos(c, 4.8, 1.0, "nmirror", ["degen", "nmirror"]), nmos(c, 4.8, 1.0, "nmirror", ["vss", "pgate"]),
+             nmos(c, 1.1, 0.13, "ngate", ["vss", "ngate", "vss"]), nmos(c, 1.0, 0.13, "enable_b", ["vss", "ngate"]),
+             nmos(c, 0.5, 0.13, "band", ["pgate", "pband"]), nmos(c, 0.5, 0.13, "band", ["ngate", "nband"]),
+             nmos(c, 0.5, 0.13, "band_b", ["vss", "nband"]), nmos(c, 0.3, 0.13, "band", ["vss", "band_b"]),
+             nmos(c, 0.3, 0.13, "enable", ["vss", "enable_b"])]
+    upper = [pmos(c, 3.0, 1.0, "drive", ["vdd", "sense"] * 2 + ["vdd"]), pmos(c, 7.0, 1.0, "drive", ["vdd", "nmirror", "vdd"]),
+             pmos(c, 3.0, 1.0, "floor", ["vdd", "floor", "vdd"]), pmos(c, 2.25, 1.0, "floor", ["vdd", "nmirror", "vdd"]),
+             pmos(c, 0.2, 1.0, "floor", ["vdd", "drive"]),
+             pmos(c, 2.7, 0.13, "pgate", ["vdd", "pgate", "vdd"]), pmos(c, 2.7, 0.13, "pgate", ["vdd", "ngate", "vdd"]),
+             pmos(c, 1.0, 0.13, "enable", ["vdd", "drive"]), pmos(c, 1.0, 0.13, "enable", ["vdd", "floor"]),
+             pmos(c, 1.0, 0.13, "enable", ["vdd", "pgate"]), pmos(c, 1.0, 0.13, "band_b", ["pgate", "pband"]),
+             pmos(c, 0.5, 0.13, "band", ["vdd", "pband"]), pmos(c, 1.0, 0.13, "band_b", ["ngate", "nband"]),
+             pmos(c, 0.6, 0.13, "band", ["vdd", "band_b"]), pmos(c, 0.6, 0.13, "enable", ["vdd", "enable_b"])]
+
+    # the offset divider and the input resistor side by side, all 0.5 um wide
+    resistors = [rppd(c, 0.5, 49.8, "vdd", "high"), rppd(c, 0.5, 38.8, "low", "sense"),
+                 rppd(c, 0.5, 49.8, "sense", "high"), rppd(c, 0.5, 5.6, "vss", "degen")]
+
+    ports = ["drive", "sense", "band", "enable", "nbias", "vdd", "vss"]
+    inner = ["pgate", "ngate", "pband", "nband", "enable_b"]
+    assemble(c, [nrow(c, lower), prow(c, upper, flipped=True), passive_row(resistors)], ports + inner)
+    bias = take_labels(c, inner + ["vdd", "vss"])
+    for net in ("vdd", "vss"):
+        point = bias[net]
+        c.label(net, point.x, point.y)
+    block = c.top.dbbox()
+
+    # ring: five stages in a row, folded so that no wire spans more than two stages, and
+    # the output buffer beside stage 5, which drives it
+    stage = subcanvas(c, "vco_stage")
+    pins = vco_stage(stage)
+    box = stage.top.dbbox()
+    pitch = round(box.width() + 1.2, 1)
+    row = round(block.top + 12.0 - box.bottom, 1)
+    order = [3, 2, 4, 1, 5]
+    spots = {}
+    for position, index in enumerate(order):
+        trans = pya.DTrans(0, False, pya.DVector(round(position * pitch - box.left, 2), row))
+        c.top.insert(pya.DCellInstArray(stage.top.cell_index(), trans))
+        spots[index] = {net: trans * point for net, point in pins.items()}
+
+    buffer = subcanvas(c, "vco_buffer")
+    lower = [nmos(buffer, 0.75, 0.13, "buf1", ["vss", "buf2"]), nmos(buffer, 1.0, 0.13, "buf2", ["vss", "tap", "vss"]),
+             nmos(buffer, 1.5, 0.13, "tap", ["vss", "clk_out"] * 2 + ["vss"])]
+    upper = [pmos(buffer, 1.5, 0.13, "buf1", ["vdd", "buf2"]), pmos(buffer, 2.0, 0.13, "buf2", ["vdd", "tap", "vdd"]),
+             pmos(buffer, 3.0, 0.13, "tap", ["vdd", "clk_out"] * 2 + ["vdd"])]
+    outputs = ["buf1", "tap", "clk_out", "vdd", "vss"]
+    assemble(buffer, [nrow(buffer, lower), prow(buffer, upper, flipped=True)], outputs)
+    buffer_pins = take_labels(buffer, outputs)
+    buffer_box = buffer.top.dbbox()
+    trans = pya.DTrans(0, False, pya.DVector(round(5 * pitch - box.left - buffer_box.left + 1.0, 2),
+                                             round(row + box.center().y - buffer_box.center().y, 2)))
+    c.top.insert(pya.DCellInstArray(buffer.top.cell_index(), trans))
+    spots["buffer"] = {net: trans * point for net, point in buffer_pins.items()}
+    for net in ("tap", "clk_out"):
+        point = spots["buffer"][net]
+        c.via(point.x, point.y)
+        c.label(net, point.x, point.y)
+
+    # stage nets to Metal4 buses above and below the row and to feeds over the bias,
+    # joined at the left by one Metal3 link a net
+    drops = []
+    strips = []
+
+    def drop(point, y, net):
+        c.via(point.x, point.y, top="Metal3", bottom="Metal2")
+        c.box(METAL3, point.x - 0.15, min(point.y, y) - 0.15, point.x + 0.15, max(point.y, y) + 0.15)
+        c.via(point.x, y, top="Metal4", bottom="Metal3")
+        drops.append((point.x, min(point.y, y), max(point.y, y), net))
+
+    top = row + box.top
+    bottom = row + box.bottom
+    taps = {}
+    for index in range(1, 6):
+        for net in ("pgate", "pband", "vdd"):
+            taps.setdefault((net, "above"), []).append(spots[index][net])
+        for net in ("ngate", "nband", "vss"):
+            taps.setdefault((net, "below"), []).append(spots[index][net])
+        taps.setdefault(("enable_b" if index == 1 else "vss", "below"), []).append(spots[index]["stop"])
+    taps.setdefault(("vdd", "above"), []).append(spots["buffer"]["vdd"])
+    taps.setdefault(("vss", "below"), []).append(spots["buffer"]["vss"])
+    nets = ["pgate", "pband", "ngate", "nband", "vdd", "vss", "enable_b"]
+    for net in nets:
+        taps.setdefault((net, "feed"), []).append(bias[net])
+
+    slots = {}
+    for level in ("above", "below", "feed"):
+        for net in nets:
+            if (net, level) in taps:
+                slots[(net, level)] = len([key for key in slots if key[1] == level])
+    levels = {"above": lambda slot: top + 1.5 + slot * 0.6,
+              "below": lambda slot: bottom - 1.5 - slot * 0.6,
+              "feed": lambda slot: block.top + 2.0 + slot * 0.6}
+
+    link = min(point.x for points in taps.values() for point in points) - 3.0
+    for count, net in enumerate(nets):
+        x = link - count * 0.6
+        ys = []
+        for level in ("above", "below", "feed"):
+            points = taps.get((net, level))
+            if not points:
+                continue
+            y = levels[level](slots[(net, level)])
+            for point in points:
+                drop(point, y, net)
+            strip = pya.DBox(x - 0.15, y - 0.15, max(p.x for p in points) + 0.15, y + 0.15)
+            c.box(METAL4, strip.left, strip.bottom, strip.right, strip.top)
+            strips.append((strip, net))
+            c.via(x, y, top="Metal4", bottom="Metal3")
+            ys.append(y)
+        c.box(METAL3, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+
+    # ring wires, each on its own Metal4 track over the stages and padded to the longest
+    wires = []
+    for index in range(1, 6):
+        start, end = spots[index]["out"], spots[index % 5 + 1]["in"]
+        y = start.y + 0.8 + 1.0 * (index - 1)
+        wires.append((start, end, y, abs(start.x - end.x) + abs(start.y - y) + abs(end.y - y)))
+    longest = max(length for _, _, _, length in wires)
+    for index, (start, end, y, length) in enumerate(wires):
+        net = "ring%d" % (index + 1)
+        drop(start, y, net)
+        drop(end, y, net)
+        left, right = min(start.x, end.x), max(start.x, end.x)
+        if start.x < end.x:
+            left -= longest - length
+        else:
+            right += longest - length
+        strip = pya.DBox(left - 0.15, y - 0.15, right + 0.15, y + 0.15)
+        c.box(METAL4, strip.left, strip.bottom, strip.right, strip.top)
+        strips.append((strip, net))
+
+    # stage 5's buffer input to the output buffer on its own track
+    start, end = spots[5]["load"], spots["buffer"]["buf1"]
+    y = start.y + 0.8 + 1.0 * 5
+    drop(start, y, "buf1")
+    drop(end, y, "buf1")
+    strip = pya.DBox(min(start.x, end.x) - 0.15, y - 0.15, max(start.x, end.x) + 0.15, y + 0.15)
+    c.box(METAL4, strip.left, strip.bottom, strip.right, strip.top)
+    strips.append((strip, "buf1"))
+
+    # no two nets' drops may share a Metal3 column
+    for index, (x, low, high, net) in enumerate(drops):
+        for other_x, other_low, other_high, other in drops[index + 1:]:
+            if net != other and abs(x - other_x) < 0.55 and low < other_high + 0.5 and other_low < high + 0.5:
+                raise RuntimeError("Metal3 drops of %s and %s meet at x = %.2f, y %.1f..%.1f and %.1f..%.1f" % (net, other, x, low, high, other_low, other_high))
+    for index, (strip, net) in enumerate(strips):
+        for other_strip, other in strips[index + 1:]:
+            if net != other and strip.enlarged(0.25, 0.25).overlaps(other_strip):
+                raise RuntimeError("Metal4 of %s and %s meet at y = %.2f" % (net, other, strip.center().y))
+
+
+CELLS = {"pump_buffer": pump_buffer, "charge_pump": charge_pump, "vco": vco, "vco_amp": vco_amp}
 
 
 def picture(gds, png, width=600, height=600):
