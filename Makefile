@@ -53,6 +53,8 @@ startup: build layout
 # each block's shortest bench at the crossings of the ranges that the corners leave out; not part of CI
 CROSSING_CORNERS := ss_cold_high:1.32 ff_hot_low:1.08 ff_cold_high:1.32 ss_cold_bcs:1.08 ff_hot_wcs:1.32
 CROSSING_BENCHES := pfd_check pump buffer vco divider_range pump_charge
+# pfd_check and divider_range take no bias current
+BIASED_BENCHES := pump buffer vco pump_charge
 crossings: build layout
 	@mkdir -p build/crossings
 	@for pair in $(CROSSING_CORNERS); do corner=$${pair%%:*}; vdd=$${pair##*:}; \
@@ -61,7 +63,7 @@ crossings: build layout
 	      > build/crossings/$$bench.$$corner.band$$band.log 2>&1 || echo "$$bench $$corner band $$band: failed"; \
 	    grep -h "^$$bench " build/crossings/$$bench.$$corner.band$$band.log; \
 	  done; done; done
-	@for ibias in 9 11; do for bench in $(CROSSING_BENCHES); do for band in 0 1; do \
+	@for ibias in 9 11; do for bench in $(BIASED_BENCHES); do for band in 0 1; do \
 	    signoff sim benches/crossings.toml $$bench --corner tt --at band=$$band --at ibias_ua=$$ibias \
 	      > build/crossings/$$bench.ibias$$ibias.band$$band.log 2>&1 || echo "$$bench ibias $$ibias band $$band: failed"; \
 	    grep -h "^$$bench " build/crossings/$$bench.ibias$$ibias.band$$band.log; \

@@ -1,6 +1,7 @@
 vco delay stage noise and phase noise estimate
 
 .param band = 0
+.param ibias_ua = 10
 
 .include $ROOT/circuits/vco.spice
 .include $ROOT/circuits/vco_amp.spice
@@ -12,7 +13,7 @@ vground vss 0 0
 * bias from the pump's diode group
 * 10 uA with 1 Mohm to vdd, as from the SoC's pmos source
 vbias_supply vdd_bias 0 {vdd}
-ibias vdd_bias nbias 10u
+ibias vdd_bias nbias {ibias_ua*1e-6}
 rbias vdd_bias nbias 1meg
 xmn_bias1 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias2 nbias nbias vss vss sg13_lv_nmos w=10u l=8u

@@ -1,6 +1,7 @@
 charge pump up and down current match over the vctrl range
 
 .param band = 0
+.param ibias_ua = 10
 .param upstate = 1
 
 .include $ROOT/circuits/charge_pump.spice
@@ -13,7 +14,7 @@ vground vss 0 0
 * bias and band
 * 10 uA with 1 Mohm to vdd, as from the SoC's pmos source
 vbias_supply vdd_bias 0 {vdd}
-ibias vdd_bias ibias 10u
+ibias vdd_bias ibias {ibias_ua*1e-6}
 rbias vdd_bias ibias 1meg
 vband band 0 {band*vdd}
 

@@ -1,6 +1,7 @@
 net pump charge a reference cycle with ref and fb in phase
 
 .param band = 0
+.param ibias_ua = 10
 .param vin = 0.6
 .param tref = {8n / (1 + 0.25*band)}
 .param tfirst = 2n
@@ -23,7 +24,7 @@ vground vss 0 0
 * bias and band
 * 10 uA with 1 Mohm to vdd, as from the SoC's pmos source
 vbias_supply vdd_bias 0 {vdd}
-ibias vdd_bias ibias 10u
+ibias vdd_bias ibias {ibias_ua*1e-6}
 rbias vdd_bias ibias 1meg
 vband band 0 {band*vdd}
 

@@ -1,6 +1,7 @@
 vco amplifier loop gain with the vco bias as its load
 
 .param band = 0
+.param ibias_ua = 10
 .param vin = 0.6
 
 .include $ROOT/circuits/vco.spice
@@ -13,7 +14,7 @@ vground vss 0 0
 * bias from the pump's diode group
 * 10 uA with 1 Mohm to vdd, as from the SoC's pmos source
 vbias_supply vdd_bias 0 {vdd}
-ibias vdd_bias nbias 10u
+ibias vdd_bias nbias {ibias_ua*1e-6}
 rbias vdd_bias nbias 1meg
 xmn_bias1 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias2 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
