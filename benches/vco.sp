@@ -59,7 +59,7 @@ let freqs = vector(7)
 let currents = vector(7)
 let half = 0
 let ftarget = 1e9
-let length = 6e-9
+let span = 6e-9
 let value = 0
 let edge_a = 0
 let edge_b = 0
@@ -68,6 +68,7 @@ let measured = 1
 let guess = 0
 let index = 0
 let last = 5
+let rises = 0
 
 while index < 7
   if index = 5
@@ -78,13 +79,13 @@ while index < 7
     end
     let points[5] = guess - 0.02
     let points[6] = guess + 0.02
-    let length = 0.4e-9 + 7/(0.8*ftarget)
+    let span = 0.4e-9 + 7/(0.8*ftarget)
   end
   if index > 0
     let value = points[index]
     alter vctrl dc = $&value
   end
-  tran 2p $&length 0 5p
+  tran 2p $&span 0 5p
   if index = 0
     let half = v(vdd)[0]/2
     let points[0] = v(vdd)[0]
@@ -92,20 +93,40 @@ while index < 7
       let ftarget = 1.25e9
     end
   end
+  * a slope run below 0.45 of the target has too few edges in its length:
+  * run it again for seven periods of the floor, the slowest the ring can be
+  let above = v(clk_out) gt half
+  let samples = length(above)
+  let rises = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5)*(samples - 1)
+  if rises < 6
+    if index > 1
+      if index < 5
+        if freqs[1] > 0
+          let span = 0.4e-9 + 7/freqs[1]
+          tran 2p $&span 0 5p
+          let above = v(clk_out) gt half
+          let samples = length(above)
+          let rises = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5)*(samples - 1)
+        end
+      end
+    end
+  end
   let edge_a = 0
   let edge_b = 0
-  meas tran edge_a when v(clk_out)=$&half rise=3
-  meas tran edge_b when v(clk_out)=$&half rise=6
   let freqs[index] = 0
   let currents[index] = 0
+  if rises > 5.5
+    meas tran edge_a when v(clk_out)=$&half rise=3
+    meas tran edge_b when v(clk_out)=$&half rise=6
+  end
   if edge_b > edge_a
     meas tran supply avg vsense#branch from=$&edge_a to=$&edge_b
     let freqs[index] = 3/(edge_b - edge_a)
     let currents[index] = supply
   end
-  let length = 0.4e-9 + 7/(0.45*ftarget)
+  let span = 0.4e-9 + 7/(0.45*ftarget)
   if index = 0
-    let length = 50e-9
+    let span = 50e-9
   end
   if index = 4
     * no target figures outside the tuning range, so the row fails as missing
