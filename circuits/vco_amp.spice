@@ -20,7 +20,7 @@ xmn_fold fold fold vss vss sg13_lv_nmos w=2u l=1u
 xmn_fold_copy out fold vss vss sg13_lv_nmos w=2u l=1u
 
 * miller compensation across the V-to-I device it drives, whose drain is minus
-xrz out zero vss rppd w=0.5u l=38u b=0    ; 20k, above 1/gm of the V-to-I device at its least current, so the zero stays out of the right half plane
-xcc zero minus cap_cmim w=12u l=12u
+xrz out zero vss rppd w=0.5u l=29u b=0    ; 15k, above 1/gm of the V-to-I device at its least current, so the zero stays in the left half plane
+xcc zero minus cap_cmim w=15u l=15u    ; about 0.34 pF, 72 deg or more at every corner with the extracted vco bias as load
 
 .ends vco_amp
