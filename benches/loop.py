@@ -10,7 +10,7 @@ import sys
 import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["pfd", "charge_pump", "pump_buffer", "loop_filter", "divider", "vco"]
+CELLS = ["pfd", "charge_pump", "pump_buffer", "loop_filter", "divider", "vco", "vco_amp"]
 REF_EDGE = 80e-12
 REF_SOURCE_OHMS = 200
 CYCLES = 100
@@ -48,6 +48,9 @@ def deck(settings, body):
         "whole loop on transistors",
         f".include {settings['header']}",
         f".include {settings['netlist']}",
+        # 10 Gohm from every node to ground: the operating point of the extracted core at
+        # ss_cold, 1.08 V failed gmin and source stepping without it (0.1 nA a node at most)
+        ".option rshunt=1e10",
         top_netlist(),
         body,
         ".end",
