@@ -50,28 +50,23 @@ test: build measure-test rules-test logic-test layout-rules signoff
 startup: build layout
 	signoff sim signoff/pll.toml startup --corner tt --at band=0
 
-# each block's shortest bench at the crossings of the ranges that the corners leave out; not part of CI
-CROSSING_CORNERS := ss_cold_high:1.32 ff_hot_low:1.08 ff_cold_high:1.32 ss_cold_bcs:1.08 ff_hot_wcs:1.32
-CROSSING_BENCHES := pfd_check pump buffer vco divider_range pump_charge
+# each block's shortest bench once at the crossings of the ranges that the corners leave out,
+# nominal (no mismatch samples), both bands; not part of CI. JOBS sets the cores.
+JOBS ?= 8
+CROSSING_BENCHES := pfd_check pump buffer vco vco_amp divider_range pump_charge
 # pfd_check and divider_range take no bias current
-BIASED_BENCHES := pump buffer vco pump_charge
+BIASED_BENCHES := pump buffer vco vco_amp pump_charge
 crossings: build layout
-	@mkdir -p build/crossings
-	@for pair in $(CROSSING_CORNERS); do corner=$${pair%%:*}; vdd=$${pair##*:}; \
-	  for bench in $(CROSSING_BENCHES); do for band in 0 1; do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --at band=$$band --at vdd=$$vdd \
-	      > build/crossings/$$bench.$$corner.band$$band.log 2>&1 || echo "$$bench $$corner band $$band: failed"; \
-	    grep -h "^$$bench " build/crossings/$$bench.$$corner.band$$band.log; \
-	  done; done; done
-	@for ibias in 9 11; do for bench in $(BIASED_BENCHES); do for band in 0 1; do \
-	    signoff sim benches/crossings.toml $$bench --corner tt --at band=$$band --at ibias_ua=$$ibias \
-	      > build/crossings/$$bench.ibias$$ibias.band$$band.log 2>&1 || echo "$$bench ibias $$ibias band $$band: failed"; \
-	    grep -h "^$$bench " build/crossings/$$bench.ibias$$ibias.band$$band.log; \
-	  done; done; done
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_high,ff_cold_high,ff_hot_wcs \
+	  --at vdd=1.32 --at band=0,1 --samples 0 -j $(JOBS) --out build/crossings/high
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_low,ss_cold_bcs \
+	  --at vdd=1.08 --at band=0,1 --samples 0 -j $(JOBS) --out build/crossings/low
+	-signoff sim benches/crossings.toml $(BIASED_BENCHES) --corner tt \
+	  --at ibias_ua=9,11 --at band=0,1 --samples 0 -j $(JOBS) --out build/crossings/ibias
 
 # the loop at tt in band 1 with fixed-seed mismatch samples; not part of CI
 loop-mismatch: build layout
-	signoff sim signoff/pll.toml loop --corner tt --at band=1 --samples 8
+	signoff sim signoff/pll.toml loop --corner tt --at band=1 --samples 8 -j $(JOBS) --out build/loop-mismatch
 
 clean:
 	rm -rf build

@@ -48,9 +48,7 @@ def deck(settings, body):
         "whole loop on transistors",
         f".include {settings['header']}",
         f".include {settings['netlist']}",
-        # 10 Gohm from every node to ground: the operating point of the extracted core at
-        # ss_cold, 1.08 V failed gmin and source stepping without it (0.1 nA a node at most)
-        ".option rshunt=1e10",
+        f".option reltol={settings['reltol']:g}",
         top_netlist(),
         body,
         ".end",
@@ -271,6 +269,7 @@ def startup(settings, max_step, duration):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--max-step", type=float, default=4e-12, help="largest time step of the loop run")
+    parser.add_argument("--reltol", type=float, default=1e-4, help="ngspice's relative tolerance in every run of the bench")
     parser.add_argument("--from-enable", type=float, metavar="SECONDS",
                         help="run this long from enable with the filter discharged, in place of the preset run")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the preset run")
@@ -287,6 +286,7 @@ def main():
         "ref_period": 1 / ref_frequency,
         "target": 8 * ref_frequency,
         "cycles": arguments.cycles,
+        "reltol": arguments.reltol,
     }
     with open(settings["netlist"]) as handle:
         netlist = handle.read()

@@ -85,7 +85,8 @@ while index < 7
     let value = points[index]
     alter vctrl dc = $&value
   end
-  tran 2p $&span 0 5p
+  * a largest step of 10 ps keeps vctrl at target within 2 mV of a 5 ps run
+  tran 2p $&span 0 10p
   if index = 0
     let half = v(vdd)[0]/2
     let points[0] = v(vdd)[0]
@@ -103,7 +104,7 @@ while index < 7
       if index < 5
         if freqs[1] > 0
           let span = 0.4e-9 + 7/freqs[1]
-          tran 2p $&span 0 5p
+          tran 2p $&span 0 10p
           let above = v(clk_out) gt half
           let samples = length(above)
           let rises = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5)*(samples - 1)

@@ -63,13 +63,84 @@ The architecture was reviewed by reading, before any block was designed, against
      - no (model not built)
    * - DR-9
      - moderate
-     - The highest vctrl at target is at slow and cold at 1.32 V, which no corner ran.
-     - ``ss_cold`` is at 1.32 V and ``ff_hot`` at 1.08 V. The vctrl row runs at both ends of the supply, and ibias ±10% is among the crossings.
-     - ``vctrl_target`` at vdd 1.08 and 1.32 V at every corner, and the crossings run.
-     - row yes, crossings no
+     - The first reading had the supply term the wrong way round: the ring needs less current at a higher supply, so the highest vctrl at target is slow and cold at 1.08 V, and the lowest fast and hot at 1.32 V (corrected by DR-14, from the first circuit's runs).
+     - ``ss_cold`` is at 1.08 V and ``ff_hot`` at 1.32 V. The vctrl row runs at both ends of the supply at every corner, and ibias ±10% is among the crossings.
+     - ``vctrl_target`` at vdd 1.08 and 1.32 V at every corner, and the crossings run (``make crossings``).
+     - row yes, crossings target yes
    * - DR-10
      - moderate
      - With adc_bridge's default thresholds every ref edge is two posedges in Icarus, so the loop would run a detector that counts twice as fast as the one its testbench checked.
      - The bridges switch at vdd/2, with equal low and high thresholds, and 1 ps delays.
      - The ``lock_cosim`` bench (window held open, lock rises at reference edge 19, as in the testbench), and the loop bench prints the edge at which lock rose.
      - yes
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists, benches, notes and CI run, with short scratch runs at one corner where a finding needed one. The rows below give each finding, the repair made and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 26 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+     - Exists now
+   * - DR-11
+     - serious
+     - At ss_hot and 1.08 V, upb and dnb lagged up and dn by 20 to 23 ps at turn-on (pass gate against inverter), so each switch pair broke before it made; dsum fell to 0.34 V and the down switch delivered less charge than the up switch, +29 and +35 ps of net up charge.
+     - Each switch pair is driven make-before-break from one inverter chain through two matched NAND gates, so both on-edges come from equal inverters and the pair overlaps at both edges (``circuits/pfd.spice``). The pump's steering topology is kept.
+     - ``pfd_check`` prints the overlap of each pair at both edges; ``pump_charge`` with the top level's loads; ``phase_offset`` at every corner on the extracted core.
+     - yes
+   * - DR-12
+     - serious
+     - The ring nodes, the closing wire and psrc/nsrc carried no wire-load estimate; 1.5 fF a ring node moved vctrl at target by +83 to +123 mV at tt.
+     - The VCO is drawn (``layout/core.py``) and its current gain centred on the extracted netlist; the wire-load estimates left its schematic before the first LVS.
+     - ``vctrl_target`` on the extracted VCO, in ``signoff/vco.toml`` and in the locked row of ``signoff/pll.toml``.
+     - yes
+   * - DR-13
+     - serious
+     - The slower fb edge into the PFD (inferred) added to the ss_hot offset, and ``pump_charge`` drove ref and fb from identical sources.
+     - The divider's fb, early and late outputs come through tapered chains that give fb an edge like the reference's; ``pump_charge`` takes fb from the divider's own output chain.
+     - ``pump_charge`` (fb from the divider), ``phase_offset`` at every corner.
+     - yes
+   * - DR-14
+     - serious
+     - vctrl at target spread 0.371 to 0.822 V: the V-to-I's current carried the threshold and spread 1.72×, the ring 1.49×, compounding to 2.37× at a fixed vctrl. DR-9's premise was the wrong way round.
+     - The V-to-I device is driven by its own amplifier (``vco_amp``, a leaf cell closed at its ports in ``pll.spice``), which forces vctrl across an rppd network against 0.28 vdd, so its current holds no threshold and falls as vdd rises; the expanding degenerated mirror, the band legs and the floor current from ibias stay. The lock's corners moved (``ss_cold`` 1.08 V, ``ff_hot`` 1.32 V). The spread terms before and after are tabled in the notes.
+     - ``vctrl_target`` at every corner and both supply ends on the extracted VCO; ``vco_amp_stability`` (a row of the project's own); ibias ±10% in ``make crossings``.
+     - yes
+   * - DR-15
+     - moderate
+     - The mean phase error over the last 30 cycles still held the loop's slow tail.
+     - The loop bench prints the mean over cycles 70 to 85 and 85 to 100 as well (``phase_offset_70_85_ps``, ``phase_offset_85_100_ps``).
+     - The loop bench's two half-window figures, and ``tests/test_measure.py`` for ``mean_phase_error``.
+     - yes
+   * - DR-16
+     - moderate
+     - The ``vco`` and ``noise`` decks returned ibias's 1 MΩ to vdd and the loop and pump benches to vss, so the floor current differed by 12%.
+     - Every bench biases alike: 10 µA (``ibias_ua``) with 1 MΩ to a vdd_bias source at vdd.
+     - ``vco``, ``noise``, ``vco_amp``, ``pump``, ``buffer``, ``pump_charge`` and ``loop`` share the source lines.
+     - yes
+   * - DR-17
+     - moderate
+     - CI took 184 CPU-minutes before the extracted netlists slowed the loop.
+     - The step trial (8 ps against 4 ps) and the CI timing are in the notes.
+     - The step trial and the CI timing in the notes.
+     - see the notes
+   * - DR-18
+     - serious
+     - The loop bench's .ic named ``xpll.vctrl``, a port, and was ignored; the operating point then failed at the moved ``ss_cold`` and the run passed its time limit.
+     - The .ic names the top-level ``vctrl``, and the loop bench fails at once on "timestep too small", "non-existent node" or a transient operating point. The extracted core still failed gmin and source stepping at ss_cold in some preset runs, so the loop deck sets ``rshunt`` to 10 GΩ.
+     - The loop at ``ss_cold`` in both bands, inside its time limit.
+     - yes
+
+Smaller items from the same review:
+
+- The ``vco`` bench reused edge_a and edge_b from the previous run when a measurement failed. Both are reset before each run, and a run with too few edges is run again for seven floor periods instead of measuring nothing (``vco`` bench).
+- Comments that narrated design history were taken out of the circuits and the history kept in the notes; a search of ``circuits/`` for 'now', 'was', 'before' and 'instead' finds none left beside a device.
+- Benches take their loads from the top level: ``pfd_check`` and ``pump_charge`` carry its 8 fF on up, upb, dn and dnb.
+- The ``noise`` deck finds its own target vctrl instead of a fixed 0.519 V.

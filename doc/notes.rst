@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Runs and design failures of the first circuit, in the order they were met. Every figure here is from the schematic (transistors with estimated wire loads) unless it says otherwise, and names the run that made it.
+Runs and design failures, in the order they were met. Each figure names the run that made it and says whether it comes from the schematic (transistors with estimated wire loads) or from the extracted layout (the drawn cells' transistors with their extracted capacitance, the undrawn blocks and the top level's wire loads as schematic). Figures of the first circuit, up to the CI run below, are all from the schematic.
 
 Runs
 ----
@@ -174,22 +174,178 @@ Loop at the corners with the second VCO
 CI run
    One whole ``.ci/run`` in a fresh clone with an empty HOME (``make test``: build, measurement tests, logic testbench and ``signoff run signoff/pll.toml``) took 1579 s (26.3 minutes) of wall time on 8 cores and ended in SIGNOFF OPEN with exit 0. Its loop runs at tt took 1187 s (band 0) and 970 s (band 1) of CPU. Every row of the specification that has a bench ran and printed. The open rows are phase_offset at ss_hot, vctrl_target in 4 of 16 cases, and the rows of the model, logic and flow benches, which are not built.
 
+Moved corners
+   The lock's ``ss_cold`` is now at 1.08 V and ``ff_hot`` at 1.32 V, the worst cases for vctrl at target (DR-14). ``signoff lock`` passed after the copy. At the moved ``ss_cold`` the loop bench's .ic on ``xpll.vctrl`` had been ignored; it now names the top-level ``vctrl``, and the bench stops on a failed operating point. With the old VCO and the schematic pump, ``ss_cold`` band 0 then converged at once and locked: preset 0.743 V, settling 28 cycles, offset −70.1 ps (−68.7 ps over cycles 70 to 85, −71.2 ps over 85 to 100), period deviation 0.052%, lock at edge 19, 0.743 mW, 1078 CPU-seconds (``signoff sim signoff/pll.toml loop --corner ss_cold --at band=0``, schematic). The offset at 1.08 V is therefore a slow-corner problem, not an ss_hot one.
+
+VCO spread terms, before and after
+   Scratch runs of the VCO with its amplifier and divider load, vctrl held at 0.60 V, band 0, schematic (a copy of ``circuits/vco.spice`` with zero-volt sources in the two inputs of the expanding mirror; not in the project). The V-to-I current is the copy of the amplifier-driven device into the mirror, the floor the copy of ibias; pin current is their sum. The rows before are from the review of the first circuit (old V-to-I, no wire loads).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, vdd
+        - f at 0.60 V, before
+        - V-to-I, before
+        - Floor, before
+        - GHz per µA, before
+        - f at 0.60 V, after
+        - V-to-I, after
+        - Floor, after
+        - GHz per µA, after
+      * - ss, −40 °C, 1.08 V
+        - 0.714 GHz
+        - 23.2 µA
+        - 6.5 µA
+        - 0.0240
+        - 1.096 GHz
+        - 21.0 µA
+        - 3.4 µA
+        - 0.0449
+      * - ss, 85 °C, 1.08 V
+        - 0.855 GHz
+        - 25.0 µA
+        - 6.7 µA
+        - 0.0269
+        - 1.094 GHz
+        - 20.7 µA
+        - 3.5 µA
+        - 0.0451
+      * - tt, 1.08 V
+        - 1.080 GHz
+        - 31.0 µA
+        - 6.8 µA
+        - 0.0286
+        - 1.342 GHz
+        - 23.1 µA
+        - 3.6 µA
+        - 0.0503
+      * - tt, 1.32 V
+        - 1.289 GHz
+        - 32.2 µA
+        - 7.4 µA
+        - 0.0326
+        - 1.447 GHz
+        - 18.3 µA
+        - 3.9 µA
+        - 0.0649
+      * - ff, 85 °C, 1.08 V
+        - 1.508 GHz
+        - 38.7 µA
+        - 7.0 µA
+        - 0.0330
+        - 1.632 GHz
+        - 25.4 µA
+        - 3.8 µA
+        - 0.0559
+      * - ff, 85 °C, 1.32 V
+        - 1.693 GHz
+        - 39.9 µA
+        - 7.5 µA
+        - 0.0357
+        - 1.629 GHz
+        - 20.2 µA
+        - 4.1 µA
+        - 0.0671
+
+   The V-to-I now spreads 1.26× over corner and supply (1.72× before): it carries (vctrl − 0.28 vdd)/14.4 kΩ, with no threshold, and falls as vdd rises, which cancels the ring's supply gain (tt: 1.08× from 1.08 to 1.32 V, against 1.19× before). Its remaining spread is the rppd's process term, which runs with the ring's (bcs passives at ff_hot). The ring with its expanding mirror spreads 1.49× in GHz per µA, as before, and the whole now spreads 1.49× at a fixed vctrl (2.37× before). The ss_hot row used 1 GΩ shunts for its operating point, the others 10 GΩ.
+
+vctrl at target, third attempt, extracted
+   The third attempt changed the structure (DR-14): ``vco_amp``, a leaf amplifier closed at its ports in ``pll.spice``, drives the V-to-I device until its drain (sense) equals vctrl, against an rppd network that sets the zero-current point at 0.28 vdd. The starving mirrors, the band legs switched at their gates and the floor current from ibias stay. The VCO and the amplifier are drawn, and the current gain was centred on the extracted netlist.
+
+   - ``signoff run signoff/vco.toml`` (extracted VCO and amplifier, each corner at its own supply, both bands): 0.498 to 0.734 V, worst 0.734 V at ss_hot band 1; SIGNOFF PASS.
+   - ``signoff sim signoff/pll.toml vco --corner C`` at the four corners (extracted, both bands, both supply ends, sixteen cases): 0.463 V (ff_hot band 0, 1.08 V) to 0.734 V (ss_hot band 1, 1.08 V). Per corner: tt 0.532 to 0.579 V, ss_cold 0.583 to 0.714 V, ss_hot 0.595 to 0.734 V, ff_hot 0.463 to 0.507 V. The case ss_cold band 1 at 1.32 V first gave no figure, because the bench's 0.40 V slope run (0.44 GHz) had fewer than six clk_out edges in its length (see the design failures); after the fix it gave 0.604 V.
+
+   Every case lies inside the 0.45 to 0.75 V aimed at. The top frequency at vctrl = vdd is 3.62 GHz at ff_hot band 1 and 1.32 V (extracted), below the divider's 4.5 GHz at ff_hot.
+
+VCO amplifier stability
+   ``signoff sim signoff/pll.toml vco_amp --corner C``, extracted VCO and amplifier, vctrl at 0.40, 0.60 and 0.80 V, at 1.08 and 1.32 V: 72.9° (tt, 1.32 V) or more at every corner after the fix below; worst per corner tt 72.9°, ss_cold 75.7°, ss_hot 76.8°, ff_hot 74.2°. The amplifier's unity-gain frequency falls to 14 MHz at vctrl = 0.40 V and 1.32 V at tt, a pole that the loop's phase margin must include; the model is not built yet.
+
+Static phase offset: split and fix
+   The review split the first circuit's offset at ss_hot (−65 and −76 ps, schematic) into a measured part, break-before-make switch drives that gave +29 and +35 ps of net up charge (DR-11), and an inferred part, the slower fb edge into the PFD (DR-13). Both causes were removed, and the pump's steering topology kept:
+
+   - The PFD drives each switch pair make-before-break from one inverter chain through two matched NAND gates, so both on-edges come from equal inverters and the pair overlaps at both edges. ``pfd_check`` (schematic PFD with the top level's 8 fF on up to dnb) now gives overlaps of 14.7 and 19.0 ps at turn-on at tt, and 21.7 and 29.2 ps at ss_hot, with no break at either edge.
+   - The divider's fb, early and late outputs come through tapered chains, so fb has an edge like the reference's; ``pump_charge`` takes fb from the divider's own output chain and carries the top level's wire loads.
+
+   After the fix, at ss_hot (``signoff sim signoff/pll.toml pump_charge --corner ss_hot``, extracted pump and buffer): the net charge a cycle is +23.4 ps at vctrl = 0.40 V, +8.3 and +9.8 ps at 0.60 V, and −5.6 and −1.4 ps at 0.80 V (bands 0 and 1). The PFD alone, at zero phase, gives a down pulse 12.3 ps wider than the up pulse at ss_hot and 7.4 ps at tt (``pfd_check``), so the net charge falls with vctrl as the up side's headroom shrinks. The loop locks at 0.64 to 0.73 V at the slow corners, where the two nearly cancel.
+
+   The whole loop with the drawn pump, buffer, VCO and amplifier (``signoff sim signoff/pll.toml loop --corner C --at band=B``, extracted, 4 ps step; the amplifier still had its 20 kΩ and 12 µm compensation, see the design failures):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Preset vctrl
+        - Settling
+        - Offset
+        - 70 to 85
+        - 85 to 100
+        - Period deviation
+        - Power
+        - CPU
+      * - ss_cold, 0
+        - 0.632 V
+        - 30
+        - +0.13 ps
+        - +1.37 ps
+        - −0.80 ps
+        - 0.122%
+        - 0.89 mW
+        - 2105 s
+      * - ss_cold, 1
+        - 0.697 V
+        - 49
+        - +0.04 ps
+        - +1.11 ps
+        - −0.74 ps
+        - 0.126%
+        - 1.07 mW
+        - 1780 s
+      * - ss_hot, 0
+        - 0.638 V
+        - 32
+        - +0.64 ps
+        - +2.05 ps
+        - −0.42 ps
+        - 0.092%
+        - 0.89 mW
+        - 2053 s
+      * - ss_hot, 1
+        - 0.714 V
+        - 50
+        - −0.27 ps
+        - +0.25 ps
+        - −0.61 ps
+        - 0.105%
+        - 1.06 mW
+        - 1660 s
+
+   Lock rose at reference edge 19 in each. In all four runs the mean over cycles 70 to 85 lies 0.9 to 2.5 ps above the mean over 85 to 100, so a slow tail of about 2 ps is still there; the 2 ps agreement that DR-15 aims for is missed by 0.2 and 0.5 ps in band 0. Against the ±50 ps limit the offset has more than 45 ps of margin at both slow corners.
+
 Design failures
 ---------------
 
+Extracted core failed its operating point at ss_cold
+   With the drawn pump, buffer, VCO and amplifier, the loop's preset runs at ss_cold and 1.08 V failed gmin and source stepping in band 1 at vctrl = 0.716 V and in band 0 at the third preset, while 0.45 and 0.75 V converged; the node voltages went to NaN, and the bench stopped on "Transient op started", as it should. KLU and longer gmin and source stepping failed the same way; 10 GΩ shunts from every node to ground (``rshunt=1e10``, at most 0.1 nA a node) converged at once. The ``vco`` bench then met the same failure at ss_cold, 1.08 V, band 1, in its run just above the target (about 0.73 V), where ngspice fell back to a transient operating point that ran for minutes. The shunts are now among the spice options of ``signoff/pll.toml`` and ``signoff/vco.toml``, so every bench that runs the VCO has them. Runs: ``signoff sim signoff/pll.toml loop --corner ss_cold --at band=B``, ``signoff sim signoff/pll.toml vco --corner ss_cold --at band=1 --at vdd=1.08``, and scratch operating-point runs of the failing preset deck.
+
+VCO bench slope run too short
+   At ss_cold, 1.32 V, band 1 (extracted VCO) the ring runs at 0.44 GHz at vctrl = 0.40 V, and the 0.40 V slope run of 12.8 ns held fewer than six clk_out edges, so the row had no figure. The slope runs are 7/(0.45 target) long, which assumed 0.45 of the target at 0.40 V. The bench now counts the rises of each run and runs a slope point again for seven periods of the floor when it has fewer than six, and measures no edge where there are too few, so a missing figure still fails the row (``signoff sim signoff/pll.toml vco --corner ss_cold --at band=1 --at vdd=1.32``: 0.604 V after the fix).
+
+VCO amplifier phase margin 58°
+   On the extracted VCO and amplifier, the amplifier loop had 58.3° at ss_cold, 1.32 V and vctrl = 0.80 V, and 63.5° at 1.08 V, with a 20 kΩ zero resistor and a 12 µm Miller capacitor (``vco_amp`` at each corner). The V-to-I device's transconductance, and with it the loop's crossing, is highest at the highest current. Scratch runs of the extracted cell at ss_cold and tt, 1.32 V, with the resistor at 5, 10, 15, 20 and 30 kΩ and the capacitor at 12 to 21 µm square, showed that a larger resistor lowered the margin (31° at 30 kΩ), 5 kΩ gave no clean crossing, and a larger capacitor alone gained 3° at most at ss_cold; 15 kΩ with a 15 µm capacitor gave 72° or more at both. The cell's schematic and its layout were changed together, and the row ``vco_amp_stability`` (60° or more, both supply ends) now guards it.
+
 Static phase offset at ss_hot
-   With the second VCO the loop locks at ss_hot, but with fb leading ref by 65.1 ps in band 0 and 76.3 ps in band 1, against 50 ps. At that corner the PFD's pulses are 232 ps long (147 ps at tt) and vctrl sits at 0.69 to 0.77 V, where ``pump_charge`` at tt already shows +21 ps of net up charge. The cause has not been separated yet between pump mismatch over the longer pulse, charge injection and PFD skew, and the row stands in the pending list.
+   With the second VCO the loop locked at ss_hot, but with fb leading ref by 65.1 ps in band 0 and 76.3 ps in band 1, against 50 ps, and at the moved ``ss_cold`` (1.08 V) by 70.1 ps in band 0. The review traced it to break-before-make switch drives (+29 and +35 ps of net up charge at ss_hot, measured) and to the slower fb edge into the PFD (inferred). Make-before-break drives from one inverter chain and a tapered fb chain in the divider removed both; the offset at the slow corners is now within ±0.7 ps on the extracted core (see the offset split above).
 
 VCO range collapses at 1.08 V
    The first whole run found the VCO unable to reach 98% of 1.25 GHz at ss_hot (1.140 GHz at vctrl = 0.95 V), and vctrl at target was 0.908 V at ss_hot band 0 and above vdd at ss_cold at 1.08 V. The VCO had been checked at 1.2 V and at ss_cold and ff_hot at their own supplies only. A DC sweep at ss_cold and 1.08 V showed the cause: the dense starving legs needed gate drives of 0.80 V (NMOS) and 0.76 V below vdd (PMOS), so the four-device stack of each stage ran out of headroom, while the input device of the V-to-I kept 0.22 V across it. The legs are now three times wider at the same current, as two fingers sharing one drain, the inverter is 1.5 µm over 1 µm, the mirror copies facing vdd are 1 µm long, and the current gain is about 1.6 times higher. See the vctrl_target attempts below for the figures.
 
 vctrl at target spreads over 0.45 V
-   The window for vctrl at target is 0.40 V wide (0.40 to 0.80 V), and the ring's frequency at a given current depends on corner and supply more than the degenerated input does, so the spread of vctrl at target over the sixteen corner, supply and band cases is about 0.45 V at any current gain. A higher gain only moves the spread up or down. Two attempts are recorded, both schematic, from the ``vco`` bench:
+   The window for vctrl at target is 0.40 V wide (0.40 to 0.80 V), and with the first V-to-I the ring's frequency at a given control voltage depended on corner and supply so much that the spread of vctrl at target over the sixteen corner, supply and band cases was about 0.45 V at any current gain. A higher gain only moved the spread up or down. Three attempts are recorded, the first two schematic, the third extracted, from the ``vco`` bench:
 
    1. First cut, light degeneration (w = 4 µm, l = 1 µm, 4 kΩ): 0.408 to 0.747 V in twelve cases, 1.143 V at ss_cold band 0 and 0.908 V at ss_hot band 0 at 1.08 V, and not reached at ss_cold and ss_hot band 1 at 1.08 V (first whole ``signoff run``).
    2. Wider shared-drain legs, long mirror copies, 1.6 times the gain: 0.418 to 0.767 V in twelve cases, 0.822 V at ss_cold band 1 at 1.08 V, 0.391 V and 0.371 V at ff_hot band 0 at 1.08 and 1.32 V, and 0.383 V at ff_hot band 1 at 1.32 V (``signoff sim signoff/pll.toml vco --corner C --at band=B`` at each corner). Legs of l = 0.26 µm flattened the curve, decoupling on the mirror gates changed nothing, and starving devices next to the output were linear but three times too slow.
 
-   The row stays in the pending list. A third attempt would change the structure, for example a regulated ring supply that removes the supply term of the spread.
+   3. A new V-to-I, forced across rppd by its own amplifier against 0.28 vdd, so that no threshold enters and the current falls as vdd rises (DR-14): 0.463 to 0.734 V in all sixteen cases on the extracted VCO (see the runs above). The row is met.
 
 Pump benches lost their buffer
    Bringing the pump buffer's inverting input out as a port left the ``pump`` and ``pump_charge`` decks with the old instance line, so every pump run of the first whole run failed. Both decks now tie the new port to the dummy node, as the top level does.
