@@ -34,6 +34,7 @@ layout-rules: layout
 
 measure-test:
 	$(PYTHON) tests/test_measure.py
+	$(PYTHON) tests/test_netlist.py
 
 rules-test:
 	$(PYTHON) tests/test_rules.py
@@ -51,17 +52,21 @@ startup: build layout
 	signoff sim signoff/pll.toml startup --corner tt --at band=0
 
 # each block's shortest bench once at the crossings of the ranges that the corners leave out,
-# nominal (no mismatch samples), both bands; not part of CI. JOBS sets the cores.
+# nominal (no mismatch samples); not part of CI. JOBS sets the cores.
 JOBS ?= 8
-CROSSING_BENCHES := pfd_check pump buffer vco vco_amp divider_range pump_charge
-# pfd_check and divider_range take no bias current
-BIASED_BENCHES := pump buffer vco vco_amp pump_charge
+# the blocks with a band input run in both bands; pfd_check and divider_range have none
+BANDED_BENCHES := pump buffer vco vco_amp pump_charge
+UNBANDED_BENCHES := pfd_check divider_range
 crossings: build layout
-	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_high,ff_cold_high,ff_hot_wcs \
+	-signoff sim benches/crossings.toml $(BANDED_BENCHES) --corner ss_cold_high,ff_cold_high,ff_hot_wcs \
 	  --at vdd=1.32 --at band=0,1 --samples 0 -j $(JOBS) --out build/crossings/high
-	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_low,ss_cold_bcs \
+	-signoff sim benches/crossings.toml $(UNBANDED_BENCHES) --corner ss_cold_high,ff_cold_high,ff_hot_wcs \
+	  --at vdd=1.32 -j $(JOBS) --out build/crossings/high_unbanded
+	-signoff sim benches/crossings.toml $(BANDED_BENCHES) --corner ff_hot_low,ss_cold_bcs \
 	  --at vdd=1.08 --at band=0,1 --samples 0 -j $(JOBS) --out build/crossings/low
-	-signoff sim benches/crossings.toml $(BIASED_BENCHES) --corner tt \
+	-signoff sim benches/crossings.toml $(UNBANDED_BENCHES) --corner ff_hot_low,ss_cold_bcs \
+	  --at vdd=1.08 -j $(JOBS) --out build/crossings/low_unbanded
+	-signoff sim benches/crossings.toml $(BANDED_BENCHES) --corner tt \
 	  --at ibias_ua=9,11 --at band=0,1 --samples 0 -j $(JOBS) --out build/crossings/ibias
 
 # the loop at tt in band 1 with fixed-seed mismatch samples; not part of CI

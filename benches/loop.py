@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 import measure
+import netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["pfd", "charge_pump", "pump_buffer", "loop_filter", "divider", "vco", "vco_amp"]
@@ -289,10 +290,19 @@ def main():
         "reltol": arguments.reltol,
     }
     with open(settings["netlist"]) as handle:
-        netlist = handle.read()
+        cells = handle.read()
     for cell in CELLS:
-        if not re.search(rf"(?im)^\.subckt\s+{cell}\b", netlist):
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\b", cells):
             raise BenchError(f"{settings['netlist']} has no subcircuit {cell}")
+    with open(settings["header"]) as handle:
+        sampled = "_mismatch" in handle.read()
+    if not sampled:
+        # parallel fingers as one device each; a mismatch sample keeps every finger
+        merged, removed = netlist.merge_parallel(cells)
+        settings["netlist"] = os.path.join(settings["dir"], "cells_merged.spice")
+        with open(settings["netlist"], "w") as handle:
+            handle.write(merged)
+        print(f"merged_fingers = {removed}")
 
     settings["vvp"] = os.path.join(settings["dir"], "lock_detect.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", settings["vvp"], os.path.join(ROOT, "rtl", "lock_detect.sv")],
@@ -324,6 +334,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError, OSError, subprocess.CalledProcessError) as error:
+    except (BenchError, measure.MeasurementError, netlist.NetlistError, OSError,
+            subprocess.CalledProcessError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -321,6 +321,9 @@ Static phase offset: split and fix
 
    Lock rose at reference edge 19 in each. In all four runs the mean over cycles 70 to 85 lies 0.9 to 2.5 ps above the mean over 85 to 100, so a slow tail of about 2 ps is still there; the 2 ps agreement that DR-15 aims for is missed by 0.2 and 0.5 ps in band 0. Against the ±50 ps limit the offset has more than 45 ps of margin at both slow corners.
 
+Loop bench CPU and the parallel fingers
+   The extracted pump, buffer, VCO and amplifier hold 407 transistors, because the extractor writes each finger as a device of its own; their schematics hold about 150 instances. A loop run on the extracted core took 1660 to 2105 CPU-seconds at the slow corners (4 ps step); with only the pump and buffer drawn, tt in band 1 had taken 1877 CPU-seconds against 970 on the schematic. Three levers were tried in short runs (12 cycles at tt in band 1, extracted, ``benches/loop.py --cycles 12`` under scratch configurations): KLU in place of SPARSE saved 3.5%; ``.option bypass=1`` changed nothing (the same 17,987 points in the same time); a relative tolerance of 1e-3 in place of 1e-4 halved the points but lost the lock detector's hits (see the step trial). The loop bench now merges parallel fingers of the extracted netlist (same gate, bulk, model, width and length, drain and source on the same two nets) into one device with m = N and the mean junction areas on each net's side (``benches/netlist.py``, tested by ``tests/test_netlist.py``): 253 of the 407 devices go, and a preset run takes 22 s in place of 45 s. The preset frequencies at tt in band 1 agree within 0.005% with and without the merge (0.862355 against 0.862402 GHz at 0.45 V). A run with mismatch samples keeps every finger, so that each draws its own mismatch.
+
 Design failures
 ---------------
 
