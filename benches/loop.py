@@ -18,8 +18,9 @@ CYCLES = 100
 PRESET_FRACTION = 0.98
 
 # a failed operating point falls back to a transient one and leaves latches undefined,
-# and an .ic on a missing node is only a warning, so both stop the bench
-FAILURE_SIGNS = ("timestep too small", "non-existent node", "Transient op started")
+# an .ic on a missing node is only a warning, and a lock detector that Icarus could not
+# load leaves lock low without an error, so each of them stops the bench
+FAILURE_SIGNS = ("timestep too small", "non-existent node", "Transient op started", "Unable to open input file")
 
 
 class BenchError(Exception):
@@ -269,8 +270,8 @@ def startup(settings, max_step, duration):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--max-step", type=float, default=4e-12, help="largest time step of the loop run")
-    parser.add_argument("--reltol", type=float, default=1e-4, help="ngspice's relative tolerance in every run of the bench")
+    parser.add_argument("--max-step", type=float, default=8e-12, help="largest time step of the loop run")
+    parser.add_argument("--reltol", type=float, default=1e-3, help="ngspice's relative tolerance in every run of the bench")
     parser.add_argument("--from-enable", type=float, metavar="SECONDS",
                         help="run this long from enable with the filter discharged, in place of the preset run")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the preset run")
