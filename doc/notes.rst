@@ -321,11 +321,103 @@ Static phase offset: split and fix
 
    Lock rose at reference edge 19 in each. In all four runs the mean over cycles 70 to 85 lies 0.9 to 2.5 ps above the mean over 85 to 100, so a slow tail of about 2 ps is still there; the 2 ps agreement that DR-15 aims for is missed by 0.2 and 0.5 ps in band 0. Against the ±50 ps limit the offset has more than 45 ps of margin at both slow corners.
 
+Step trial on the extracted loop
+   The loop at tt and at ss_hot in band 1, extracted core with the final amplifier, every finger simulated, under three settings: A, 4 ps largest step and relative tolerance 1e-4 (the bench until then); B, 8 ps and 1e-4 (the trial DR-17 asks for); C, 8 ps and 1e-3. Runs: ``signoff sim`` of scratch configurations that add the three as benches (``benches/loop.py --max-step S --reltol R``), one run each, all at once on the 8 cores, so the CPU figures carry the same load.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt A
+        - tt B
+        - tt C
+        - ss_hot A
+        - ss_hot B
+        - ss_hot C
+        - A tenth of the margin
+      * - settle_cycles
+        - 27
+        - 27
+        - 28
+        - 51
+        - 51
+        - 52
+        - 4.3 (tt), 1.9 (ss_hot)
+      * - phase_offset_ps
+        - +3.46
+        - +3.48
+        - +2.95
+        - −0.25
+        - +0.32
+        - −0.06
+        - 4.7 ps
+      * - phase_offset_70_85_ps
+        - +4.65
+        - +4.66
+        - +4.10
+        - +0.32
+        - +1.18
+        - +0.55
+        -
+      * - phase_offset_85_100_ps
+        - +2.56
+        - +2.58
+        - +2.08
+        - −0.64
+        - −0.29
+        - −0.50
+        -
+      * - period_deviation_pct
+        - 0.0899
+        - 0.0683
+        - 0.0720
+        - 0.1050
+        - 0.1046
+        - 0.1269
+        - 0.14
+      * - frequency_error_pct
+        - 0.0022
+        - 0.0022
+        - 0.0021
+        - 0.0018
+        - 0.0023
+        - 0.0018
+        - 0.05
+      * - power_mw
+        - 1.1969
+        - 1.1968
+        - 1.1980
+        - 1.0560
+        - 1.0567
+        - 1.0571
+        - 0.08 mW
+      * - accepted_points
+        - 176,670
+        - 139,830
+        - 86,321
+        - 164,370
+        - 110,970
+        - 82,007
+        -
+      * - cpu_s
+        - 1857
+        - 2051
+        - 1021
+        - 1618
+        - 1474
+        - 883
+        -
+
+   Every figure moved by less than a tenth of its margin under B and under C, in both runs. B saved a third of the points but little CPU, because each longer step took more Newton iterations (the tt B run also started 23 minutes earlier, under a heavier load). C halved the CPU. The lock figures of these runs are not compared: the lock detector did not load in the scratch runs (see the design failures); the tt B run, made under the project's own configuration, read lock at edge 19, as do the runs of the final setting below. The loop bench now runs C: an 8 ps largest step and a relative tolerance of 1e-3 in each of its runs.
+
 Loop bench CPU and the parallel fingers
-   The extracted pump, buffer, VCO and amplifier hold 407 transistors, because the extractor writes each finger as a device of its own; their schematics hold about 150 instances. A loop run on the extracted core took 1660 to 2105 CPU-seconds at the slow corners (4 ps step); with only the pump and buffer drawn, tt in band 1 had taken 1877 CPU-seconds against 970 on the schematic. Three levers were tried in short runs (12 cycles at tt in band 1, extracted, ``benches/loop.py --cycles 12`` under scratch configurations): KLU in place of SPARSE saved 3.5%; ``.option bypass=1`` changed nothing (the same 17,987 points in the same time); a relative tolerance of 1e-3 in place of 1e-4 halved the points but lost the lock detector's hits (see the step trial). The loop bench now merges parallel fingers of the extracted netlist (same gate, bulk, model, width and length, drain and source on the same two nets) into one device with m = N and the mean junction areas on each net's side (``benches/netlist.py``, tested by ``tests/test_netlist.py``): 253 of the 407 devices go, and a preset run takes 22 s in place of 45 s. The preset frequencies at tt in band 1 agree within 0.005% with and without the merge (0.862355 against 0.862402 GHz at 0.45 V). A run with mismatch samples keeps every finger, so that each draws its own mismatch.
+   The extracted pump, buffer, VCO and amplifier hold 407 transistors, because the extractor writes each finger as a device of its own; their schematics hold about 150 instances. A loop run on the extracted core took 1660 to 2105 CPU-seconds at the slow corners (4 ps step); with only the pump and buffer drawn, tt in band 1 had taken 1877 CPU-seconds against 970 on the schematic. Three levers were tried in short runs (12 cycles at tt in band 1, extracted, ``benches/loop.py --cycles 12`` under scratch configurations): KLU in place of SPARSE saved 3.5%; ``.option bypass=1`` changed nothing (the same 17,987 points in the same time); a relative tolerance of 1e-3 in place of 1e-4 halved the points, and the step trial above adopted it. The loop bench now merges parallel fingers of the extracted netlist (same gate, bulk, model, width and length, drain and source on the same two nets) into one device with m = N and the mean junction areas on each net's side (``benches/netlist.py``, tested by ``tests/test_netlist.py``): 253 of the 407 devices go, and a preset run takes 22 s in place of 45 s. The preset frequencies at tt in band 1 agree within 0.005% with and without the merge (0.862355 against 0.862402 GHz at 0.45 V). A run with mismatch samples keeps every finger, so that each draws its own mismatch.
 
 Design failures
 ---------------
+
+Lock detector not loaded, and lock read as 0 without an error
+   In the scratch runs of the step trial lock never rose, at either step and either tolerance. ngspice had lowercased the path of the lock detector's compiled model in the d_cosim line, and the run folders' names held capitals ('loopA'), so Icarus could not open the file; ngspice printed "Unable to open input file" and ran on with lock held low. The loop bench now stops on that line. The project's own run folders are lowercase, and the runs of the final setting read lock at edge 19.
 
 Extracted core failed its operating point at ss_cold
    With the drawn pump, buffer, VCO and amplifier, the loop's preset runs at ss_cold and 1.08 V failed gmin and source stepping in band 1 at vctrl = 0.716 V and in band 0 at the third preset, while 0.45 and 0.75 V converged; the node voltages went to NaN, and the bench stopped on "Transient op started", as it should. KLU and longer gmin and source stepping failed the same way; 10 GΩ shunts from every node to ground (``rshunt=1e10``, at most 0.1 nA a node) converged at once. The ``vco`` bench then met the same failure at ss_cold, 1.08 V, band 1, in its run just above the target (about 0.73 V), where ngspice fell back to a transient operating point that ran for minutes. The shunts are now among the spice options of ``signoff/pll.toml`` and ``signoff/vco.toml``, so every bench that runs the VCO has them. Runs: ``signoff sim signoff/pll.toml loop --corner ss_cold --at band=B``, ``signoff sim signoff/pll.toml vco --corner ss_cold --at band=1 --at vdd=1.08``, and scratch operating-point runs of the failing preset deck.
