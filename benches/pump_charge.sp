@@ -92,7 +92,8 @@ while index < 3
   let level = levels[index]
   alterparam vin = $&level
   reset
-  tran 1p $&t_end 0 1p
+  * a largest step of 2 ps keeps each offset within 0.2 ps of a 1 ps run
+  tran 1p $&t_end 0 2p
   let charge = 0
   let ref_edge = 0
   let fb_edge = 0
