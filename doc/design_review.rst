@@ -128,9 +128,9 @@ The first circuit was reviewed by reading its netlists, benches, notes and CI ru
    * - DR-17
      - moderate
      - CI took 184 CPU-minutes before the extracted netlists slowed the loop.
-     - The step trial (8 ps against 4 ps) and the CI timing are in the notes.
-     - The step trial and the CI timing in the notes.
-     - see the notes
+     - The step trial on the extracted loop kept an 8 ps largest step (every figure moved by less than a tenth of its margin at tt and ss_hot); a relative tolerance of 1e-3 was tried as well and rejected, because the lock detector then saw a miss. The loop bench merges the extracted netlist's parallel fingers, which halves its CPU with no figure moved; ``pump_charge`` takes a 2 ps step and the ``vco`` bench a 10 ps step, each checked against the smaller step at one case.
+     - The step trial, the merge comparison and the CI timing in the notes; ``tests/test_netlist.py`` for the merge.
+     - yes
    * - DR-18
      - serious
      - The loop bench's .ic named ``xpll.vctrl``, a port, and was ignored; the operating point then failed at the moved ``ss_cold`` and the run passed its time limit.

@@ -408,10 +408,96 @@ Step trial on the extracted loop
         - 883
         -
 
-   Every figure moved by less than a tenth of its margin under B and under C, in both runs. B saved a third of the points but little CPU, because each longer step took more Newton iterations (the tt B run also started 23 minutes earlier, under a heavier load). C halved the CPU. The lock figures of these runs are not compared: the lock detector did not load in the scratch runs (see the design failures); the tt B run, made under the project's own configuration, read lock at edge 19, as do the runs of the final setting below. The loop bench now runs C: an 8 ps largest step and a relative tolerance of 1e-3 in each of its runs.
+   Every figure in the table moved by less than a tenth of its margin under B and under C, in both runs. B saved a third of the points but little CPU, because each longer step took more Newton iterations (the tt B run also started 23 minutes earlier, under a heavier load). C halved the CPU. The lock figures of these scratch runs could not be compared, because the lock detector did not load in them (see the design failures). C was then run with the project's configuration and merged fingers (``signoff sim signoff/pll.toml loop --corner C --at band=1``): its figures matched the table within 0.02 ps, but at tt lock rose at edge 19 and fell again at 578 ns, so ``lock_detected`` read 0, and at ss_hot lock rose only at edge 36. With a relative tolerance of 1e-3 the lock detector sees a miss that the loop does not make, so C is rejected. The tt B run, under the project's configuration, read lock at edge 19 and held it. The loop bench runs B: an 8 ps largest step with the relative tolerance of 1e-4.
+
+   Merging the parallel fingers (below) moved no figure: the 4 ps run at tt in band 1 gave settling 27, offset +3.461 ps (+3.456 ps with every finger), period deviation 0.0905% (0.0899%), the same 176,670 points, lock at edge 19, in 991 CPU-seconds against 1857.
 
 Loop bench CPU and the parallel fingers
    The extracted pump, buffer, VCO and amplifier hold 407 transistors, because the extractor writes each finger as a device of its own; their schematics hold about 150 instances. A loop run on the extracted core took 1660 to 2105 CPU-seconds at the slow corners (4 ps step); with only the pump and buffer drawn, tt in band 1 had taken 1877 CPU-seconds against 970 on the schematic. Three levers were tried in short runs (12 cycles at tt in band 1, extracted, ``benches/loop.py --cycles 12`` under scratch configurations): KLU in place of SPARSE saved 3.5%; ``.option bypass=1`` changed nothing (the same 17,987 points in the same time); a relative tolerance of 1e-3 in place of 1e-4 halved the points, and the step trial above adopted it. The loop bench now merges parallel fingers of the extracted netlist (same gate, bulk, model, width and length, drain and source on the same two nets) into one device with m = N and the mean junction areas on each net's side (``benches/netlist.py``, tested by ``tests/test_netlist.py``): 253 of the 407 devices go, and a preset run takes 22 s in place of 45 s. The preset frequencies at tt in band 1 agree within 0.005% with and without the merge (0.862355 against 0.862402 GHz at 0.45 V). A run with mismatch samples keeps every finger, so that each draws its own mismatch.
+
+Steps of the vco and pump_charge benches
+   Both benches were timed once and checked against their smaller step at one case, extracted. ``vco`` at ss_cold, 1.08 V, band 1: vctrl at target 0.71376 V with a 5 ps largest step and 0.71555 V with 10 ps (1.8 mV, against 86 mV of margin), and 68 against about 150 CPU-seconds a case; it keeps 10 ps. ``pump_charge`` at tt in band 1: offsets +8.70, −2.73 and −9.10 ps at 0.40, 0.60 and 0.80 V with 1 ps, and +8.83, −2.59 and −8.93 ps with 2 ps, in 220 and 119 CPU-seconds; it keeps 2 ps. Runs: ``signoff sim`` of scratch configurations holding the bench with the other step, beside ``signoff sim signoff/pll.toml BENCH`` at the same case.
+
+Crossings
+   ``make crossings`` runs each block's shortest bench once, nominal, on the extracted pump, buffer, VCO and amplifier, at the crossings that the sign-off corners leave out (``benches/crossings.toml``): slow and cold at 1.32 V (ss_cold_high), fast and cold at 1.32 V (ff_cold_high), fast MOS with wcs passives at 85 °C and 1.32 V (ff_hot_wcs), fast and hot at 1.08 V (ff_hot_low), slow MOS with bcs passives at −40 °C and 1.08 V (ss_cold_bcs), and tt with ibias at 9 and 11 µA. The pump_charge runs at 9 and 11 µA took the 2 ps step, the others 1 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - vctrl at target
+        - Pump mismatch
+        - Buffer margin
+        - Amplifier margin
+        - pump_charge worst
+        - PFD skew
+        - Divider up to
+        - VCO top
+      * - ss_cold_high
+        - 0.583, 0.605 V
+        - 1.05, 1.09%
+        - 84.1°
+        - 75.7°
+        - +13.4 ps
+        - −7.8 ps
+        - 4.5 GHz
+        - 2.75 GHz
+      * - ff_cold_high
+        - 0.486, 0.496 V
+        - 1.16, 1.16%
+        - 78.5°
+        - 67.0°
+        - −15.1 ps
+        - −3.7 ps
+        - 5 GHz
+        - 3.98 GHz
+      * - ff_hot_wcs
+        - 0.511, 0.521 V
+        - 0.92, 1.17%
+        - 82.9°
+        - 75.7°
+        - −20.0 ps
+        - −3.0 ps
+        - 5 GHz
+        - 3.61 GHz
+      * - ff_hot_low
+        - 0.464, 0.486 V
+        - 1.95, 2.00%
+        - 77.5°
+        - 89.6°
+        - −25.5 ps (missed)
+        - −4.3 ps
+        - 4 GHz
+        - 2.49 GHz
+      * - ss_cold_bcs
+        - 0.619, 0.687 V
+        - 0.73, 0.72%
+        - 77.8°
+        - 94.7°
+        - +20.0 ps
+        - −12.9 ps
+        - 2 GHz
+        - 1.59 GHz
+      * - tt, ibias 9 µA
+        - 0.536 to 0.584 V
+        - 1.09, 1.12%
+        - 80.0°
+        - 71.5° or more
+        - +9.8 ps
+        - 
+        - 
+        - 3.13 GHz
+      * - tt, ibias 11 µA
+        - 0.529 to 0.577 V
+        - 0.96, 0.97%
+        - 81.1°
+        - 71.5° or more
+        - −10.8 ps
+        - 
+        - 
+        - 3.13 GHz
+
+   Two figures a cell are band 0 and band 1; vctrl at target is at the case's own supply (both supply ends at tt). The amplifier's margins at 9 and 11 µA lie between 71.5° and 96.1°. Every block works at every crossing, and the divider divides above the VCO's top frequency in each case. One row of the project's own misses: ``pump_charge_offset`` (a stretch row, ±25 ps) gives −25.2 and −25.5 ps at ff_hot_low, at vctrl = 0.80 V, where the up side's net charge falls short; the loop would lock at 0.46 to 0.49 V at that crossing, and at 0.40 V, the bench's point nearest to that, it gives −4.0 and −2.8 ps. The case is listed in ``signoff/pending``.
 
 Design failures
 ---------------
