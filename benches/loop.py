@@ -191,7 +191,9 @@ vdetector_enable detector_enable 0 pwl(0 {{vdd}} 100p {{vdd}} 180p 0 400p 0 480p
 * Equal bridge thresholds leave no unknown band, which Icarus reads as an extra edge.
 .model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20e-12 t_fall=20e-12)
-.model detector d_cosim simulation="ivlng" sim_args=["{settings['vvp']}"] delay=1e-12
+* ngspice lowercases this line, so the compiled detector is named relative to the run folder,
+* where ngspice runs, and a folder path with capitals still finds it
+.model detector d_cosim simulation="ivlng" sim_args=["{os.path.basename(settings['vvp'])}"] delay=1e-12
 abridge_in [ref fb early late detector_enable] [ref_d fb_d early_d late_d enable_d] to_logic
 adetector [ref_d fb_d early_d late_d enable_d] [lock_d] detector
 abridge_out [lock_d] [lock] to_analog

@@ -1,12 +1,12 @@
 # Achring
 
-Achring is a charge-pump clock multiplier IP on IHP SG13G2 for the transmit side of Gigabit Ethernet and 10G optical-module transceivers. It multiplies a 125 MHz or 156.25 MHz reference by 8, giving 1.0 GHz or 1.25 GHz into the serializer's 50 fF clock load, from 1.08 to 1.32 V and −40 to 85 °C. Its VCO is a current-starved ring whose starving mirrors are sized for a linear control-voltage-to-frequency curve, and a band pin adds starving legs and scales the pump current so that the loop bandwidth is the same in both ranges.
+Achring is a charge-pump clock multiplier IP on IHP SG13G2 for the transmit side of Gigabit Ethernet and 10G optical-module transceivers. It multiplies a 125 MHz or 156.25 MHz reference by 8, giving 1.0 GHz or 1.25 GHz into the serializer's 50 fF clock load, from 1.08 to 1.32 V and −40 to 85 °C. Its VCO is a current-starved ring whose starving mirrors are sized for a linear control-voltage-to-frequency curve. Its V-to-I device is driven by an amplifier of its own (`vco_amp`) that forces vctrl across a polysilicon resistor network against 0.28 vdd, so the control current carries no threshold and falls as the supply rises, which keeps vctrl at target between 0.46 and 0.74 V over process, supply, temperature and band. A band pin adds starving legs and scales the pump current so that the loop bandwidth is the same in both ranges. The VCO, its amplifier, the charge pump and the pump buffer are drawn (`layout/core.py`) and simulated from their extracted netlists.
 
 ```
-ref ──► PFD ──up/dn──► charge pump ──► loop filter ──vctrl──► VCO ──► buffer ──► clk_out (50 fF)
-         ▲              ▲ band, ibias  ▲ dummy    │              ▲ band            │
-         │              pump buffer ◄──┴──────────┘ (follows vctrl)                │
-         └── fb ◄─────── TSPC ÷8 (Johnson) ◄────────────────────────────── tap ◄──┘
+ref ──► PFD ──up/dn──► charge pump ──► loop filter ──vctrl──► vco_amp ► VCO ──► buffer ──► clk_out (50 fF)
+         ▲              ▲ band, ibias  ▲ dummy    │                        ▲ band            │
+         │              pump buffer ◄──┴──────────┘ (follows vctrl)                          │
+         └── fb ◄─────── TSPC ÷8 (Johnson) ◄──────────────────────────────────────── tap ◄──┘
                  early, late ──► lock_detect (SystemVerilog) ──► lock
 ```
 
@@ -49,14 +49,16 @@ The lock detector (`rtl/lock_detect.sv`) sits beside `pll` and takes ref, fb, ea
 | Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top `pll.spice` |
+| `layout/core.py` | the drawn core: `vco`, `vco_amp`, `charge_pump` and `pump_buffer`, each a cell of its own, from the kit's PCells |
+| `layout/rules.py` | LU.b and the wide-metal spacing rules measured on a GDS |
 | `rtl/lock_detect.sv` | lock detector |
-| `benches/` | ngspice decks, the loop bench `loop.py` and its measurements `measure.py` |
-| `tests/` | measurement tests, the lock detector's testbench, and their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `benches/` | ngspice decks, the loop bench `loop.py`, its measurements `measure.py`, the extracted netlist's finger merge `netlist.py`, and the crossing corners `crossings.toml` |
+| `tests/` | tests of the measurements, the finger merge and the rules script, the lock detector's testbench, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations (`pll.toml` for the whole circuit, one of kind analog for each drawn cell), the locked limits and the pending list |
+| `doc/` | design notes, the design review, and a picture of each drawn cell |
 
 ## Building and testing
 
-`make` runs the loop at the typical corner in both bands and prints its figures. `make test` is the test command that CI runs through `.ci/run`: it builds the lock detector, runs the measurement tests and the lock detector's testbench, and runs `signoff run` on every configuration in `signoff/`.
+`make` builds the drawn cells' GDS under `build/gds/` and runs the loop at the typical corner in both bands. `make test` is the test command that CI runs through `.ci/run`: it builds the lock detector and the GDS, runs the tests of the measurements, the finger merge and the rules script, the lock detector's testbench and the rules script on every drawn cell, and runs `signoff run` on every configuration in `signoff/`. `make crossings` (each block's shortest bench at the crossings of the ranges), `make loop-mismatch` (the loop with eight mismatch samples) and `make startup` (the loop from enable) are not part of CI.
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the sign-off command installed on the machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows not yet met stand in `signoff/pending` with their best figure, and `signoff run` ends in SIGNOFF OPEN while any does.
+The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, Python 3 with NumPy, KLayout's Python module (`/opt/eda/bin/python3` or the `klayout` package), and `signoff`, the sign-off command installed on the machine, which runs DRC, LVS and extraction on the drawn cells and judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows not yet met stand in `signoff/pending` with their best figure, and `signoff run` ends in SIGNOFF OPEN while any does.
