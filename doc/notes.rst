@@ -499,6 +499,9 @@ Crossings
 
    Two figures a cell are band 0 and band 1; vctrl at target is at the case's own supply (both supply ends at tt). The amplifier's margins at 9 and 11 µA lie between 71.5° and 96.1°. Every block works at every crossing, and the divider divides above the VCO's top frequency in each case. One row of the project's own misses: ``pump_charge_offset`` (a stretch row, ±25 ps) gives −25.2 and −25.5 ps at ff_hot_low, at vctrl = 0.80 V, where the up side's net charge falls short; the loop would lock at 0.46 to 0.49 V at that crossing, and at 0.40 V, the bench's point nearest to that, it gives −4.0 and −2.8 ps. The case is listed in ``signoff/pending``.
 
+CI run on the extracted core
+   One whole ``.ci/run`` in a fresh clone (``/tmp/ci.DM8y``) with an empty HOME, at the commit that set the loop's 8 ps step, took 60.6 minutes of wall time and 206.5 CPU-minutes (205.3 user, 1.2 system) on 8 cores, over the 40 minutes and 200 CPU-minutes that CI must keep to, and over the 35 minutes and 160 CPU-minutes aimed at. It ended in SIGNOFF FAIL. The measurement, finger-merge, rules and logic tests passed, the rules script found the four drawn cells clean, and ``signoff run signoff/charge_pump.toml`` passed with its three planted faults caught. In ``signoff run signoff/pll.toml`` every loop run gave no figure: ngspice lowercased the d_cosim path to the lock detector, the clone's folder held capitals, and the bench stopped on "Unable to open input file", as it now should (the path is now relative to the run folder). The ff_hot band 0 loop had written nothing when the bench's 60-minute limit ended it; the other seven loop runs took 14 to 23 minutes of wall time each. ``make test`` stopped there, so ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` did not run in it. The rows that ran, all on the extracted cells: vctrl at target 0.464 to 0.736 V in 16 cases; pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt (stretch, −77.4 at ff_hot). No later whole CI run was made.
+
 Design failures
 ---------------
 

@@ -12,22 +12,25 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), from the CI run of `signoff run signoff/pll.toml` on this version (benches loop, vco, pump, buffer and noise). The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles with the lock detector in d_cosim. No figure comes from the model or an extracted layout yet.
+The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles with the lock detector in d_cosim. No figure comes from the model yet.
 
-| Figure | Band 0 (1.0 GHz) | Band 1 (1.25 GHz) | Limit | Run |
+| Figure | Band 0 (1.0 GHz) | Band 1 (1.25 GHz) | Limit | Source and run |
 |---|---|---|---|---|
-| Settling from the preset | 24 cycles | 31 cycles | 70 cycles | loop, tt |
-| Static phase offset | −17.9 ps | −17.3 ps | ±50 ps | loop, tt |
-| Period deviation in lock | 0.018% | 0.049% | 1.5% | loop, tt |
-| Frequency error in lock | 0.0008% | 0.0025% | ±0.5% | loop, tt |
-| Lock detected (reference edge) | 1 (19) | 1 (19) | 1 | loop, tt |
-| Supply power in lock | 0.79 mW | 0.92 mW | 2.0 mW (band 1) | loop, tt |
-| vctrl at target, 1.08 / 1.32 V | 0.562 / 0.493 V | 0.601 / 0.515 V | 0.40 to 0.80 V | vco, tt |
-| Pump up/down mismatch, worst of 320 fixed-seed samples | 2.66% | 2.55% | 8% | pump, every corner, 1.08 and 1.32 V |
-| Pump buffer phase margin, worst | 78.2° | | 60° | buffer, every corner, 1.08 and 1.32 V |
-| Phase noise at 1 MHz, an estimate from .noise | | −80.0 dBc/Hz | −85 dBc/Hz (stretch) | noise, tt |
+| Settling from the preset, tt | not run | 27 cycles | 70 cycles | extracted, `signoff sim signoff/pll.toml loop --corner tt --at band=1` |
+| Settling, slow corners | 30 to 32 cycles | 49 to 52 cycles | 70 cycles | extracted, loop at ss_cold and ss_hot |
+| Static phase offset, tt | not run | +3.5 ps | ±50 ps | extracted, loop at tt |
+| Static phase offset, slow corners | +0.1 to +0.6 ps | −0.3 to +0.4 ps | ±50 ps | extracted, loop at ss_cold and ss_hot |
+| Period deviation in lock | 0.09 to 0.12% | 0.07 to 0.13% | 1.5% | extracted, loop at tt, ss_cold, ss_hot |
+| Lock detected (reference edge) | 1 (19) | 1 (19) | 1 | extracted, loop at tt, ss_cold, ss_hot |
+| Supply power in lock, tt | | 1.20 mW | 2.0 mW (band 1) | extracted, loop at tt |
+| vctrl at target, 16 cases | 0.464 to 0.736 V over corners, supplies and bands (tt: 0.544 / 0.532 V at 1.08 / 1.32 V in band 0, 0.580 / 0.550 V in band 1) | | 0.40 to 0.80 V | extracted, CI run, `vco` |
+| Pump up/down mismatch, worst of 320 fixed-seed samples | 2.73% (ss_hot, band 0, 1.08 V) | | 8% | extracted, CI run, `pump` |
+| Pump buffer phase margin, worst | 77.4° (ff_hot, 1.32 V) | | 60° | extracted, CI run, `buffer` |
+| VCO amplifier phase margin, worst (project's row) | 72.9° (tt, 1.32 V) | | 60° | extracted, CI run, `vco_amp` |
+| Net pump charge as an offset (project's stretch row) | −19.8 to +23.4 ps | −19.0 to +23.5 ps | ±25 ps | extracted, CI run, `pump_charge` |
+| Phase noise at 1 MHz, an estimate from .noise | | −83.5 dBc/Hz at tt, −77.4 at ff_hot | −85 dBc/Hz (stretch) | extracted, CI run, `noise` |
 
-Over the four corners the loop locks in both bands, settles in 22 to 48 cycles and holds its period within 0.066%. The static phase offset is −17.3 to +0.3 ps everywhere except slow and hot at 1.08 V (`ss_hot`), where it is −65.1 ps in band 0 and −76.3 ps in band 1. vctrl at target lies between 0.40 and 0.80 V in 12 of the 16 corner, supply and band cases, and spreads from 0.371 V (ff_hot, 1.32 V) to 0.822 V (ss_cold, 1.08 V). Every unmet row stands in `signoff/pending` with its best figure, and `doc/notes.rst` records the runs and the design failures met on the way.
+The loop figures were run one corner at a time (`signoff sim signoff/pll.toml loop --corner C --at band=B`); the loop runs of the last CI run gave no figure (see below), and the loop has not yet been run on the extracted core at ff_hot, nor at tt in band 0, with the final settings. The last CI run in a fresh clone took 60.6 minutes of wall time and 206 CPU-minutes, over the 40 minutes and 200 CPU-minutes that CI must keep to, and ended in SIGNOFF FAIL: its loop bench could not load the lock detector from a folder whose path holds capitals (now mended), and the ff_hot band 0 loop passed the bench's 60-minute limit. `doc/notes.rst` records the runs and the design failures; every unmet row stands in `signoff/pending` with its best figure.
 
 ## Ports
 
