@@ -502,8 +502,14 @@ Crossings
 CI run on the extracted core
    One whole ``.ci/run`` in a fresh clone (``/tmp/ci.DM8y``) with an empty HOME, at the commit that set the loop's 8 ps step, took 60.6 minutes of wall time and 206.5 CPU-minutes (205.3 user, 1.2 system) on 8 cores, over the 40 minutes and 200 CPU-minutes that CI must keep to, and over the 35 minutes and 160 CPU-minutes aimed at. It ended in SIGNOFF FAIL. The measurement, finger-merge, rules and logic tests passed, the rules script found the four drawn cells clean, and ``signoff run signoff/charge_pump.toml`` passed with its three planted faults caught. In ``signoff run signoff/pll.toml`` every loop run gave no figure: ngspice lowercased the d_cosim path to the lock detector, the clone's folder held capitals, and the bench stopped on "Unable to open input file", as it now should (the path is now relative to the run folder). The ff_hot band 0 loop had written nothing when the bench's 60-minute limit ended it; the other seven loop runs took 14 to 23 minutes of wall time each. ``make test`` stopped there, so ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` did not run in it. The rows that ran, all on the extracted cells: vctrl at target 0.464 to 0.736 V in 16 cases; pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt (stretch, −77.4 at ff_hot). No later whole CI run was made.
 
+Loop with the final settings, after the CI run
+   ``signoff sim signoff/pll.toml loop --corner C --at band=B`` (extracted, merged fingers, 8 ps step, relative tolerance 1e-4), one run at a time beside at most one other: tt band 1 in a folder with capitals (``--out build/runs/CapCheck``): settling 27, offset +3.53 ps (+4.73 and +2.63 ps over the half windows), period deviation 0.072%, lock at edge 19, 1.197 mW, 1148 CPU-seconds; ss_hot band 1: settling 51, offset +0.38 ps, period deviation 0.106%, lock at edge 19, 770 CPU-seconds; ff_hot band 0, the run that passed its limit in CI: settling 14, offset +5.94 ps, period deviation 0.046%, lock at edge 19, 1.27 mW, 1453 CPU-seconds and about 28 minutes of wall time. The ff_hot band 0 loop is the longest, and under the CI run's full load it did not finish in the bench's 60 minutes. The loop was not run with the final settings at tt band 0, ss_cold or ff_hot band 1, and the eight-sample mismatch run (``make loop-mismatch``) was started and stopped unfinished to free the cores, so the spread of the offset over mismatch is not measured yet.
+
 Design failures
 ---------------
+
+Lock detector path lowercased in CI
+   The CI run's clone lay in ``/tmp/ci.DM8y``; ngspice lowercased the d_cosim line, Icarus could not open ``/tmp/ci.dm8y/.../lock_detect.vvp``, and every loop run stopped on the bench's new check instead of reading lock as 0. The d_cosim line now names the compiled detector relative to the run folder, where ngspice runs (``signoff sim signoff/pll.toml loop --corner tt --at band=1 --out build/runs/CapCheck``, a folder with capitals, after the fix).
 
 Lock detector not loaded, and lock read as 0 without an error
    In the scratch runs of the step trial lock never rose, at either step and either tolerance. ngspice had lowercased the path of the lock detector's compiled model in the d_cosim line, and the run folders' names held capitals ('loopA'), so Icarus could not open the file; ngspice printed "Unable to open input file" and ran on with lock held low. The loop bench now stops on that line. The project's own run folders are lowercase, and the runs of the final setting read lock at edge 19.

@@ -30,7 +30,7 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | Net pump charge as an offset (project's stretch row) | −19.8 to +23.4 ps | −19.0 to +23.5 ps | ±25 ps | extracted, CI run, `pump_charge` |
 | Phase noise at 1 MHz, an estimate from .noise | | −83.5 dBc/Hz at tt, −77.4 at ff_hot | −85 dBc/Hz (stretch) | extracted, CI run, `noise` |
 
-The loop figures were run one corner at a time (`signoff sim signoff/pll.toml loop --corner C --at band=B`); the loop runs of the last CI run gave no figure (see below), and the loop has not yet been run on the extracted core at ff_hot, nor at tt in band 0, with the final settings. The last CI run in a fresh clone took 60.6 minutes of wall time and 206 CPU-minutes, over the 40 minutes and 200 CPU-minutes that CI must keep to, and ended in SIGNOFF FAIL: its loop bench could not load the lock detector from a folder whose path holds capitals (now mended), and the ff_hot band 0 loop passed the bench's 60-minute limit. `doc/notes.rst` records the runs and the design failures; every unmet row stands in `signoff/pending` with its best figure.
+The loop figures were run one corner at a time (`signoff sim signoff/pll.toml loop --corner C --at band=B`); the loop runs of the last CI run gave no figure (see below), ff_hot band 0 gave settling 14, offset +5.9 ps, period deviation 0.046% and lock at edge 19 on its own; the loop has not been run with the final settings at tt band 0, ss_cold or ff_hot band 1. The last CI run in a fresh clone took 60.6 minutes of wall time and 206 CPU-minutes, over the 40 minutes and 200 CPU-minutes that CI must keep to, and ended in SIGNOFF FAIL: its loop bench could not load the lock detector from a folder whose path holds capitals (now mended), and the ff_hot band 0 loop passed the bench's 60-minute limit. `doc/notes.rst` records the runs and the design failures; every unmet row stands in `signoff/pending` with its best figure.
 
 ## Ports
 
