@@ -508,6 +508,9 @@ Loop with the final settings, after the CI run
 Design failures
 ---------------
 
+Planted fault's layout build failed in CI
+   CI on the commit after the loop runs above stopped in ``signoff run signoff/charge_pump.toml``: the ``cascode_bias_swapped`` fault's build (``make -B layout`` in the fault's copy) failed on ``build/gds/vco.gds``. signoff builds the faults side by side, and the kit's PCell library writes each of its modules to ``<temp folder>/<module>_pre.py`` on import and deletes it again, so two ``layout/core.py`` runs started together remove each other's files (``make -B -j4 layout`` in one clone failed 3 times in 6 with "No such file or directory: '/tmp/bondpad_code_pre.py'"). ``layout/core.py`` now imports the kit from a temp folder of its own; ``make -B -j4 layout`` then passed 10 times in 10.
+
 Lock detector path lowercased in CI
    The CI run's clone lay in ``/tmp/ci.DM8y``; ngspice lowercased the d_cosim line, Icarus could not open ``/tmp/ci.dm8y/.../lock_detect.vvp``, and every loop run stopped on the bench's new check instead of reading lock as 0. The d_cosim line now names the compiled detector relative to the run folder, where ngspice runs (``signoff sim signoff/pll.toml loop --corner tt --at band=1 --out build/runs/CapCheck``, a folder with capitals, after the fix).
 

@@ -1,6 +1,12 @@
 import os
+import shutil
 import sys
+import tempfile
 
+# the kit's PCell library writes each of its modules to <tempdir>/<module>_pre.py on import and
+# deletes it again, so two drawings started at once in one temp folder remove each other's files:
+# each run imports the kit from a temp folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="core_")
 kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 
@@ -849,4 +855,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
