@@ -16,6 +16,11 @@ REF_EDGE = 80e-12
 REF_SOURCE_OHMS = 200
 CYCLES = 100
 PRESET_FRACTION = 0.98
+# a preset run: 11 ns with vctrl held, clk_out's frequency over 4 to 11 ns, when the ring and
+# its amplifier have settled to within 2e-4 of the frequency over 6 to 16 ns
+PRESET_STOP = 11e-9
+PRESET_WINDOW = 4e-9
+PRESET_STEP = 8e-12
 
 # a failed operating point falls back to a transient one and leaves latches undefined,
 # an .ic on a missing node is only a warning, and a lock detector that Icarus could not
@@ -121,7 +126,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk_out fb ref
-tran 1p 16n 0 4p
+tran 1p {PRESET_STOP:.3e} 0 {PRESET_STEP:.3e}
 wrdata preset{index}.txt v(clk_out) v(fb) v(ref)
 .endc
 """
@@ -134,7 +139,7 @@ wrdata preset{index}.txt v(clk_out) v(fb) v(ref)
     ref = measure.rising_edges(table["time"], table["v(ref)"], half)
     if fb.size == 0 or ref.size == 0:
         raise BenchError(f"preset run at vctrl = {vctrl:.4f} V: fb or ref never rises")
-    periods = measure.window_periods(clk, 6e-9, 16e-9)
+    periods = measure.window_periods(clk, PRESET_WINDOW, PRESET_STOP)
     frequency = 1 / sum(periods) * len(periods)
     return frequency, fb[0], ref[0] - ref_delay
 
@@ -181,23 +186,8 @@ def loop_run(settings, vctrl, ref_delay, max_step, stop=None, enable_at=None):
     if stop is None:
         # half a period more, so the last reference edge has its fb edge
         stop = ref_delay + (settings["cycles"] + 0.5) * settings["ref_period"]
-    vdd = settings["vdd"]
     body = common_circuit(settings, ref_delay, enable_at) + f"""
-
-* lock detector in Icarus
-* Its enable starts high and falls, because Icarus takes no reset from an
-* input that is low from time 0.
-vdetector_enable detector_enable 0 pwl(0 {{vdd}} 100p {{vdd}} 180p 0 400p 0 480p {{vdd}})
-* Equal bridge thresholds leave no unknown band, which Icarus reads as an extra edge.
-.model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20e-12 t_fall=20e-12)
-* ngspice lowercases this line, so the compiled detector is named relative to the run folder,
-* where ngspice runs, and a folder path with capitals still finds it
-.model detector d_cosim simulation="ivlng" sim_args=["{os.path.basename(settings['vvp'])}"] delay=1e-12
-abridge_in [ref fb early late detector_enable] [ref_d fb_d early_d late_d enable_d] to_logic
-adetector [ref_d fb_d early_d late_d enable_d] [lock_d] detector
-abridge_out [lock_d] [lock] to_analog
-rlock lock vss 1meg
+* the lock detector's input loads; the detector itself runs on this run's waveforms afterwards
 cdetector_fb fb vss 2f
 cdetector_early early vss 2f
 cdetector_late late vss 2f
@@ -207,18 +197,79 @@ cdetector_late late vss 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ref fb clk_out lock vctrl vsupply#branch
+save ref fb early late clk_out vctrl vsupply#branch
 tran 1p {stop:.6e} 0 {max_step:.3e}
-wrdata loop.txt v(ref) v(fb) v(clk_out) v(lock) v(vctrl) i(vsupply)
+wrdata loop.txt v(ref) v(fb) v(early) v(late) v(clk_out) v(vctrl) i(vsupply)
 .endc
 """
     cpu = run_ngspice(settings, "loop", deck(settings, body))
     table = measure.read_table(os.path.join(settings["dir"], "loop.txt"),
-                               ["time", "v(ref)", "v(fb)", "v(clk_out)", "v(lock)", "v(vctrl)", "i(vsupply)"])
-    return table, cpu
+                               ["time", "v(ref)", "v(fb)", "v(early)", "v(late)", "v(clk_out)", "v(vctrl)",
+                                "i(vsupply)"])
+    lock_time, lock = detector_run(settings, table, stop)
+    return table, lock_time, lock, cpu
 
 
-def figures(settings, table):
+def detector_run(settings, table, stop):
+    """The SystemVerilog lock detector in d_cosim, fed with the loop run's ref, fb, early and late.
+
+    Bridges in the loop run itself made ngspice take about 60% more time points, so the detector
+    runs afterwards: each input is the loop signal's crossing of vdd/2, at the interpolated time,
+    and the detector drives nothing in the loop.
+    """
+    vdd = settings["vdd"]
+    initial, events = measure.logic_events(
+        table["time"], [table["v(ref)"], table["v(fb)"], table["v(early)"], table["v(late)"]], vdd / 2)
+    state = {0: "0s", 1: "1s"}
+    # enable starts high and falls, because Icarus takes no reset from an input that is low from time 0
+    enable_events = [(140e-12, 0), (440e-12, 1)]
+    lines = [(0.0, initial, 1)]
+    enable = 1
+    merged = sorted([(when, "signal", levels) for when, levels in events]
+                    + [(when, "enable", level) for when, level in enable_events], key=lambda item: item[0])
+    levels = initial
+    for when, kind, value in merged:
+        if kind == "signal":
+            levels = value
+        else:
+            enable = value
+        # d_source takes each time once, in increasing order: a change at the same time joins the line before
+        if when == lines[-1][0]:
+            lines[-1] = (when, levels, enable)
+        else:
+            lines.append((when, levels, enable))
+    with open(os.path.join(settings["dir"], "detector_in.txt"), "w") as handle:
+        handle.write("* time ref fb early late enable, each a crossing of vdd/2 in the loop run\n")
+        for when, levels, enable_level in lines:
+            # every digit of the time, so that two crossings a fraction of a ps apart stay in order
+            handle.write(f"{when:.15e} " + " ".join(state[level] for level in levels)
+                         + f" {state[enable_level]}\n")
+
+    body = f"""lock detector on the loop run's waveforms
+.param vdd={vdd:.4f}
+* ngspice lowercases these lines, so the files are named relative to the run folder, where ngspice runs
+.model inputs d_source(input_file="detector_in.txt")
+ainputs [ref_d fb_d early_d late_d enable_d] inputs
+.model detector d_cosim simulation="ivlng" sim_args=["{os.path.basename(settings['vvp'])}"] delay=1e-12
+adetector [ref_d fb_d early_d late_d enable_d] [lock_d] detector
+.model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=20e-12 t_fall=20e-12)
+abridge_out [lock_d] [lock] to_analog
+rlock lock 0 1meg
+.control
+set wr_singlescale
+set wr_vecnames
+save lock
+tran 10p {stop:.6e}
+wrdata detector.txt v(lock)
+.endc
+.end
+"""
+    run_ngspice(settings, "detector", body)
+    detector = measure.read_table(os.path.join(settings["dir"], "detector.txt"), ["time", "v(lock)"])
+    return detector["time"], detector["v(lock)"]
+
+
+def figures(settings, table, lock_time, lock):
     half = settings["vdd"] / 2
     time = table["time"]
     ref = measure.rising_edges(time, table["v(ref)"], half)
@@ -235,10 +286,10 @@ def figures(settings, table):
         "phase_offset_85_100_ps": measure.mean_phase_error(ref[85:100], fb) * 1e12,
         "period_deviation_pct": measure.period_deviation(clk, start, stop),
         "frequency_error_pct": measure.frequency_error(clk, start, stop, settings["target"]),
-        "lock_detected": 1 if table["v(lock)"][-1] > 0.75 * settings["vdd"] else 0,
+        "lock_detected": 1 if lock[-1] > 0.75 * settings["vdd"] else 0,
         "power_mw": measure.mean_power(time, -table["i(vsupply)"], settings["vdd"], start, stop) * 1e3,
         "initial_phase_error_ps": measure.phase_errors(ref[:1], fb)[0] * 1e12,
-        "lock_rise_edge": measure.lock_rise_edge(ref, time, table["v(lock)"], 0.75 * settings["vdd"]),
+        "lock_rise_edge": measure.lock_rise_edge(ref, lock_time, lock, 0.75 * settings["vdd"]),
         "vctrl_end_v": float(table["v(vctrl)"][-1]),
         "accepted_points": int(time.size),
     }
@@ -248,14 +299,14 @@ def figures(settings, table):
 def startup(settings, max_step, duration):
     """Loop from enable with the filter discharged; prints whether and when it settles."""
     enable_at = 2e-9
-    table, cpu = loop_run(settings, 0.0, enable_at + settings["ref_period"] / 2, max_step,
-                          stop=duration, enable_at=enable_at)
+    table, lock_time, lock, cpu = loop_run(settings, 0.0, enable_at + settings["ref_period"] / 2, max_step,
+                                           stop=duration, enable_at=enable_at)
     half = settings["vdd"] / 2
     time = table["time"]
     ref = measure.rising_edges(time, table["v(ref)"], half)
     fb = measure.rising_edges(time, table["v(fb)"], half)
     settle = measure.settle_cycles(ref, fb, settings["ref_period"])
-    rise = measure.lock_rise_edge(ref, time, table["v(lock)"], 0.75 * settings["vdd"])
+    rise = measure.lock_rise_edge(ref, lock_time, lock, 0.75 * settings["vdd"])
     print(f"startup_cycles_run = {ref.size}")
     if settle is None:
         print("startup_lock_time_us: not settled within the run")
@@ -321,8 +372,8 @@ def main():
     print(f"preset_runs = {runs}")
 
     # the first rising edge of ref lands on the first rising edge of fb
-    table, cpu = loop_run(settings, vctrl, first_fb - ref_lag, arguments.max_step)
-    result = figures(settings, table)
+    table, lock_time, lock, cpu = loop_run(settings, vctrl, first_fb - ref_lag, arguments.max_step)
+    result = figures(settings, table, lock_time, lock)
     result["cpu_s"] = cpu
 
     for name, value in result.items():

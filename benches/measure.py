@@ -49,6 +49,45 @@ def rising_edges(time, value, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def logic_events(time, signals, threshold):
+    """Logic levels of several analog signals and the times at which any of them crosses threshold.
+
+    signals is a list of value vectors on the common time base. Returns the levels at the
+    first point (a list of 0 and 1) and a list of (time, levels) after each crossing, in time
+    order, each crossing linearly interpolated between the points around it.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not signals:
+        raise MeasurementError("two or more points and at least one signal are needed")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    crossings = []
+    initial = []
+    for index, value in enumerate(signals):
+        value = np.asarray(value, dtype=float)
+        if value.shape != time.shape:
+            raise MeasurementError("every signal must have a value at each time")
+        if not np.all(np.isfinite(value)):
+            raise MeasurementError("a signal value is not finite")
+        level = value >= threshold
+        initial.append(int(level[0]))
+        changes = np.nonzero(level[1:] != level[:-1])[0]
+        fraction = (threshold - value[changes]) / (value[changes + 1] - value[changes])
+        for when, new in zip(time[changes] + fraction * (time[changes + 1] - time[changes]),
+                             level[changes + 1]):
+            crossings.append((float(when), index, int(new)))
+    crossings.sort()
+    levels = list(initial)
+    events = []
+    for when, index, new in crossings:
+        levels[index] = new
+        if events and events[-1][0] == when:
+            events[-1] = (when, list(levels))
+        else:
+            events.append((when, list(levels)))
+    return initial, events
+
+
 def nearest(edges, when):
     """Index of the edge nearest to each time in when."""
     edges = np.asarray(edges, dtype=float)

@@ -194,6 +194,50 @@ class Lock(unittest.TestCase):
         self.assertIsNone(measure.lock_rise_edge(ref, time, lock, 0.9))
 
 
+class LogicEvents(unittest.TestCase):
+
+    def test_square_wave_crossings(self):
+        time, value = square(1e-9, 3e-9, delay=0.5e-9)
+        initial, events = measure.logic_events(time, [value], 0.6)
+        self.assertEqual(initial, [0])
+        times = [when for when, _ in events]
+        levels = [levels[0] for _, levels in events]
+        # rising edges centred at 0.5, 1.5 and 2.5 ns, falling edges half a period later
+        np.testing.assert_allclose(times, [0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9], atol=1e-13)
+        self.assertEqual(levels, [1, 0, 1, 0, 1])
+
+    def test_order_of_two_signals_either_way(self):
+        time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+        first = np.array([0.0, 1.2, 1.2, 1.2])    # rises at 0.5 ns
+        second = np.array([0.0, 0.0, 1.2, 1.2])   # rises at 1.5 ns
+        for signals, expected in (([first, second], [[1, 0], [1, 1]]),
+                                  ([second, first], [[0, 1], [1, 1]])):
+            _, events = measure.logic_events(time, signals, 0.6)
+            np.testing.assert_allclose([when for when, _ in events], [0.5e-9, 1.5e-9])
+            self.assertEqual([levels for _, levels in events], expected)
+
+    def test_starting_high_then_falling(self):
+        time = np.array([0.0, 1e-9, 2e-9])
+        value = np.array([1.2, 1.2, 0.0])
+        initial, events = measure.logic_events(time, [value], 0.6)
+        self.assertEqual(initial, [1])
+        self.assertEqual(len(events), 1)
+        self.assertAlmostEqual(events[0][0], 1.5e-9)
+        self.assertEqual(events[0][1], [0])
+
+    def test_unequal_vectors_fail(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.logic_events([0, 1e-9, 2e-9], [[0, 1.2]], 0.6)
+
+    def test_no_signal_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.logic_events([0, 1e-9], [], 0.6)
+
+    def test_value_not_finite_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.logic_events([0, 1e-9, 2e-9], [[0, float("nan"), 1.2]], 0.6)
+
+
 class Preset(unittest.TestCase):
 
     def test_root_in_either_order(self):
