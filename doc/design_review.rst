@@ -70,8 +70,8 @@ The architecture was reviewed by reading, before any block was designed, against
    * - DR-10
      - moderate
      - With adc_bridge's default thresholds every ref edge is two posedges in Icarus, so the loop would run a detector that counts twice as fast as the one its testbench checked.
-     - The bridges switch at vdd/2, with equal low and high thresholds, and 1 ps delays.
-     - The ``lock_cosim`` bench (window held open, lock rises at reference edge 19, as in the testbench), and the loop bench prints the edge at which lock rose.
+     - In ``lock_cosim`` the bridges switch at vdd/2, with equal low and high thresholds, and 1 ps delays. The loop bench feeds the detector, after its loop run, one event at each crossing of vdd/2 by ref, fb, early and late in that run, through a d_source, so each edge is one edge in Icarus.
+     - The ``lock_cosim`` bench (window held open, lock rises at reference edge 19, as in the testbench), the tests of ``measure.logic_events`` (crossing times and levels of a known square wave, order of two signals either way), and the loop bench prints the edge at which lock rose.
      - yes
 
 Review of the first circuit

@@ -505,8 +505,110 @@ CI run on the extracted core
 Loop with the final settings, after the CI run
    ``signoff sim signoff/pll.toml loop --corner C --at band=B`` (extracted, merged fingers, 8 ps step, relative tolerance 1e-4), one run at a time beside at most one other: tt band 1 in a folder with capitals (``--out build/runs/CapCheck``): settling 27, offset +3.53 ps (+4.73 and +2.63 ps over the half windows), period deviation 0.072%, lock at edge 19, 1.197 mW, 1148 CPU-seconds; ss_hot band 1: settling 51, offset +0.38 ps, period deviation 0.106%, lock at edge 19, 770 CPU-seconds; ff_hot band 0, the run that passed its limit in CI: settling 14, offset +5.94 ps, period deviation 0.046%, lock at edge 19, 1.27 mW, 1453 CPU-seconds and about 28 minutes of wall time. The ff_hot band 0 loop is the longest, and under the CI run's full load it did not finish in the bench's 60 minutes. The loop was not run with the final settings at tt band 0, ss_cold or ff_hot band 1, and the eight-sample mismatch run (``make loop-mismatch``) was started and stopped unfinished to free the cores, so the spread of the offset over mismatch is not measured yet.
 
+Loop without bridges in its run, and shorter presets
+   ngspice prints "Reducing trtol to 1 for xspice 'A' devices" when a deck holds any XSPICE device: the loop run, which held the lock detector's bridges and d_cosim, ran with a truncation-error tolerance of 1 in place of 7. A 60 ns piece of the ff_hot band 0 loop deck (extracted, merged fingers) took 13,948 accepted and 5,104 rejected time points and 102 s with the bridges and the detector, the same with one bridge alone on the detector's enable, and 8,750 and 1,536 points and 64 s with none; method=trap gave 10,857 points with the bridges, KLU in place of SPARSE changed nothing, and a 16 ps largest step gave as many points as 8 ps. The loop run now holds no XSPICE device (it keeps the detector's 2 fF input loads), and the lock detector runs in d_cosim afterwards, in a deck of its own, fed by a d_source with each crossing of vdd/2 by ref, fb, early and late in the loop run, linearly interpolated (``measure.logic_events``, tested in ``tests/test_measure.py``). The detector drives nothing in the loop, so the loop's waveforms are those it would have had. The preset runs now last 11 ns at an 8 ps largest step and take the frequency over 4 to 11 ns: in the earlier preset runs at tt, ff_hot and ss_hot that window lay within 2.4e-4 of the frequency over 6 to 16 ns, against the search's 5e-4, and a preset run takes 14 s in place of 26 s.
+
+   Runs: ``signoff sim signoff/pll.toml loop --corner C --at band=1``, extracted, 8 ps, relative tolerance 1e-4, two or four at a time on the 8 cores. "Bridges" is the step trial's B above; "no bridges" kept the 16 ns presets; "no bridges, 11 ns presets" is the bench as it now stands. The ss_hot runs of both new settings first stopped on the detector run (see the design failures); their lock figures come from the detector run repeated on the same loop waveforms after the fix.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, bridges
+        - tt, no bridges
+        - tt, no bridges, 11 ns presets
+        - ss_hot, bridges
+        - ss_hot, no bridges
+        - ss_hot, no bridges, 11 ns presets
+        - A tenth of the margin
+      * - settle_cycles
+        - 27
+        - 28
+        - 26
+        - 51
+        - 51
+        - 51
+        - 4.3 (tt), 1.9 (ss_hot)
+      * - phase_offset_ps
+        - +3.48
+        - +2.95
+        - +2.80
+        - +0.32
+        - −0.04
+        - +0.35
+        - 4.7 ps
+      * - phase_offset_70_85_ps
+        - +4.66
+        - +4.13
+        - +3.91
+        - +1.18
+        - +0.62
+        - +1.09
+        -
+      * - phase_offset_85_100_ps
+        - +2.58
+        - +2.04
+        - +1.95
+        - −0.29
+        - −0.51
+        - −0.18
+        -
+      * - period_deviation_pct
+        - 0.0683
+        - 0.0672
+        - 0.0675
+        - 0.1046
+        - 0.1320
+        - 0.1313
+        - 0.14
+      * - frequency_error_pct
+        - 0.0022
+        - 0.0021
+        - 0.0019
+        - 0.0023
+        - 0.0019
+        - 0.0021
+        - 0.05
+      * - power_mw
+        - 1.1968
+        - 1.1978
+        - 1.1978
+        - 1.0567
+        - 1.0571
+        - 1.0571
+        - 0.08 mW
+      * - lock_rise_edge
+        - not read
+        - 19
+        - 19
+        - not read
+        - 35
+        - 19
+        -
+      * - accepted_points
+        - 139,830
+        - 89,402
+        - 89,423
+        - 110,970
+        - 82,804
+        - 82,825
+        -
+      * - cpu_s (loop run alone)
+        - 2051
+        - 629
+        - 624
+        - 1474
+        - not printed
+        - not printed
+        -
+
+   Every figure moved by less than a tenth of its margin. The 8 ps largest step now binds (the median step of the piece above was 8.0 ps against 3.5 ps with the bridges), and the figures stay within a tenth of their margins of the 4 ps runs of the step trial too, so the loop keeps 8 ps. Lock rose at edge 35 in the ss_hot run with the 16 ns presets: there the loop started 5.2 ps from phase (1.4 ps with the 11 ns presets), and its acquisition swing put the reference edges 14 to 17 outside the early-to-late window (checked on the loop waveforms by sampling early and late at each reference edge), so the detector counted again from edge 18; it held lock to the end. Lock at the end is the row; the edge at which lock first rises is a figure with no row.
+
 Design failures
 ---------------
+
+Lock detector inputs out of order
+   The first ss_hot runs of the detector deck stopped on "D_SOURCE: source.in file was not read successfully ... Time values in first column have to increase monotonically": the crossing times were written with 7 digits, and a rise of early and one of ref lay 9 fs apart (at 79.48 ns, in the acquisition swing), so two lines carried the same time. Times are now written with every digit, and changes at the very same time join one line.
 
 Planted fault's layout build failed in CI
    CI on the commit after the loop runs above stopped in ``signoff run signoff/charge_pump.toml``: the ``cascode_bias_swapped`` fault's build (``make -B layout`` in the fault's copy) failed on ``build/gds/vco.gds``. signoff builds the faults side by side, and the kit's PCell library writes each of its modules to ``<temp folder>/<module>_pre.py`` on import and deletes it again, so two ``layout/core.py`` runs started together remove each other's files (``make -B -j4 layout`` in one clone failed 3 times in 6 with "No such file or directory: '/tmp/bondpad_code_pre.py'"). ``layout/core.py`` now imports the kit from a temp folder of its own; ``make -B -j4 layout`` then passed 10 times in 10.
