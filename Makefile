@@ -35,6 +35,7 @@ layout-rules: layout
 measure-test:
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_netlist.py
+	$(PYTHON) tests/test_merged.py
 
 rules-test:
 	$(PYTHON) tests/test_rules.py
