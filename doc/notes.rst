@@ -502,7 +502,7 @@ Crossings
 CI run on the extracted core
    One whole ``.ci/run`` in a fresh clone (``/tmp/ci.DM8y``) with an empty HOME, at the commit that set the loop's 8 ps step, took 60.6 minutes of wall time and 206.5 CPU-minutes (205.3 user, 1.2 system) on 8 cores, over the 40 minutes and 200 CPU-minutes that CI must keep to, and over the 35 minutes and 160 CPU-minutes aimed at. It ended in SIGNOFF FAIL. The measurement, finger-merge, rules and logic tests passed, the rules script found the four drawn cells clean, and ``signoff run signoff/charge_pump.toml`` passed with its three planted faults caught. In ``signoff run signoff/pll.toml`` every loop run gave no figure: ngspice lowercased the d_cosim path to the lock detector, the clone's folder held capitals, and the bench stopped on "Unable to open input file", as it now should (the path is now relative to the run folder). The ff_hot band 0 loop had written nothing when the bench's 60-minute limit ended it; the other seven loop runs took 14 to 23 minutes of wall time each. ``make test`` stopped there, so ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` did not run in it. The rows that ran, all on the extracted cells: vctrl at target 0.464 to 0.736 V in 16 cases; pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt (stretch, −77.4 at ff_hot). No later whole CI run was made.
 
-Loop with the final settings, after the CI run
+Loop with the settings of that time, after the CI run
    ``signoff sim signoff/pll.toml loop --corner C --at band=B`` (extracted, merged fingers, 8 ps step, relative tolerance 1e-4), one run at a time beside at most one other: tt band 1 in a folder with capitals (``--out build/runs/CapCheck``): settling 27, offset +3.53 ps (+4.73 and +2.63 ps over the half windows), period deviation 0.072%, lock at edge 19, 1.197 mW, 1148 CPU-seconds; ss_hot band 1: settling 51, offset +0.38 ps, period deviation 0.106%, lock at edge 19, 770 CPU-seconds; ff_hot band 0, the run that passed its limit in CI: settling 14, offset +5.94 ps, period deviation 0.046%, lock at edge 19, 1.27 mW, 1453 CPU-seconds and about 28 minutes of wall time. The ff_hot band 0 loop is the longest, and under the CI run's full load it did not finish in the bench's 60 minutes. The loop was not run with the final settings at tt band 0, ss_cold or ff_hot band 1, and the eight-sample mismatch run (``make loop-mismatch``) was started and stopped unfinished to free the cores, so the spread of the offset over mismatch is not measured yet.
 
 Loop without bridges in its run, and shorter presets
@@ -612,6 +612,12 @@ Benches run with merged fingers
 
 Loop with mismatch
    ``make loop-mismatch`` (``signoff sim signoff/pll.toml loop --corner tt --at band=1 --samples 8``, seed 1, extracted, every finger kept in the samples, the bench as it stands after the change above), 37 minutes of wall time on the 8 cores for the nominal run and the eight samples. Static phase offset: nominal +2.80 ps; samples +1.66, +4.94, +0.68, −11.96, −7.28, −3.27, +2.81 and −2.23 ps, a mean of −1.83 ps and a standard deviation of 5.6 ps, so the worst sample leaves 38 ps of the ±50 ps. Settling 22 to 28 cycles (nominal 26), period deviation 0.067 to 0.080%, frequency error at most 0.0025%, power 1.181 to 1.208 mW, and lock rose at edge 19 and held in every sample. A sample took 1299 to 1334 CPU-seconds with every finger, against 686 for the nominal run with merged fingers.
+
+CI runs after the loop changes
+   Two whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores but for the last eight minutes of the mismatch run beside the first.
+
+   - At the commit that moved the detector out of the loop run and shortened the presets (relative tolerance 1e-4, ``vco`` and ``pump_charge`` with every finger): 28.5 minutes of wall time and 212.2 CPU-minutes (211.2 user, 1.1 system), exit code 0, every row on transistors met, over the 200 CPU-minutes that CI must keep to. The eight loop runs took 701 to 1084 CPU-seconds each under the full load, against 624 for tt in band 1 alone.
+   - At the commit that set the loop's tolerance to 1e-3 and ran ``vco`` and ``pump_charge`` with merged fingers (the last CI run): 17.7 minutes of wall time and 134.1 CPU-minutes (133.3 user, 0.8 system), exit code 0. ``signoff/charge_pump.toml`` (its three planted faults caught), ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` end in SIGNOFF PASS, ``signoff/pll.toml`` in SIGNOFF OPEN with 13 of 23 rows met and the ten model, logic and flow rows open, as ``signoff/pending`` lists them. The loop runs took 484 to 627 CPU-seconds each; every one read lock at edge 19 and held it. Loop figures, extracted, bands 0 and 1: settling 19 and 26 at tt, 13 to 32 and 18 to 51 over the four corners; static phase offset +2.68 and +3.05 ps at tt, −0.13 to +5.24 ps and +0.21 to +3.15 ps over the corners; period deviation 0.051 to 0.120% and 0.072 to 0.177%; frequency error at most 0.0043%; power 1.198 mW at tt in band 1. The other rows: vctrl at target 0.464 to 0.736 V over the 16 cases (``signoff/vco.toml``: 0.498 to 0.736 V at each corner's own supply); pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt and −77.4 at ff_hot (stretch, missed). The commits after it change only the README and the notes.
 
 Design failures
 ---------------

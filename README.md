@@ -12,17 +12,19 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
 
 ## Results
 
-The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles with the lock detector in d_cosim. No figure comes from the model yet.
+The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles, with the lock detector in d_cosim fed from the loop run's waveforms. Unless a row says otherwise, each figure comes from the last CI run (`.ci/run` in a fresh clone, `signoff run` on every configuration). No figure comes from the model yet.
 
 | Figure | Band 0 (1.0 GHz) | Band 1 (1.25 GHz) | Limit | Source and run |
 |---|---|---|---|---|
-| Settling from the preset, tt | not run | 27 cycles | 70 cycles | extracted, `signoff sim signoff/pll.toml loop --corner tt --at band=1` |
-| Settling, slow corners | 30 to 32 cycles | 49 to 52 cycles | 70 cycles | extracted, loop at ss_cold and ss_hot |
-| Static phase offset, tt | not run | +3.5 ps | ±50 ps | extracted, loop at tt |
-| Static phase offset, slow corners | +0.1 to +0.6 ps | −0.3 to +0.4 ps | ±50 ps | extracted, loop at ss_cold and ss_hot |
-| Period deviation in lock | 0.09 to 0.12% | 0.07 to 0.13% | 1.5% | extracted, loop at tt, ss_cold, ss_hot |
-| Lock detected (reference edge) | 1 (19) | 1 (19) | 1 | extracted, loop at tt, ss_cold, ss_hot |
-| Supply power in lock, tt | | 1.20 mW | 2.0 mW (band 1) | extracted, loop at tt |
+| Settling from the preset, tt | 19 cycles | 26 cycles | 70 cycles | extracted, CI run, `loop` |
+| Settling, all four corners | 13 to 32 cycles | 18 to 51 cycles | 70 cycles | extracted, CI run, `loop` |
+| Static phase offset, tt | +2.7 ps | +3.1 ps | ±50 ps | extracted, CI run, `loop` |
+| Static phase offset, all four corners | −0.1 to +5.2 ps | +0.2 to +3.1 ps | ±50 ps | extracted, CI run, `loop` |
+| Static phase offset over 8 mismatch samples, tt | | −12.0 to +4.9 ps (mean −1.8 ps) | ±50 ps | extracted, `make loop-mismatch`, relative tolerance 1e-4 |
+| Period deviation in lock | 0.051 to 0.120% | 0.072 to 0.177% | 1.5% | extracted, CI run, `loop` |
+| Frequency error in lock | at most 0.0024% | at most 0.0043% | ±0.5% | extracted, CI run, `loop` |
+| Lock detected (reference edge of the first rise) | 1 (19) at every corner | 1 (19) at every corner | 1 | extracted, CI run, `loop` |
+| Supply power in lock, tt | | 1.20 mW | 2.0 mW (band 1) | extracted, CI run, `loop` |
 | vctrl at target, 16 cases | 0.464 to 0.736 V over corners, supplies and bands (tt: 0.544 / 0.532 V at 1.08 / 1.32 V in band 0, 0.580 / 0.550 V in band 1) | | 0.40 to 0.80 V | extracted, CI run, `vco` |
 | Pump up/down mismatch, worst of 320 fixed-seed samples | 2.73% (ss_hot, band 0, 1.08 V) | | 8% | extracted, CI run, `pump` |
 | Pump buffer phase margin, worst | 77.4° (ff_hot, 1.32 V) | | 60° | extracted, CI run, `buffer` |
@@ -30,7 +32,7 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | Net pump charge as an offset (project's stretch row) | −19.8 to +23.4 ps | −19.0 to +23.5 ps | ±25 ps | extracted, CI run, `pump_charge` |
 | Phase noise at 1 MHz, an estimate from .noise | | −83.5 dBc/Hz at tt, −77.4 at ff_hot | −85 dBc/Hz (stretch) | extracted, CI run, `noise` |
 
-The loop figures were run one corner at a time (`signoff sim signoff/pll.toml loop --corner C --at band=B`); the loop runs of the last CI run gave no figure (see below), ff_hot band 0 gave settling 14, offset +5.9 ps, period deviation 0.046% and lock at edge 19 on its own; the loop has not been run with the final settings at tt band 0, ss_cold or ff_hot band 1. The last CI run in a fresh clone took 60.6 minutes of wall time and 206 CPU-minutes, over the 40 minutes and 200 CPU-minutes that CI must keep to, and ended in SIGNOFF FAIL: its loop bench could not load the lock detector from a folder whose path holds capitals (now mended), and the ff_hot band 0 loop passed the bench's 60-minute limit. `doc/notes.rst` records the runs and the design failures; every unmet row stands in `signoff/pending` with its best figure.
+The last CI run took 17.7 minutes of wall time and 134.1 CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pump_buffer.toml` and `signoff/vco.toml` end in SIGNOFF PASS, and `signoff/pll.toml` in SIGNOFF OPEN, with every row on transistors met and the model, logic and flow rows open as listed in `signoff/pending`. The phase noise stretch row is missed at tt and ff_hot; the project's stretch row `pump_charge_offset` misses at one crossing outside the corners (fast and hot at 1.08 V, listed in `signoff/pending`). The design notes (`doc/notes.rst`) record the runs and the design failures.
 
 ## Ports
 
@@ -55,13 +57,13 @@ The lock detector (`rtl/lock_detect.sv`) sits beside `pll` and takes ref, fb, ea
 | `layout/core.py` | the drawn core: `vco`, `vco_amp`, `charge_pump` and `pump_buffer`, each a cell of its own, from the kit's PCells |
 | `layout/rules.py` | LU.b and the wide-metal spacing rules measured on a GDS |
 | `rtl/lock_detect.sv` | lock detector |
-| `benches/` | ngspice decks, the loop bench `loop.py`, its measurements `measure.py`, the extracted netlist's finger merge `netlist.py`, and the crossing corners `crossings.toml` |
-| `tests/` | tests of the measurements, the finger merge and the rules script, the lock detector's testbench, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `benches/` | ngspice decks, the loop bench `loop.py`, its measurements `measure.py`, the extracted netlist's finger merge `netlist.py`, `merged.py`, which runs a plain deck with the fingers merged, and the crossing corners `crossings.toml` |
+| `tests/` | tests of the measurements, the finger merge, the merged-deck runner and the rules script, the lock detector's testbench, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (`pll.toml` for the whole circuit, one of kind analog for each drawn cell), the locked limits and the pending list |
 | `doc/` | design notes, the design review, and a picture of each drawn cell |
 
 ## Building and testing
 
-`make` builds the drawn cells' GDS under `build/gds/` and runs the loop at the typical corner in both bands. `make test` is the test command that CI runs through `.ci/run`: it builds the lock detector and the GDS, runs the tests of the measurements, the finger merge and the rules script, the lock detector's testbench and the rules script on every drawn cell, and runs `signoff run` on every configuration in `signoff/`. `make crossings` (each block's shortest bench at the crossings of the ranges), `make loop-mismatch` (the loop with eight mismatch samples) and `make startup` (the loop from enable) are not part of CI.
+`make` builds the drawn cells' GDS under `build/gds/` and runs the loop at the typical corner in both bands. `make test` is the test command that CI runs through `.ci/run`: it builds the lock detector and the GDS, runs the tests of the measurements, the finger merge, the merged-deck runner and the rules script, the lock detector's testbench and the rules script on every drawn cell, and runs `signoff run` on every configuration in `signoff/`. `make crossings` (each block's shortest bench at the crossings of the ranges), `make loop-mismatch` (the loop with eight mismatch samples) and `make startup` (the loop from enable) are not part of CI.
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, Python 3 with NumPy, KLayout's Python module (`/opt/eda/bin/python3` or the `klayout` package), and `signoff`, the sign-off command installed on the machine, which runs DRC, LVS and extraction on the drawn cells and judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows not yet met stand in `signoff/pending` with their best figure, and `signoff run` ends in SIGNOFF OPEN while any does.
