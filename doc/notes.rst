@@ -608,7 +608,7 @@ Tolerance trial without bridges
    The step trial above rejected a relative tolerance of 1e-3 because the lock detector, then in the loop run, saw a miss that the loop did not make. With the detector fed from the loop run's waveforms, the trial was run again: ``signoff sim`` of a scratch configuration holding the loop bench with ``--reltol 1e-3``, at tt and at ss_hot in band 1, extracted, 8 ps, two runs at once. Against the bench at 1e-4 (the last column pair of the table above): tt settling 26 (26), offset +3.05 ps (+2.80), +4.07 and +2.28 ps over the half windows (+3.91 and +1.95), period deviation 0.0851% (0.0675%), frequency error 0.0018%, power 1.198 mW, lock at edge 19 and held, 81,906 points, 474 CPU-seconds (624); ss_hot settling 51 (51), offset +0.21 ps (+0.35), +0.85 and −0.25 ps, period deviation 0.1236% (0.1313%), lock at edge 19 and held, 81,951 points, 446 CPU-seconds. Every figure moved by less than a tenth of its margin, the early-to-late window held every reference edge of both runs (sampled on the waveforms), and the phase error after cycle 40 stayed within 33 ps at tt and 268 ps at ss_hot, inside the window's 800 ps. The loop bench now runs at 1e-3; the other benches keep 1e-4 from ``[spice]``. The mismatch run below was made at 1e-4.
 
 Benches run with merged fingers
-   The ``vco`` and ``pump_charge`` decks now run through ``benches/merged.py``, which puts the run's corner header and netlist in place of the deck's includes of the cells that the netlist holds, merges the drawn cells' parallel fingers as the loop bench does (every finger stays in a mismatch sample), and runs the deck as it is (tested by ``tests/test_merged.py``). ``vco`` at tt, four cases: vctrl at target 0.543945, 0.532495, 0.580236 and 0.550168 V against 0.543938, 0.532478, 0.580229 and 0.550158 V with every finger, in 218 CPU-seconds against 350; at ss_cold in band 1, 0.71553 V (0.71555 V in the bench's step check). ``pump_charge`` at tt: offsets +5.28, −4.65 and −9.45 ps (band 0) and +8.78, −2.61 and −8.94 ps (band 1) against +5.32, −4.64, −9.44 and +8.83, −2.59, −8.93 ps, in 180 CPU-seconds against 288. Runs: ``signoff sim signoff/pll.toml BENCH --corner tt`` and ``signoff sim signoff/vco.toml vco --corner ss_cold``, two or four at a time.
+   The ``vco`` and ``pump_charge`` decks now run through ``benches/merged.py``, which puts the run's corner header and netlist in place of the deck's includes of the cells that the netlist holds, merges the drawn cells' parallel fingers as the loop bench does (every finger stays in a mismatch sample), and runs the deck as it is (tested by ``tests/test_merged.py``). ``vco`` at tt, four cases: vctrl at target 0.543945, 0.532495, 0.580236 and 0.550168 V against 0.543938, 0.532478, 0.580229 and 0.550158 V with every finger, in 218 CPU-seconds against 350; at ss_cold in band 1, 0.71553 V (0.71555 V in the bench's step check). ``pump_charge`` at tt: offsets +5.28, −4.65 and −9.45 ps (band 0) and +8.78, −2.61 and −8.94 ps (band 1) against +5.32, −4.64, −9.44 and +8.83, −2.59, −8.93 ps, in 180 CPU-seconds against 288. Runs: ``signoff sim signoff/pll.toml BENCH --corner tt`` and ``signoff sim signoff/vco.toml vco --corner ss_cold``, two or four at a time; a run at ibias 9 µA checked that the run's parameters reach the deck (``.param ibias_ua=9.0`` after the deck's own, vctrl at target 0.5337 V at tt, band 0, 1.2 V). The crossings above were run before this change, with every finger, and were not run again.
 
 Loop with mismatch
    ``make loop-mismatch`` (``signoff sim signoff/pll.toml loop --corner tt --at band=1 --samples 8``, seed 1, extracted, every finger kept in the samples, the bench as it stands after the change above), 37 minutes of wall time on the 8 cores for the nominal run and the eight samples. Static phase offset: nominal +2.80 ps; samples +1.66, +4.94, +0.68, −11.96, −7.28, −3.27, +2.81 and −2.23 ps, a mean of −1.83 ps and a standard deviation of 5.6 ps, so the worst sample leaves 38 ps of the ±50 ps. Settling 22 to 28 cycles (nominal 26), period deviation 0.067 to 0.080%, frequency error at most 0.0025%, power 1.181 to 1.208 mW, and lock rose at edge 19 and held in every sample. A sample took 1299 to 1334 CPU-seconds with every finger, against 686 for the nominal run with merged fingers.
@@ -617,7 +617,7 @@ CI runs after the loop changes
    Two whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores but for the last eight minutes of the mismatch run beside the first.
 
    - At the commit that moved the detector out of the loop run and shortened the presets (relative tolerance 1e-4, ``vco`` and ``pump_charge`` with every finger): 28.5 minutes of wall time and 212.2 CPU-minutes (211.2 user, 1.1 system), exit code 0, every row on transistors met, over the 200 CPU-minutes that CI must keep to. The eight loop runs took 701 to 1084 CPU-seconds each under the full load, against 624 for tt in band 1 alone.
-   - At the commit that set the loop's tolerance to 1e-3 and ran ``vco`` and ``pump_charge`` with merged fingers (the last CI run): 17.7 minutes of wall time and 134.1 CPU-minutes (133.3 user, 0.8 system), exit code 0. ``signoff/charge_pump.toml`` (its three planted faults caught), ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` end in SIGNOFF PASS, ``signoff/pll.toml`` in SIGNOFF OPEN with 13 of 23 rows met and the ten model, logic and flow rows open, as ``signoff/pending`` lists them. The loop runs took 484 to 627 CPU-seconds each; every one read lock at edge 19 and held it. Loop figures, extracted, bands 0 and 1: settling 19 and 26 at tt, 13 to 32 and 18 to 51 over the four corners; static phase offset +2.68 and +3.05 ps at tt, −0.13 to +5.24 ps and +0.21 to +3.15 ps over the corners; period deviation 0.051 to 0.120% and 0.072 to 0.177%; frequency error at most 0.0043%; power 1.198 mW at tt in band 1. The other rows: vctrl at target 0.464 to 0.736 V over the 16 cases (``signoff/vco.toml``: 0.498 to 0.736 V at each corner's own supply); pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt and −77.4 at ff_hot (stretch, missed). The commits after it change only the README and the notes.
+   - At the commit that set the loop's tolerance to 1e-3 and ran ``vco`` and ``pump_charge`` with merged fingers (the last CI run): 17.7 minutes of wall time and 134.1 CPU-minutes (133.3 user, 0.8 system), exit code 0. ``signoff/charge_pump.toml`` (its three planted faults caught), ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` end in SIGNOFF PASS, ``signoff/pll.toml`` in SIGNOFF OPEN with 13 of 23 rows met and the ten model, logic and flow rows open, as ``signoff/pending`` lists them. The loop runs took 484 to 627 CPU-seconds each; every one read lock at edge 19 and held it. Loop figures, extracted, bands 0 and 1: settling 19 and 26 at tt, 13 to 32 and 18 to 51 over the four corners; static phase offset +2.68 and +3.05 ps at tt, −0.13 to +5.24 ps and +0.21 to +3.15 ps over the corners; period deviation 0.051 to 0.120% and 0.072 to 0.177%; frequency error at most 0.0043%; power 1.198 mW at tt in band 1. The other rows: vctrl at target 0.464 to 0.736 V over the 16 cases (``signoff/vco.toml``: 0.498 to 0.736 V at each corner's own supply); pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt and −77.4 at ff_hot (stretch, missed). The commits after it change only the README, the notes and the design review.
 
 Design failures
 ---------------
