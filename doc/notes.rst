@@ -499,6 +499,15 @@ Crossings
 
    Two figures a cell are band 0 and band 1; vctrl at target is at the case's own supply (both supply ends at tt). The amplifier's margins at 9 and 11 µA lie between 71.5° and 96.1°. Every block works at every crossing, and the divider divides above the VCO's top frequency in each case. One row of the project's own misses: ``pump_charge_offset`` (a stretch row, ±25 ps) gives −25.2 and −25.5 ps at ff_hot_low, at vctrl = 0.80 V, where the up side's net charge falls short; the loop would lock at 0.46 to 0.49 V at that crossing, and at 0.40 V, the bench's point nearest to that, it gives −4.0 and −2.8 ps. The case is listed in ``signoff/pending``.
 
+Pump charge at fast and hot, 1.08 V: three attempts
+   The ``pump_charge`` deck was run again at ff_hot_low in band 0 with 0 V probes in series with the out-side switches and their half-size dummies (scratch copies of the deck and the pump, schematic pump, merged fingers). The up switch delivered 4.28, 4.24 and 3.99 fC in the window at vctrl = 0.40, 0.60 and 0.80 V, and the down switch 4.05, 4.34 and 4.39 fC, while the pump's DC mismatch over the same range is under 2%. Each switch's channel and overlap charge takes part of its own pulse, and it follows the switch's overdrive: the PMOS switch's grows and the NMOS switch's shrinks as vctrl rises, so the net charge falls by about 30 ps (as an offset at the nominal 25 µA) from 0.40 to 0.80 V at every corner. The corners add their own spread on top (+23.4 ps at ss_hot and 0.40 V, −19.8 ps at ff_hot and 0.80 V in the last CI run, extracted), and together they fill the ±25 ps window. The extracted pump at that crossing gives −25.1 ps with merged fingers (``signoff sim benches/crossings.toml pump_charge --corner ff_hot_low --at vdd=1.08 --at band=0 --samples 0``), and the schematic pump −26.5 ps. Three changes of the switch sizes were tried on the schematic pump, each at ff_hot_low and at ss_hot in band 0, worst of the three vctrl points:
+
+   1. NMOS switches 4 µm and their dummies 2 µm (from 2 and 1 µm): +41.4, +23.7 and +7.0 ps at ff_hot_low (the down charge fell to 3.06 to 3.57 fC). Not run at ss_hot, because it already moved every figure up by about 30 ps.
+   2. PMOS switches 1 µm and their dummies 0.5 µm: +13.2, −0.2 and −9.8 ps at ff_hot_low, but +38.4, +19.3 and +0.2 ps at ss_hot against +30.5, +12.8 and −2.6 ps for the schematic pump there.
+   3. Both pairs halved (1 µm switches, 0.5 µm dummies): −5.4, −14.6 and −23.2 ps at ff_hot_low, and +25.3, +11.6 and −8.9 ps at ss_hot. The slope over vctrl stayed at about 30 ps.
+
+   Sizing moves the whole band of figures up or down but leaves the slope over vctrl, and the best of the three (the third) only trades the miss at ff_hot_low for one at ss_hot. Taking the slope out needs a change of the pump's topology (for example switches at the sources of the mirrors, out of the output's path), which was not tried. The drawn pump is unchanged, the row stays in ``signoff/pending`` with its best figure on the drawn pump (−25.1 ps), and the trials were scratch copies that are not in the project.
+
 CI run on the extracted core
    One whole ``.ci/run`` in a fresh clone (``/tmp/ci.DM8y``) with an empty HOME, at the commit that set the loop's 8 ps step, took 60.6 minutes of wall time and 206.5 CPU-minutes (205.3 user, 1.2 system) on 8 cores, over the 40 minutes and 200 CPU-minutes that CI must keep to, and over the 35 minutes and 160 CPU-minutes aimed at. It ended in SIGNOFF FAIL. The measurement, finger-merge, rules and logic tests passed, the rules script found the four drawn cells clean, and ``signoff run signoff/charge_pump.toml`` passed with its three planted faults caught. In ``signoff run signoff/pll.toml`` every loop run gave no figure: ngspice lowercased the d_cosim path to the lock detector, the clone's folder held capitals, and the bench stopped on "Unable to open input file", as it now should (the path is now relative to the run folder). The ff_hot band 0 loop had written nothing when the bench's 60-minute limit ended it; the other seven loop runs took 14 to 23 minutes of wall time each. ``make test`` stopped there, so ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` did not run in it. The rows that ran, all on the extracted cells: vctrl at target 0.464 to 0.736 V in 16 cases; pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt (stretch, −77.4 at ff_hot). No later whole CI run was made.
 

@@ -1,0 +1,3 @@
+loop case for the datasheet test: the whole pll
+.include $ROOT/circuits/pll.spice
+.end

@@ -1,0 +1,201 @@
+import contextlib
+import importlib.util
+import io
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+GENERATOR = os.path.join(ROOT, "doc", "datasheet.py")
+
+specification = importlib.util.spec_from_file_location("datasheet", GENERATOR)
+datasheet = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(datasheet)
+
+CONFIG = os.path.join(CASES, "datasheet_pll.toml")
+PENDING = os.path.join(CASES, "datasheet_pending")
+REPORTS = os.path.join(CASES, "datasheet_reports")
+
+
+def case(name):
+    return os.path.join(CASES, f"datasheet_{name}.csv")
+
+
+def generate(values, out, reports=REPORTS):
+    """Run the generator on the test configuration; returns its exit code and stderr."""
+    errors = io.StringIO()
+    with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+        code = datasheet.main([values, "--run", "test run", "--config", CONFIG, "--pending", PENDING,
+                               "--reports", reports, "--out", out])
+    return code, errors.getvalue()
+
+
+def lines_by_row(values):
+    config = datasheet.read_config(CONFIG, ROOT)
+    pending = datasheet.read_pending(PENDING, "pll")
+    table = datasheet.read_values(values, {corner["name"] for corner in config["corner"]})
+    sections = datasheet.spec_lines(config, table, pending, ROOT)
+    return {line["row"]: line for _, lines in sections for line in lines}
+
+
+def where(entry):
+    return entry["text"]
+
+
+class Figures(unittest.TestCase):
+
+    def setUp(self):
+        self.lines = lines_by_row(case("values"))
+
+    def test_settle_least_typical_worst(self):
+        summary = self.lines["settle"]["summary"]
+        self.assertEqual(summary["least"], 12)
+        self.assertEqual(sorted(entry["value"] for entry in summary["typical"]), [20, 30])
+        self.assertEqual(summary["worst"]["value"], 60)
+        self.assertEqual(where(summary["worst"]), "ss_cold band=1")
+        self.assertTrue(summary["met"])
+
+    def test_two_sided_worst_is_nearest_limit(self):
+        summary = self.lines["phase_offset"]["summary"]
+        self.assertEqual(summary["least"], -30)
+        self.assertEqual(summary["worst"]["value"], 38)
+        self.assertEqual(where(summary["worst"]), "ff_hot band=0")
+
+    def test_lower_limit_worst_is_smallest(self):
+        summary = self.lines["buffer_stability"]["summary"]
+        self.assertEqual(summary["worst"]["value"], 76)
+        self.assertEqual(where(summary["worst"]), "ff_hot vdd=1.32")
+        self.assertEqual(sorted(entry["value"] for entry in summary["typical"]), [78, 80])
+
+    def test_samples_worst(self):
+        summary = self.lines["pump_mismatch"]["summary"]
+        self.assertEqual(summary["count"], 8)
+        self.assertEqual(summary["least"], 0.4)
+        self.assertEqual(summary["worst"]["value"], 3.5)
+        self.assertEqual(where(summary["worst"]), "ff_hot vdd=1.32 sample 2")
+        self.assertEqual(len(summary["typical"]), 4)
+
+    def test_labels(self):
+        self.assertEqual(self.lines["phase_margin"]["label"], "model")
+        self.assertEqual(self.lines["model_settle_typical_low"]["label"], "model")
+        # pump and noise hold drawn analog blocks only, next to the undrawn pfd
+        self.assertEqual(self.lines["pump_mismatch"]["label"], "extracted layout")
+        self.assertEqual(self.lines["phase_noise"]["label"], "extracted layout")
+        # the loop deck includes pll.spice, so the undrawn pump_buffer makes it schematic
+        self.assertEqual(self.lines["settle"]["label"], "schematic")
+        self.assertEqual(self.lines["buffer_stability"]["label"], "schematic")
+
+    def test_model_row_worst(self):
+        summary = self.lines["phase_margin"]["summary"]
+        self.assertEqual(summary["worst"]["value"], 51.5)
+        self.assertEqual(where(summary["worst"]), "ss_cold band=1")
+
+    def test_stretch_miss_and_pending_are_printed(self):
+        self.assertFalse(self.lines["phase_noise"]["summary"]["met"])
+        self.assertIn("missed (stretch row)", self.lines["phase_noise"]["cells"][-1])
+        self.assertEqual(self.lines["phase_noise"]["summary"]["worst"]["value"], -80)
+        self.assertIsNone(self.lines["lock_time"]["summary"])
+        self.assertIn("not measured, open: the model is not run in this case", self.lines["lock_time"]["cells"][-1])
+
+    def test_variant_pending_does_not_reach(self):
+        self.assertEqual(self.lines["settle"]["cells"][-1], "met")
+
+
+class Orders(unittest.TestCase):
+
+    def test_reversed_rows_give_the_same_worst(self):
+        forward = lines_by_row(case("values"))
+        backward = lines_by_row(case("values_reversed"))
+        for row in ("settle", "phase_offset", "phase_margin", "pump_mismatch", "buffer_stability", "phase_noise"):
+            with self.subTest(row=row):
+                first, second = forward[row]["summary"], backward[row]["summary"]
+                self.assertEqual(first["worst"]["value"], second["worst"]["value"])
+                self.assertEqual(where(first["worst"]), where(second["worst"]))
+                self.assertEqual(first["least"], second["least"])
+
+    def test_margin_both_orders(self):
+        spec = {"name": "offset", "min": -50, "max": 50, "unit": "ps"}
+        low = {"corner": "tt", "at": (), "sample": None, "value": -41.0, "unit": "ps", "text": "tt"}
+        high = {"corner": "ss_cold", "at": (), "sample": None, "value": 40.0, "unit": "ps", "text": "ss_cold"}
+        self.assertEqual(datasheet.summarize(spec, [low, high])["worst"]["value"], -41)
+        self.assertEqual(datasheet.summarize(spec, [high, low])["worst"]["value"], -41)
+        high["value"] = 42.0
+        self.assertEqual(datasheet.summarize(spec, [low, high])["worst"]["value"], 42)
+        self.assertEqual(datasheet.summarize(spec, [high, low])["worst"]["value"], 42)
+
+
+class Output(unittest.TestCase):
+
+    def test_whole_datasheet(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "datasheet.md")
+            code, errors = generate(case("values"), out)
+            self.assertEqual(code, 0, errors)
+            with open(out) as handle:
+                text = handle.read()
+        self.assertIn("This file is generated by `python3 doc/datasheet.py", text)
+        self.assertIn("test run", text)
+        self.assertIn("| Settling from a preset 2% below target | every corner, bands 0 and 1 | 12 | "
+                      "20 (band 0), 30 (band 1) | 60 (ss_cold, band 1) | ≤ 70 |", text)
+        self.assertIn("| Static phase offset, t(fb) − t(ref) | every corner, bands 0 and 1 | −30 |", text)
+        self.assertIn("| Loop phase margin |", text)
+        # 23 against 20 cycles
+        self.assertIn("| 15.0 | ≤ 20 | met |", text)
+        self.assertIn("| drawn core | 45,000 |", text)
+
+
+class Failures(unittest.TestCase):
+
+    def check_fails(self, values, says):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "datasheet.md")
+            code, errors = generate(values, out)
+            self.assertNotEqual(code, 0)
+            self.assertIn(says, errors)
+            self.assertFalse(os.path.exists(out))
+
+    def test_missing_file(self):
+        self.check_fails(os.path.join(CASES, "datasheet_no_such_file.csv"), "cannot read")
+
+    def test_garbled_value(self):
+        self.check_fails(case("values_garbled"), "'3B.0' is not a number")
+
+    def test_bad_header(self):
+        self.check_fails(case("values_bad_header"), "header")
+
+    def test_empty(self):
+        self.check_fails(case("values_empty"), "no values")
+
+    def test_missing_row(self):
+        self.check_fails(case("values_missing_row"), "row settle has no value")
+
+    def test_unknown_row(self):
+        self.check_fails(case("values_unknown_row"), "does not know: jitter")
+
+    def test_wrong_unit(self):
+        self.check_fails(case("values_wrong_unit"), "row phase_offset: unit")
+
+    def test_unknown_corner(self):
+        self.check_fails(case("values_bad_corner"), "unreadable place 'ss_warm band=1'")
+
+    def test_missing_area(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, errors = generate(case("values"), os.path.join(folder, "datasheet.md"), reports=folder)
+        self.assertNotEqual(code, 0)
+        self.assertIn("no charge_pump.area_um2", errors)
+
+    def test_script_exit_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run([sys.executable, GENERATOR, case("values_garbled"), "--run", "test run",
+                                     "--config", CONFIG, "--pending", PENDING, "--reports", REPORTS,
+                                     "--out", os.path.join(folder, "datasheet.md")],
+                                    capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("datasheet:", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
