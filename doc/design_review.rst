@@ -35,20 +35,20 @@ The architecture was reviewed by reading, before any block was designed, against
      - serious
      - Settling from the preset moves by up to 30% with the initial phase of fb against ref, so a transistor run whose phase is left to the ring's start-up cannot be compared with the model.
      - The loop bench starts the ring and divider from defined states and places the first rising edge of ref on the first rising edge of fb found in the preset search. The model starts at zero phase too.
-     - The loop bench prints its initial phase error. The model runs at zero phase and at ±1 ns once.
-     - loop yes, model no
+     - The loop bench prints its initial phase error. The model starts at zero phase too, and ``model_sweep`` runs it with ref 1 ns after and before fb (26 and 13 cycles in band 0 against 21, recorded in the notes).
+     - yes
    * - DR-5
      - serious
      - A lock detector clocked by ref alone keeps lock high when ref stops, and a stalled divider with its window frozen open sets lock on a hung loop.
      - A hit also needs a toggle on the falling edge of fb since the previous ref edge, and a counter in the fb domain clears lock when three fb periods pass with no ref edge.
-     - Testbench cases for a stopped reference and for early and late frozen at 1 and 0.
-     - yes (RTL testbench)
+     - Testbench cases for a stopped reference and for early and late frozen at 1 and 0, in the RTL testbench and in the testbench around the model (``logic`` bench, ``fb_activity_dropped`` fault).
+     - yes
    * - DR-6
      - moderate
      - With the measured Kvco of a linear curve (2.3 to 3.3 GHz/V), R = 6 kΩ, C1 = 16 pF and C2 = 0.8 pF leave 48° of phase margin.
      - R = 4.5 kΩ, C1 = 28 pF, C2 = 0.93 pF, set again from the measured Kvco.
-     - ``phase_margin`` at every corner, and a sweep of ±25% of Icp·Kvco in the model.
-     - no (model not built)
+     - ``phase_margin`` at every corner (``model`` bench), the ``c1_tenth`` fault, and the sweep of ±25% of Icp·Kvco in ``model_sweep`` (55.8 to 62.8° at tt, recorded in the notes).
+     - yes
    * - DR-7
      - moderate
      - Mirror units of 20 µm² give 3σ of 4.7 to 6.5% up against down, 8.5% with the systematic terms at slow and cold.
@@ -59,8 +59,8 @@ The architecture was reviewed by reading, before any block was designed, against
      - moderate
      - The lock-time run lifts vctrl to about 0.88 V, outside the 0.40 to 0.80 V where the pump was characterised, and a model that extrapolates reports a short lock time.
      - The model's tables run from 0 V to vdd, and the model stops with an error outside them.
-     - A model test with vctrl outside its table, and ``lock_time`` at every corner.
-     - no (model not built)
+     - A model test with vctrl outside its table in both simulators (``tests/test_model.py``), and ``lock_time`` at every corner.
+     - yes
    * - DR-9
      - moderate
      - The first reading had the supply term the wrong way round: the ring needs less current at a higher supply, so the highest vctrl at target is slow and cold at 1.08 V, and the lowest fast and hot at 1.32 V (corrected by DR-14, from the first circuit's runs).

@@ -628,8 +628,75 @@ CI runs after the loop changes
    - At the commit that moved the detector out of the loop run and shortened the presets (relative tolerance 1e-4, ``vco`` and ``pump_charge`` with every finger): 28.5 minutes of wall time and 212.2 CPU-minutes (211.2 user, 1.1 system), exit code 0, every row on transistors met, over the 200 CPU-minutes that CI must keep to. The eight loop runs took 701 to 1084 CPU-seconds each under the full load, against 624 for tt in band 1 alone.
    - At the commit that set the loop's tolerance to 1e-3 and ran ``vco`` and ``pump_charge`` with merged fingers (the last CI run): 17.7 minutes of wall time and 134.1 CPU-minutes (133.3 user, 0.8 system), exit code 0. ``signoff/charge_pump.toml`` (its three planted faults caught), ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` end in SIGNOFF PASS, ``signoff/pll.toml`` in SIGNOFF OPEN with 13 of 23 rows met and the ten model, logic and flow rows open, as ``signoff/pending`` lists them. The loop runs took 484 to 627 CPU-seconds each; every one read lock at edge 19 and held it. Loop figures, extracted, bands 0 and 1: settling 19 and 26 at tt, 13 to 32 and 18 to 51 over the four corners; static phase offset +2.68 and +3.05 ps at tt, −0.13 to +5.24 ps and +0.21 to +3.15 ps over the corners; period deviation 0.051 to 0.120% and 0.072 to 0.177%; frequency error at most 0.0043%; power 1.198 mW at tt in band 1. The other rows: vctrl at target 0.464 to 0.736 V over the 16 cases (``signoff/vco.toml``: 0.498 to 0.736 V at each corner's own supply); pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt and −77.4 at ff_hot (stretch, missed). The commits after it change only the README, the notes and the design review.
 
+Real-number model
+   ``model/pll_model.sv`` steps the loop at 1 ps: the PFD sets up on ref's rising edge and dn on fb's, and clears both ``reset_pulse`` after both are high; the pump takes its up and down currents from tables over vctrl; the filter charge is integrated and the split across R updated exactly for a current held over one step; the VCO is a phase integrator on the tuning table that clocks a Johnson divider (fb = q1, early = q0, late = q2), with edge times interpolated inside the step. It stops with an error when vctrl leaves its tables. The ``model`` bench (``benches/model.py``) simulates, at its own corner and band, on the extracted VCO, amplifier, pump and buffer with merged fingers: the tuning curve with the divider and the 50 fF load at 13 vctrl points from 0 V to vdd, the up and down currents with vctrl held from 0 V to vdd, R, C1 and C2 fitted from an .ac run of ``loop_filter``, and the PFD's pulses with ref and fb aligned and apart, loaded by the pump. It writes ``model_params.txt`` in its run folder and runs the model in Verilator twice: from the same preset as the transistor loop (vctrl and C1 at 98% of the target, first ref edge on the first fb edge, 100 cycles) and from enable with the filter discharged (4 µs). Settling and lock time come from ``measure.settle_cycles`` on the model's edges, the phase margin from L(s) with Kvco the slope of the tuning table at the target and Icp the mean of up and down there. A run takes 62 to 82 CPU-seconds, 35 of them in the tuning runs. ``tests/test_model.py`` (``make model-test``) checks the phase margin and crossover against closed forms, the filter fit on an exact admittance, the tuning slope, the model in both simulators against the second-order closed form (peak phase error and its time within 5%, ringing frequency within 3%), and that a vctrl off its table, a garbled or short table, a missing value and a missing file stop the model.
+
+   Agreement with the transistors at tt (19 and 26 cycles from the loop, extracted, last CI run), two attempts:
+
+   1. The PFD as reset pulse alone: 24 and 33 cycles, 26% and 27% off. Compared cycle by cycle with a transistor loop at tt in band 1 (a run folder of ``make loop-mismatch``), the model's phase error peaked at 396 ps against 351 ps, so the transistor pump moved more charge early on. The PFD and pump alone at tt in band 1, with fb 100 and 300 ps after and before ref, gave a net charge a cycle larger than Icp·φ by about 32 ps of current: the earlier input's pulse lasts φ plus about 101 ps, while the later input's pulse is a runt whose complementary drive never completes its swing.
+   2. That runt in the model, as measured by the bench at its corner: the later pulse delivers ``late_cut`` less on-time than the reset pulse, growing linearly with the inputs' separation up to ``late_span``, both read from the net charge with the pump at the lock vctrl at ±300 and ±30 ps (30.1 ps in band 0, 32.5 ps in band 1 at tt). 21 and 28 cycles, 10.5% and 7.7% off. Before that measurement existed, a scratch copy with a guessed cut of 50 ps gave 26 cycles in band 1; it was not kept.
+
+   Runs of the second model (``signoff sim signoff/pll.toml model --corner C --at band=B``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Settling
+        - Lock time
+        - Phase margin
+        - Kvco, Icp
+      * - tt, 0
+        - 21
+        - 1.012 µs
+        - 58.9°
+        - 3.16 GHz/V, 27.3 µA
+      * - tt, 1
+        - 28
+        - 1.206 µs
+        - 61.9°
+        - 3.51 GHz/V, 21.9 µA
+      * - ss_cold, 0
+        - 33
+        - 1.324 µs
+        - 62.5°
+        - 1.75 GHz/V
+      * - ss_hot, 1
+        - 53
+        - 1.642 µs
+        - 60.9°
+        - 1.21 GHz/V
+      * - ff_hot, 0
+        - 14
+        - 0.836 µs
+        - 54.2°
+        - 4.64 GHz/V
+
+   At ss_hot the slope is that of the 0.7 to 0.8 V segment of the table, where the curve bends, so Kvco is coarse there. ``model_sweep`` at tt: Icp·Kvco × 0.75 gives 25 and 34 cycles, 1.236 and 1.488 µs, 61.0° and 62.8° (bands 0 and 1); × 1.25 gives 17 and 24 cycles, 0.884 and 1.034 µs, 55.8° and 60.0°. With ref 1 ns after fb the model settles in 26 and 34 cycles, with ref 1 ns before fb in 13 and 18. With the ``c1_tenth`` patch on a scratch copy, the bench fitted C1 at 2.82 pF and gave 12.7° at tt in band 0, so the fault fails ``phase_margin``.
+
+Loop from enable, extracted
+   ``make startup`` (the loop from enable with the filter discharged, tt, band 0, 3 µs, extracted core with merged fingers, relative tolerance 1e-3) settled 1.060 µs after enable, and the lock detector rose 0.988 µs after it; vctrl ended at 0.5294 V, in 379,511 points and 2666 CPU-seconds. The first circuit's schematic had settled 1.156 µs after enable. The model gives 1.012 µs at tt in band 0, 4.5% short of the transistors.
+
+Lock detector around the model, and its reset test
+   ``tests/lock_detect_model_tb.sv`` runs the model with the parameters of a tt band 0 model run (``tests/cases/model_tt_band0.txt``, generated by the bench) into ``rtl/lock_detect.sv`` in Verilator. Lock stayed low through the 73 reference edges of the slew from a discharged filter, rose at reference edge 119, exactly the 16th consecutive edge with fb in the window plus the two synchroniser edges, fell at edge 152 after a phase step of 2500 ps as predicted, and fell by the 4th fb rise (41.6 ns) after the reference stopped; with the divider's outputs frozen (early 1, late 0, fb held) it never rose. 11 checks, no failure. The model moves fb, early and late on its 1 ps grid, so the testbench puts the reference edges half a picosecond off that grid and no input of the detector changes at a reference edge; Icarus then gave the same 11 passes as Verilator (63 s against 1.3 s). ``tests/lock_detect_reset_tb.sv`` in Icarus drops enable 5700 times from states reached by locking, locked, missing, stopped-reference and stalled-divider sequences and at time 0 with every register unknown: 5711 checks, no unknown output and no failure, every count and flag reached. Three scratch mutants of the detector were tried on it: lock not reset (1700 failures), enable left out of the reference-domain reset (1764), and the stall flag reset to x (no failure, because an unknown stall flag never reaches lock). The ``logic`` bench counts the reset test's failed checks other than unknown outputs among its failures. With the ``fb_activity_dropped`` patch on a scratch copy, lock rose at edge 18 with the divider stalled, and two checks failed.
+
+Flow of the lock detector
+   ``benches/flow.py`` runs the kit's stock OpenROAD flow on ``lock_detect`` (``flow/config.mk``, ``flow/lock_detect.sdc``: ref_clk and fb at 156.25 MHz, asynchronous, early, late and enable constrained against ref_clk), stops after detailed routing and filling, before the flow's LVS, and reads each corner's slack in its own OpenROAD session with a 5% derate. ``signoff sim signoff/pll.toml flow --corner tt``: setup slack 3.82 ns at the slow corner (4.57 ns at the fast), hold slack 0.122 ns at the fast corner (0.297 ns at the slow), no routing violation, 69 s of wall time. Earlier configurations of the flow left 27, then 5 routing violations. Because the clocks are asynchronous, the release of enable into the fb-domain registers is not timed. Every register there takes its reset value at the first edge after release, except the synchronisers' first stages and the two toggle flip-flops, so that release is safe.
+
+Datasheet
+   ``doc/datasheet.py`` writes ``doc/datasheet.md`` from a run's ``spec/values.csv`` and the analog configurations' reports. It labels each figure by its row: model for the model's rows, extracted where every analog block of the row's bench (charge_pump, pump_buffer, vco, vco_amp) is drawn, schematic otherwise, and says once that the PFD, divider and filter are never drawn. The logic and flow rows read "RTL testbench" and "routed lock detector". A row with no value fails the generator unless ``signoff/pending`` lists it. ``make plots`` makes ``doc/vco_tuning.png`` (the model bench's tuning tables at every corner), ``doc/lock_transient.png`` (a loop run at tt in band 0, extracted) and ``doc/drawn_core.png``.
+
 Design failures
 ---------------
+
+Model's ref edge 0.6 ps off fb
+   In Verilator the model's first reference edge landed 0.6 ps off its first fb edge: ``$realtime * 1e-12`` was rounded to whole picoseconds inside the expression. The model now reads ``$realtime`` into a variable first.
+
+Filter fit gave a negative C2
+   The first fit of R, C1 and C2 to the filter's admittance took four unknowns and returned a negative C2 on exact data, because that form has no single solution. It now fits R·C1, C1 + C2 and R·C1·C2 (``tests/test_model.py``, both orders of the capacitors).
+
+Model bench's PFD runs lost their vectors
+   Vectors made after the first ``tran`` vanished on ``reset``, so the PFD's phase runs failed and the bench stopped with an error, as it should. They are now made before the first analysis.
 
 Lock detector inputs out of order
    The first ss_hot runs of the detector deck stopped on "D_SOURCE: source.in file was not read successfully ... Time values in first column have to increase monotonically": the crossing times were written with 7 digits, and a rise of early and one of ref lay 9 fs apart (at 79.48 ns, in the acquisition swing), so two lines carried the same time. Times are now written with every digit, and changes at the very same time join one line.
