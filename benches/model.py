@@ -245,26 +245,28 @@ wrdata pump.txt i(vctrl)
 # loop filter
 
 def fit_filter(frequency, admittance):
-    """R, C1 and C2 of a series R and C1 with a shunt C2, from the admittance at each frequency.
+    """R, C1 and C2 of a series R and C1 with a shunt C2, and a shunt conductance G (leakage, 24 nS
+    at ff_hot), from the admittance at each frequency.
 
-    Y (1 + s R C1) = s (C1 + C2) + s^2 R C1 C2 is linear in R C1, C1 + C2 and R C1 C2,
-    solved by least squares with each frequency weighted by 1/|Y|.
+    Y (1 + s R C1) = G + s (G R C1 + C1 + C2) + s^2 R C1 C2 is linear in G, G R C1 + C1 + C2,
+    R C1 C2 and R C1, solved by least squares with each frequency weighted by 1/|Y|.
     """
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
-    if frequency.size < 4 or frequency.shape != admittance.shape:
-        raise BenchError("the filter fit needs four or more frequencies, each with its admittance")
+    if frequency.size < 5 or frequency.shape != admittance.shape:
+        raise BenchError("the filter fit needs five or more frequencies, each with its admittance")
     if not np.all(np.isfinite(admittance)) or np.any(admittance == 0) or np.any(frequency <= 0):
         raise BenchError("the filter's admittance is zero or not finite")
     s = 2j * np.pi * frequency
     weight = 1 / np.abs(admittance)
-    matrix = np.stack([admittance * s, -s, -s * s], axis=1) * weight[:, None]
-    rhs = -admittance * weight
+    matrix = np.stack([np.ones_like(s), s, s * s, -admittance * s], axis=1) * weight[:, None]
+    rhs = admittance * weight
     stacked = np.vstack([matrix.real, matrix.imag])
-    # columns scaled to unit length, because the three unknowns span twenty decades
+    # columns scaled to unit length, because the unknowns span twenty decades
     scale = np.linalg.norm(stacked, axis=0)
     solution, *_ = np.linalg.lstsq(stacked / scale, np.concatenate([rhs.real, rhs.imag]), rcond=None)
-    tau, total, product = solution / scale
+    conductance, first, product, tau = solution / scale
+    total = first - conductance * tau
     if tau <= 0 or total <= 0 or product < 0:
         raise BenchError(f"the filter fit gave R C1 = {tau:.4g} s, C1 + C2 = {total:.4g} F, R C1 C2 = {product:.4g}")
     c2 = product / tau
@@ -272,15 +274,18 @@ def fit_filter(frequency, admittance):
     if c1 <= 0:
         raise BenchError(f"the filter fit gave C1 = {c1:.4g} F")
     r = tau / c1
-    residual = np.abs(filter_admittance(frequency, r, c1, c2) / admittance - 1)
+    # the switches' leak must stay far below the zero's conductance, or the network is not this filter
+    if not -1e-6 <= conductance * r <= 0.01:
+        raise BenchError(f"the filter fit gave a shunt conductance of {conductance:.4g} S against R = {r:.4g} ohm")
+    residual = np.abs(filter_admittance(frequency, r, c1, c2, conductance) / admittance - 1)
     if np.max(residual) > 0.05:
         raise BenchError(f"the filter's admittance departs {np.max(residual) * 100:.1f}% from the fitted R, C1, C2")
-    return r, c1, c2
+    return r, c1, c2, conductance
 
 
-def filter_admittance(frequency, r, c1, c2):
+def filter_admittance(frequency, r, c1, c2, conductance=0.0):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return s * c2 + 1 / (r + 1 / (s * c1))
+    return conductance + s * c2 + 1 / (r + 1 / (s * c1))
 
 
 def filter_values(settings, vctrl):
@@ -303,8 +308,8 @@ wrdata filter.txt conductance susceptance
     cpu = loop.run_ngspice(settings, "filter", block_deck(settings, "loop filter admittance", body))
     table = measure.read_table(os.path.join(settings["dir"], "filter.txt"),
                                ["frequency", "conductance", "susceptance"])
-    r, c1, c2 = fit_filter(table["frequency"], table["conductance"] + 1j * table["susceptance"])
-    return r, c1, c2, cpu
+    r, c1, c2, conductance = fit_filter(table["frequency"], table["conductance"] + 1j * table["susceptance"])
+    return r, c1, c2, conductance, cpu
 
 
 # pfd reset pulse
@@ -635,7 +640,7 @@ def main():
     lock_vctrl = crossing_vctrl(volts, frequencies, settings["target"])
     preset_vctrl = crossing_vctrl(volts, frequencies, PRESET_FRACTION * settings["target"])
     pump_volts, up, down, cpu_pump = pump_currents(settings, settings["vdd"], TABLE_POINTS)
-    r, c1, c2, cpu_filter = filter_values(settings, lock_vctrl)
+    r, c1, c2, conductance, cpu_filter = filter_values(settings, lock_vctrl)
     up_width, down_width, charges, cpu_pfd = pfd_pulses(settings, lock_vctrl)
     pulse = (up_width + down_width) / 2
 
@@ -665,6 +670,7 @@ def main():
     print(f"r_kohm = {r / 1e3:.5g}")
     print(f"c1_pf = {c1 * 1e12:.5g}")
     print(f"c2_pf = {c2 * 1e12:.5g}")
+    print(f"filter_conductance_ns = {conductance * 1e9:.4g}")
     print(f"reset_pulse_ps = {pulse * 1e12:.5g}")
     print(f"up_pulse_ps = {up_width * 1e12:.5g}")
     print(f"down_pulse_ps = {down_width * 1e12:.5g}")

@@ -689,6 +689,9 @@ Datasheet
 Design failures
 ---------------
 
+C1 fault gave no value at ff_hot
+   The first whole CI run with the model (fresh clone at commit 9e40543) ended in SIGNOFF FAIL: under the ``c1_tenth`` patch the model bench stopped at ff_hot in both bands on its own fit check ("the filter's admittance departs 11.1% from the fitted R, C1, C2"), so two of the eight runs gave no value and signoff could not call the fault caught, although the other six gave 12.5 to 14.9°. The filter's admittance held a shunt conductance of 24 nS at ff_hot (2.1 nS at tt), a leak that the three-element fit left out; against the 28 pF of the real C1 it stays within the check's 5% at 10 kHz, against 2.8 pF it does not. The fit now takes the conductance as a fourth unknown (``tests/test_model.py`` recovers 24 nS with R, C1 and C2 within 1e-4), and it still fails where the conductance is not small against 1/R. The bench prints it as ``filter_conductance_ns``, and the model's filter has no leak. ``signoff sim signoff/pll.toml model --corner ff_hot --at band=0`` after the fix: C1 25.28 pF, 54.20° (54.21° before), and on a scratch copy with the patch C1 2.54 pF and 9.6°.
+
 Model's ref edge 0.6 ps off fb
    In Verilator the model's first reference edge landed 0.6 ps off its first fb edge: ``$realtime * 1e-12`` was rounded to whole picoseconds inside the expression. The model now reads ``$realtime`` into a variable first.
 

@@ -74,17 +74,28 @@ class FilterFit(unittest.TestCase):
 
     def test_known_network(self):
         frequency = np.logspace(4, 9, 51)
-        r, c1, c2 = model.fit_filter(frequency, model.filter_admittance(frequency, 4500, 28e-12, 0.93e-12))
+        r, c1, c2, conductance = model.fit_filter(frequency, model.filter_admittance(frequency, 4500, 28e-12, 0.93e-12))
+        self.assertLess(abs(conductance), 1e-12)
         self.assertAlmostEqual(r / 4500, 1, delta=1e-6)
         self.assertAlmostEqual(c1 / 28e-12, 1, delta=1e-6)
         self.assertAlmostEqual(c2 / 0.93e-12, 1, delta=1e-6)
 
     def test_capacitors_in_both_orders(self):
         frequency = np.logspace(4, 9, 51)
-        r, c1, c2 = model.fit_filter(frequency, model.filter_admittance(frequency, 2000, 5e-12, 20e-12))
+        r, c1, c2, _ = model.fit_filter(frequency, model.filter_admittance(frequency, 2000, 5e-12, 20e-12))
         self.assertAlmostEqual(r / 2000, 1, delta=1e-6)
         self.assertAlmostEqual(c1 / 5e-12, 1, delta=1e-6)
         self.assertAlmostEqual(c2 / 20e-12, 1, delta=1e-6)
+
+    def test_leak_of_the_switches(self):
+        # 24 nS against a C1 of 2.8 pF, as the filter with C1 at a tenth gave at ff_hot
+        frequency = np.logspace(4, 9, 51)
+        admittance = model.filter_admittance(frequency, 4000, 2.8e-12, 0.84e-12, 24e-9)
+        r, c1, c2, conductance = model.fit_filter(frequency, admittance)
+        self.assertAlmostEqual(conductance / 24e-9, 1, delta=1e-4)
+        self.assertAlmostEqual(r / 4000, 1, delta=1e-4)
+        self.assertAlmostEqual(c1 / 2.8e-12, 1, delta=1e-4)
+        self.assertAlmostEqual(c2 / 0.84e-12, 1, delta=1e-4)
 
     def test_plain_capacitor_fails(self):
         frequency = np.logspace(4, 9, 51)
@@ -98,7 +109,7 @@ class FilterFit(unittest.TestCase):
         with self.assertRaises(model.BenchError):
             model.fit_filter(frequency, admittance)
         with self.assertRaises(model.BenchError):
-            model.fit_filter(frequency[:3], admittance[:3])
+            model.fit_filter(frequency[:4], admittance[:4])
 
 
 class Tuning(unittest.TestCase):
