@@ -12,7 +12,7 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
 
 ## Results
 
-The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles, with the lock detector in d_cosim fed from the loop run's waveforms. Unless a row says otherwise, each figure comes from the last CI run (`.ci/run` in a fresh clone, `signoff run` on every configuration). No figure comes from the model yet.
+The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles, with the lock detector in d_cosim fed from the loop run's waveforms. The model figures come from the real-number model (`model/pll_model.sv`), whose parameters the `model` bench takes from block simulations of the extracted cells at the same corner. Unless a row says otherwise, each figure comes from the last CI run (`.ci/run` in a fresh clone at commit 5c05d3d, `signoff run` on every configuration). The datasheet (`doc/datasheet.md`) is generated from the same run.
 
 | Figure | Band 0 (1.0 GHz) | Band 1 (1.25 GHz) | Limit | Source and run |
 |---|---|---|---|---|
@@ -22,6 +22,10 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | Static phase offset, all four corners | −0.1 to +5.2 ps | +0.2 to +3.1 ps | ±50 ps | extracted, CI run, `loop` |
 | Static phase offset over 8 mismatch samples, tt | | −12.0 to +4.9 ps (mean −1.8 ps) | ±50 ps | extracted, `make loop-mismatch`, relative tolerance 1e-4 |
 | Period deviation in lock | 0.051 to 0.120% | 0.072 to 0.177% | 1.5% | extracted, CI run, `loop` |
+| Model settling from the same preset, tt | 21 cycles (10.5% from the transistors) | 28 cycles (7.7%) | 70 cycles, agreement 20% | model, CI run, `model` |
+| Lock time from enable with the filter discharged, all four corners | 0.836 to 1.324 µs (tt 1.012 µs) | 0.963 to 1.642 µs (tt 1.206 µs) | 3.0 µs | model, CI run, `model` |
+| Lock time from enable, tt, transistors | 1.060 µs (lock asserted at 0.988 µs) | | no row | extracted, `make startup` at commit a4aaa87 |
+| Loop phase margin, all four corners | 54.2 to 62.6° | 58.6 to 62.7° | 50° | model, CI run, `model` |
 | Frequency error in lock | at most 0.0024% | at most 0.0043% | ±0.5% | extracted, CI run, `loop` |
 | Lock detected (reference edge of the first rise) | 1 (19) at every corner | 1 (19) at every corner | 1 | extracted, CI run, `loop` |
 | Supply power in lock, tt | | 1.20 mW | 2.0 mW (band 1) | extracted, CI run, `loop` |
@@ -31,8 +35,11 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | VCO amplifier phase margin, worst (project's row) | 72.9° (tt, 1.32 V) | | 60° | extracted, CI run, `vco_amp` |
 | Net pump charge as an offset (project's stretch row) | −19.8 to +23.4 ps | −19.0 to +23.5 ps | ±25 ps | extracted, CI run, `pump_charge` |
 | Phase noise at 1 MHz, an estimate from .noise | | −83.5 dBc/Hz at tt, −77.4 at ff_hot | −85 dBc/Hz (stretch) | extracted, CI run, `noise` |
+| Lock detector testbench around the model | 11 checks, no failure | | no failure, 4 checks | RTL and model, CI run, `logic` |
+| Unknown outputs after reset, Icarus | none in 5711 checks | | none | RTL, CI run, `logic` |
+| Lock detector routed, slow and fast corners, 5% derate | setup slack 3.82 ns, hold slack 0.122 ns, no routing violation | | 0 ns, no violation | routed lock detector, CI run, `flow` |
 
-The last CI run took 17.7 minutes of wall time and 134.1 CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pump_buffer.toml` and `signoff/vco.toml` end in SIGNOFF PASS, and `signoff/pll.toml` in SIGNOFF OPEN, with every row on transistors met and the model, logic and flow rows open as listed in `signoff/pending`. The phase noise stretch row is missed at tt and ff_hot; the project's stretch row `pump_charge_offset` misses at one crossing outside the corners (fast and hot at 1.08 V, listed in `signoff/pending`). The design notes (`doc/notes.rst`) record the runs and the design failures.
+The last CI run took 27.0 minutes of wall time and 190.7 CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pll.toml`, `signoff/pump_buffer.toml` and `signoff/vco.toml` all end in SIGNOFF PASS, with every planted fault caught (C1 at a tenth by `phase_margin`, the lock detector's fb-activity condition dropped by `logic_failures`). The phase noise stretch row is missed at tt and ff_hot. The project's stretch row `pump_charge_offset` misses at one crossing outside the corners (fast and hot at 1.08 V), after three recorded attempts, and stays listed in `signoff/pending`. The design notes (`doc/notes.rst`) record the runs and the design failures.
 
 ## Ports
 
