@@ -321,29 +321,19 @@ def startup(settings, max_step, duration):
     print(f"cpu_s = {cpu:.4g}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--max-step", type=float, default=8e-12, help="largest time step of the loop run")
-    # 1e-3 moves no loop figure by a tenth of its margin against 1e-4 at tt and ss_hot, for a quarter
-    # less CPU, now that the loop run holds no XSPICE device (Design notes, "Tolerance trial without bridges")
-    parser.add_argument("--reltol", type=float, default=1e-3, help="ngspice's relative tolerance in every run of the bench")
-    parser.add_argument("--from-enable", type=float, metavar="SECONDS",
-                        help="run this long from enable with the filter discharged, in place of the preset run")
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the preset run")
-    arguments = parser.parse_args()
-
+def run_settings():
+    """The run's corner, band and files, with the netlist's parallel fingers merged outside a mismatch sample."""
     band = int(float(environment("SIGNOFF_BAND")))
     ref_frequency = 125e6 * (1 + 0.25 * band)
     settings = {
         "header": environment("SIGNOFF_HEADER"),
         "netlist": environment("SIGNOFF_NETLIST"),
         "dir": os.path.abspath(environment("SIGNOFF_DIR")),
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
         "vdd": float(environment("SIGNOFF_VDD")),
         "band": band,
         "ref_period": 1 / ref_frequency,
         "target": 8 * ref_frequency,
-        "cycles": arguments.cycles,
-        "reltol": arguments.reltol,
     }
     with open(settings["netlist"]) as handle:
         cells = handle.read()
@@ -359,6 +349,23 @@ def main():
         with open(settings["netlist"], "w") as handle:
             handle.write(merged)
         print(f"merged_fingers = {removed}")
+    return settings
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--max-step", type=float, default=8e-12, help="largest time step of the loop run")
+    # 1e-3 moves no loop figure by a tenth of its margin against 1e-4 at tt and ss_hot, for a quarter
+    # less CPU, now that the loop run holds no XSPICE device (Design notes, "Tolerance trial without bridges")
+    parser.add_argument("--reltol", type=float, default=1e-3, help="ngspice's relative tolerance in every run of the bench")
+    parser.add_argument("--from-enable", type=float, metavar="SECONDS",
+                        help="run this long from enable with the filter discharged, in place of the preset run")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles of the preset run")
+    arguments = parser.parse_args()
+
+    settings = run_settings()
+    settings["cycles"] = arguments.cycles
+    settings["reltol"] = arguments.reltol
 
     settings["vvp"] = os.path.join(settings["dir"], "lock_detect.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", settings["vvp"], os.path.join(ROOT, "rtl", "lock_detect.sv")],

@@ -607,31 +607,7 @@ def main():
     start_cpu = resource.getrusage(resource.RUSAGE_SELF)
     start_children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    band = int(float(loop.environment("SIGNOFF_BAND")))
-    ref_frequency = 125e6 * (1 + 0.25 * band)
-    settings = {
-        "header": loop.environment("SIGNOFF_HEADER"),
-        "netlist": loop.environment("SIGNOFF_NETLIST"),
-        "dir": os.path.abspath(loop.environment("SIGNOFF_DIR")),
-        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
-        "vdd": float(loop.environment("SIGNOFF_VDD")),
-        "band": band,
-        "ref_period": 1 / ref_frequency,
-        "target": DIVIDE * ref_frequency,
-    }
-    with open(settings["netlist"]) as handle:
-        cells = handle.read()
-    for cell in loop.CELLS:
-        if not re.search(rf"(?im)^\.subckt\s+{cell}\b", cells):
-            raise BenchError(f"{settings['netlist']} has no subcircuit {cell}")
-    with open(settings["header"]) as handle:
-        sampled = "_mismatch" in handle.read()
-    if not sampled:
-        merged, removed = netlist.merge_parallel(cells)
-        settings["netlist"] = os.path.join(settings["dir"], "cells_merged.spice")
-        with open(settings["netlist"], "w") as handle:
-            handle.write(merged)
-        print(f"merged_fingers = {removed}")
+    settings = loop.run_settings()
 
     # block simulations
     volts = np.linspace(0, settings["vdd"], TABLE_POINTS)
