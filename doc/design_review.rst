@@ -128,7 +128,7 @@ The first circuit was reviewed by reading its netlists, benches, notes and CI ru
    * - DR-17
      - moderate
      - CI took 184 CPU-minutes before the extracted netlists slowed the loop.
-     - The step trial on the extracted loop kept an 8 ps largest step (every figure moved by less than a tenth of its margin at tt and ss_hot). The loop bench merges the extracted netlist's parallel fingers, which halves its CPU with no figure moved. The lock detector's bridges made ngspice cut its truncation tolerance to 1, so the detector now runs after the loop run on its waveforms, and the loop run needs 40% fewer points. A relative tolerance of 1e-3, first rejected because the detector in the run saw a miss, was tried again with the detector outside the run and kept (no figure moved by a tenth of its margin, lock held). ``pump_charge`` takes a 2 ps step and the ``vco`` bench a 10 ps step, each checked against the smaller step at one case, and both run with merged fingers. With the model, logic and flow benches and their faults, the last CI run took 27.0 minutes and 190.7 CPU-minutes.
+     - The step trial on the extracted loop kept an 8 ps largest step (every figure moved by less than a tenth of its margin at tt and ss_hot). The loop bench merges the extracted netlist's parallel fingers, which halves its CPU with no figure moved. The lock detector's bridges made ngspice cut its truncation tolerance to 1, so the detector now runs after the loop run on its waveforms, and the loop run needs 40% fewer points. A relative tolerance of 1e-3, first rejected because the detector in the run saw a miss, was tried again with the detector outside the run and kept (no figure moved by a tenth of its margin, lock held). ``pump_charge`` takes a 2 ps step and the ``vco`` bench a 10 ps step, each checked against the smaller step at one case, and both run with merged fingers. With the model, logic and flow benches and their faults, the last CI run took 25.7 minutes and 175.4 CPU-minutes.
      - The step trial, the merge comparison, the loop without bridges, the tolerance trial, the merged benches and the CI timing in the notes; ``tests/test_netlist.py``, ``tests/test_merged.py`` and the tests of ``measure.logic_events``.
      - yes
    * - DR-18

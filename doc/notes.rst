@@ -629,10 +629,11 @@ CI runs after the loop changes
    - At the commit that set the loop's tolerance to 1e-3 and ran ``vco`` and ``pump_charge`` with merged fingers (the last CI run): 17.7 minutes of wall time and 134.1 CPU-minutes (133.3 user, 0.8 system), exit code 0. ``signoff/charge_pump.toml`` (its three planted faults caught), ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` end in SIGNOFF PASS, ``signoff/pll.toml`` in SIGNOFF OPEN with 13 of 23 rows met and the ten model, logic and flow rows open, as ``signoff/pending`` lists them. The loop runs took 484 to 627 CPU-seconds each; every one read lock at edge 19 and held it. Loop figures, extracted, bands 0 and 1: settling 19 and 26 at tt, 13 to 32 and 18 to 51 over the four corners; static phase offset +2.68 and +3.05 ps at tt, −0.13 to +5.24 ps and +0.21 to +3.15 ps over the corners; period deviation 0.051 to 0.120% and 0.072 to 0.177%; frequency error at most 0.0043%; power 1.198 mW at tt in band 1. The other rows: vctrl at target 0.464 to 0.736 V over the 16 cases (``signoff/vco.toml``: 0.498 to 0.736 V at each corner's own supply); pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt and −77.4 at ff_hot (stretch, missed). The commits after it change only the README, the notes and the design review.
 
 CI runs with the model, logic and flow
-   Two whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores.
+   Three whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores.
 
    - At commit 9e40543: 23.5 minutes of wall time and 165.7 CPU-minutes, exit code 2. ``signoff/charge_pump.toml`` passed; ``signoff/pll.toml`` met all 23 rows and both agreement goals (10.5% and 7.7%) and caught ``fb_activity_dropped``, but ended in SIGNOFF FAIL on the ``c1_tenth`` fault (see the design failures), so ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` did not run.
-   - At commit 5c05d3d (the last CI run): 27.0 minutes of wall time and 190.7 CPU-minutes (188.9 user, 1.8 system), exit code 0. All four configurations end in SIGNOFF PASS, with every planted fault caught. The eight loop runs took 615 to 800 CPU-seconds each under the full load. The ``model`` bench took 63 to 91 CPU-seconds a run, 10.4 CPU-minutes for its eight runs, and the ``c1_tenth`` fault's eight model runs 66 to 84 CPU-seconds each, 10.4 CPU-minutes, with phase margins of 9.6 to 14.9°; both faults of ``signoff/pll.toml`` took 164 s of wall time. Model figures: settling 21 and 28 cycles at tt, lock time 0.836 to 1.324 µs in band 0 and 0.963 to 1.642 µs in band 1, phase margin 54.2 to 62.6° and 58.6 to 62.7°. ``logic``: 11 checks, no failure, no unknown output in 5711 reset checks. ``flow``: setup slack 3.82 ns (slow), hold slack 0.122 ns (fast), no routing violation. Every loop figure equals that of the previous CI run. The datasheet was generated from this run's values; the commits after it change only the README, the notes, the design review and the datasheet.
+   - At commit 5c05d3d: 27.0 minutes of wall time and 190.7 CPU-minutes (188.9 user, 1.8 system), exit code 0. All four configurations end in SIGNOFF PASS, with every planted fault caught. The eight loop runs took 615 to 800 CPU-seconds each under the full load. The ``model`` bench took 63 to 91 CPU-seconds a run, 10.4 CPU-minutes for its eight runs, and the ``c1_tenth`` fault's eight model runs 66 to 84 CPU-seconds each, 10.4 CPU-minutes, with phase margins of 9.6 to 14.9°; both faults of ``signoff/pll.toml`` took 164 s of wall time. Model figures: settling 21 and 28 cycles at tt, lock time 0.836 to 1.324 µs in band 0 and 0.963 to 1.642 µs in band 1, phase margin 54.2 to 62.6° and 58.6 to 62.7°. ``logic``: 11 checks, no failure, no unknown output in 5711 reset checks. ``flow``: setup slack 3.82 ns (slow), hold slack 0.122 ns (fast), no routing violation. Every loop figure equals that of the previous CI run.
+   - At commit 7eaeed9 (the last CI run), after the loop and model benches came to share one function for the run's settings and the finger merge: 25.7 minutes of wall time and 175.4 CPU-minutes (173.7 user, 1.7 system), exit code 0, all four configurations in SIGNOFF PASS with every planted fault caught, and every value of ``spec/values.csv`` equal to that of the run before. The loop runs took 493 to 640 CPU-seconds each, the ``model`` bench 58 to 77 CPU-seconds a run (9.1 CPU-minutes in all), the ``c1_tenth`` fault's eight model runs 12.2 CPU-minutes, and both faults of ``signoff/pll.toml`` 194 s of wall time. The datasheet was generated from this run's values; the commits after it change only the README, the notes, the design review and the datasheet.
 
 Real-number model
    ``model/pll_model.sv`` steps the loop at 1 ps: the PFD sets up on ref's rising edge and dn on fb's, and clears both ``reset_pulse`` after both are high; the pump takes its up and down currents from tables over vctrl; the filter charge is integrated and the split across R updated exactly for a current held over one step; the VCO is a phase integrator on the tuning table that clocks a Johnson divider (fb = q1, early = q0, late = q2), with edge times interpolated inside the step. It stops with an error when vctrl leaves its tables. The ``model`` bench (``benches/model.py``) simulates, at its own corner and band, on the extracted VCO, amplifier, pump and buffer with merged fingers: the tuning curve with the divider and the 50 fF load at 13 vctrl points from 0 V to vdd, the up and down currents with vctrl held from 0 V to vdd, R, C1 and C2 fitted from an .ac run of ``loop_filter``, and the PFD's pulses with ref and fb aligned and apart, loaded by the pump. It writes ``model_params.txt`` in its run folder and runs the model in Verilator twice: from the same preset as the transistor loop (vctrl and C1 at 98% of the target, first ref edge on the first fb edge, 100 cycles) and from enable with the filter discharged (4 µs). Settling and lock time come from ``measure.settle_cycles`` on the model's edges, the phase margin from L(s) with Kvco the slope of the tuning table at the target and Icp the mean of up and down there. A run takes 62 to 82 CPU-seconds, 35 of them in the tuning runs. ``tests/test_model.py`` (``make model-test``) checks the phase margin and crossover against closed forms, the filter fit on an exact admittance, the tuning slope, the model in both simulators against the second-order closed form (peak phase error and its time within 5%, ringing frequency within 3%), and that a vctrl off its table, a garbled or short table, a missing value and a missing file stop the model.
