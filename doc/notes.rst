@@ -626,7 +626,7 @@ CI runs after the loop changes
    Two whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores but for the last eight minutes of the mismatch run beside the first.
 
    - At the commit that moved the detector out of the loop run and shortened the presets (relative tolerance 1e-4, ``vco`` and ``pump_charge`` with every finger): 28.5 minutes of wall time and 212.2 CPU-minutes (211.2 user, 1.1 system), exit code 0, every row on transistors met, over the 200 CPU-minutes that CI must keep to. The eight loop runs took 701 to 1084 CPU-seconds each under the full load, against 624 for tt in band 1 alone.
-   - At the commit that set the loop's tolerance to 1e-3 and ran ``vco`` and ``pump_charge`` with merged fingers (the last CI run): 17.7 minutes of wall time and 134.1 CPU-minutes (133.3 user, 0.8 system), exit code 0. ``signoff/charge_pump.toml`` (its three planted faults caught), ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` end in SIGNOFF PASS, ``signoff/pll.toml`` in SIGNOFF OPEN with 13 of 23 rows met and the ten model, logic and flow rows open, as ``signoff/pending`` lists them. The loop runs took 484 to 627 CPU-seconds each; every one read lock at edge 19 and held it. Loop figures, extracted, bands 0 and 1: settling 19 and 26 at tt, 13 to 32 and 18 to 51 over the four corners; static phase offset +2.68 and +3.05 ps at tt, −0.13 to +5.24 ps and +0.21 to +3.15 ps over the corners; period deviation 0.051 to 0.120% and 0.072 to 0.177%; frequency error at most 0.0043%; power 1.198 mW at tt in band 1. The other rows: vctrl at target 0.464 to 0.736 V over the 16 cases (``signoff/vco.toml``: 0.498 to 0.736 V at each corner's own supply); pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt and −77.4 at ff_hot (stretch, missed). The commits after it change only the README, the notes and the design review.
+   - At the commit that set the loop's tolerance to 1e-3 and ran ``vco`` and ``pump_charge`` with merged fingers (the last CI run before the model): 17.7 minutes of wall time and 134.1 CPU-minutes (133.3 user, 0.8 system), exit code 0. ``signoff/charge_pump.toml`` (its three planted faults caught), ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` end in SIGNOFF PASS, ``signoff/pll.toml`` in SIGNOFF OPEN with 13 of 23 rows met and the ten model, logic and flow rows open, as ``signoff/pending`` lists them. The loop runs took 484 to 627 CPU-seconds each; every one read lock at edge 19 and held it. Loop figures, extracted, bands 0 and 1: settling 19 and 26 at tt, 13 to 32 and 18 to 51 over the four corners; static phase offset +2.68 and +3.05 ps at tt, −0.13 to +5.24 ps and +0.21 to +3.15 ps over the corners; period deviation 0.051 to 0.120% and 0.072 to 0.177%; frequency error at most 0.0043%; power 1.198 mW at tt in band 1. The other rows: vctrl at target 0.464 to 0.736 V over the 16 cases (``signoff/vco.toml``: 0.498 to 0.736 V at each corner's own supply); pump mismatch 2.73% worst of 320 samples; buffer margin 77.4° worst; amplifier margin 72.9° worst; ``pump_charge_offset`` −19.8 to +23.5 ps; phase noise −83.5 dBc/Hz at tt and −77.4 at ff_hot (stretch, missed). The commits after it change only the README, the notes and the design review.
 
 CI runs with the model, logic and flow
    Three whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores.
