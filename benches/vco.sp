@@ -2,6 +2,9 @@ vco tuning curve with the divider and the clk_out load
 
 .param band = 0
 .param ibias_ua = 10
+* 1 runs the whole tuning curve, 0 only the runs that find the target
+.param curve = 1
+.csparam curve = {curve}
 
 .include $ROOT/circuits/vco.spice
 .include $ROOT/circuits/vco_amp.spice
@@ -36,9 +39,14 @@ xvco drive sense band enable nbias clk_out tap vdd_vco vss vco
 xamp vctrl sense drive nbias vdd_vco vss vco_amp
 xdiv tap enable fb early late vdd vss divider
 cload clk_out vss 50f
+
+* the top level's wire loads
 cw_vctrl vctrl vss 20f
+cw_nbias nbias vss 15f
 cw_drive drive vss 4f
 cw_sense sense vss 4f
+cw_tap tap vss 6f
+cw_fb fb vss 12f
 
 * ring and divider from a known state, as in the loop bench
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0 v(xvco.ring4)={vdd} v(xvco.ring5)=0
@@ -46,7 +54,7 @@ cw_sense sense vss 4f
 
 .control
 set num_threads=1
-save clk_out vdd band vsense#branch
+save clk_out fb vdd band vsense#branch
 
 * vectors made before the first analysis live in the const plot and outlast every tran
 * runs: vdd, 0, then 0.40, 0.60 and 0.80 V for the slope, then 20 mV either side of the target
@@ -59,7 +67,6 @@ let freqs = vector(7)
 let currents = vector(7)
 let half = 0
 let ftarget = 1e9
-let span = 6e-9
 let value = 0
 let edge_a = 0
 let edge_b = 0
@@ -67,15 +74,25 @@ let supply = 0
 let measured = 1
 let guess = 0
 let index = 0
-let last = 5
 let rises = 0
+let fb_rises = 0
+let top_fb_ghz = 0
+
+* the top run is long enough for two fb periods at 1.6 GHz
+let span = 14e-9
+if curve < 0.5
+  let index = 3
+  let span = 0.4e-9 + 7/(0.45*ftarget)
+end
 
 while index < 7
   if index = 5
     * target from the two slope runs that bracket it, or from the nearer pair outside
     let guess = points[3] + (ftarget - freqs[3])*(points[4] - points[3])/(freqs[4] - freqs[3])
     if ftarget < freqs[3]
-      let guess = points[2] + (ftarget - freqs[2])*(points[3] - points[2])/(freqs[3] - freqs[2])
+      if curve > 0.5
+        let guess = points[2] + (ftarget - freqs[2])*(points[3] - points[2])/(freqs[3] - freqs[2])
+      end
     end
     let points[5] = guess - 0.02
     let points[6] = guess + 0.02
@@ -87,7 +104,7 @@ while index < 7
   end
   * a largest step of 10 ps keeps vctrl at target within 2 mV of a 5 ps run
   tran 2p $&span 0 10p
-  if index = 0
+  if half = 0
     let half = v(vdd)[0]/2
     let points[0] = v(vdd)[0]
     if v(band)[0] > half
@@ -99,6 +116,23 @@ while index < 7
   let above = v(clk_out) gt half
   let samples = length(above)
   let rises = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5)*(samples - 1)
+
+  * a ring that runs while the chain or the divider stops still gives its figures
+  if index = 0
+    let above = v(fb) gt half
+    let fb_rises = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5)*(samples - 1)
+    if rises < 0.5
+      echo "vco: no clk_out edges at vctrl = vdd"
+    end
+    if fb_rises < 0.5
+      echo "vco: no fb edges at vctrl = vdd"
+    end
+    if fb_rises > 1.5
+      meas tran edge_a when v(fb)=$&half rise=1
+      meas tran edge_b when v(fb)=$&half rise=2
+      let top_fb_ghz = 8e-9/(edge_b - edge_a)
+    end
+  end
   if rises < 6
     if index > 1
       if index < 5
@@ -131,15 +165,23 @@ while index < 7
   end
   if index = 4
     * no target figures outside the tuning range, so the row fails as missing
-    if freqs[0] < ftarget
-      let measured = 0
-      echo "vctrl_target: not reached at vdd"
+    if curve > 0.5
+      if freqs[0] > 0
+        if freqs[0] < ftarget
+          let measured = 0
+          echo "vctrl_target: not reached at vdd"
+        end
+      end
+      if freqs[1] > ftarget
+        let measured = 0
+        echo "vctrl_target: above the target at vctrl = 0"
+      end
+      if freqs[2] = 0
+        let measured = 0
+        echo "vctrl_target: no clk_out edges in a slope run"
+      end
     end
-    if freqs[1] > ftarget
-      let measured = 0
-      echo "vctrl_target: above the target at vctrl = 0"
-    end
-    if freqs[2]*freqs[3]*freqs[4] = 0
+    if freqs[3]*freqs[4] = 0
       let measured = 0
       echo "vctrl_target: no clk_out edges in a slope run"
     end
@@ -159,22 +201,27 @@ end
 let sweep_ghz = freqs/1e9
 let supply_ua = 1e6*currents
 print points sweep_ghz supply_ua
-let top_ghz = freqs[0]/1e9
-let floor_ghz = freqs[1]/1e9
-echo "top_ghz = $&top_ghz"
-echo "floor_ghz = $&floor_ghz"
+if curve > 0.5
+  let top_ghz = freqs[0]/1e9
+  let floor_ghz = freqs[1]/1e9
+  echo "top_ghz = $&top_ghz"
+  echo "floor_ghz = $&floor_ghz"
+  echo "top_fb_ghz = $&top_fb_ghz"
+end
 
 if measured > 0
-  let slope_low = (freqs[3] - freqs[2])/0.2e9
-  let slope_high = (freqs[4] - freqs[3])/0.2e9
-  let slope_ratio = slope_high/slope_low
+  if curve > 0.5
+    let slope_low = (freqs[3] - freqs[2])/0.2e9
+    let slope_high = (freqs[4] - freqs[3])/0.2e9
+    let slope_ratio = slope_high/slope_low
+    echo "slope_low_ghz_per_v = $&slope_low"
+    echo "slope_high_ghz_per_v = $&slope_high"
+    echo "slope_ratio = $&slope_ratio"
+  end
   let kvco_ghz_per_v = (freqs[6] - freqs[5])/0.04e9
   let fraction = (ftarget - freqs[5])/(freqs[6] - freqs[5])
   let vctrl_target_v = points[5] + 0.04*fraction
   let vco_current_ua = supply_ua[5] + fraction*(supply_ua[6] - supply_ua[5])
-  echo "slope_low_ghz_per_v = $&slope_low"
-  echo "slope_high_ghz_per_v = $&slope_high"
-  echo "slope_ratio = $&slope_ratio"
   echo "vctrl_target_v = $&vctrl_target_v"
   echo "kvco_ghz_per_v = $&kvco_ghz_per_v"
   echo "vco_current_ua = $&vco_current_ua"

@@ -51,8 +51,10 @@ xmp_floor_copy nmirror floor vdd vdd sg13_lv_pmos w=4.5u l=1u ng=2    ; 3 uA, 10
 
 * keeper
 * Below about 0.3 V of vctrl both sides of vco_amp are off and would leave drive floating.
-* 0.13 uA holds xmp_vi off there and costs the amplifier about 1 mV of offset.
-xmp_keep drive floor vdd vdd sg13_lv_pmos w=0.2u l=1u
+* Its 0.13 uA puts sense 7 mV above vctrl at tt and 14 mV at ff_hot (extracted cells). The loop
+* does not mind, because the offset only shifts vctrl at target, which the loop finds by itself
+* and the vctrl_target row measures with the keeper in place.
+xmp_keep drive floor vdd vdd sg13_lv_pmos w=0.2u l=1u    ; smallest current that holds drive when the amplifier is off
 
 * expanding mirror
 * The ring's frequency grows as about the 0.6 power of its current. The degenerated
