@@ -22,7 +22,11 @@ METAL4 = (50, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
 METAL5 = (67, 0)
+METAL5_LABEL = (67, 25)
+TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPMETAL1_LABEL = (126, 25)
+STACK_LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -406,6 +410,7 @@ def assemble(canvas, rows, ports):
     # port labels sit on a stub or a column, both drawn here
     for net in ports:
         canvas.label(net, *labels[net])
+    return tracks
 
 
 # cells
@@ -695,11 +700,8 @@ def vco(canvas):
 
     ports = ["drive", "sense", "band", "enable", "nbias", "vdd", "vss"]
     inner = ["pgate", "ngate", "pband", "nband", "enable_b"]
-    assemble(c, [nrow(c, lower), prow(c, upper, flipped=True), passive_row(resistors)], ports + inner)
+    bias_tracks = assemble(c, [nrow(c, lower), prow(c, upper, flipped=True), passive_row(resistors)], ports + inner)
     bias = take_labels(c, inner + ["vdd", "vss"])
-    for net in ("vdd", "vss"):
-        point = bias[net]
-        c.label(net, point.x, point.y)
     block = c.top.dbbox()
 
     # ring: five stages in a row, folded so that no wire spans more than two stages, and
@@ -711,10 +713,12 @@ def vco(canvas):
     row = round(block.top + 12.0 - box.bottom, 1)
     order = [3, 2, 4, 1, 5]
     spots = {}
+    stages = []
     for position, index in enumerate(order):
         trans = pya.DTrans(0, False, pya.DVector(round(position * pitch - box.left, 2), row))
         c.top.insert(pya.DCellInstArray(stage.top.cell_index(), trans))
         spots[index] = {net: trans * point for net, point in pins.items()}
+        stages.append(trans)
 
     buffer = subcanvas(c, "vco_buffer")
     lower = [nmos(buffer, 0.75, 0.13, "buf1", ["vss", "buf2"]), nmos(buffer, 1.0, 0.13, "buf2", ["vss", "tap", "vss"]),
@@ -729,6 +733,7 @@ def vco(canvas):
                                              round(row + box.center().y - buffer_box.center().y, 2)))
     c.top.insert(pya.DCellInstArray(buffer.top.cell_index(), trans))
     spots["buffer"] = {net: trans * point for net, point in buffer_pins.items()}
+    buffer_trans = trans
     for net in ("tap", "clk_out"):
         point = spots["buffer"][net]
         c.via(point.x, point.y)
@@ -749,16 +754,17 @@ def vco(canvas):
     bottom = row + box.bottom
     taps = {}
     for index in range(1, 6):
-        for net in ("pgate", "pband", "vdd"):
+        for net in ("pgate", "pband"):
             taps.setdefault((net, "above"), []).append(spots[index][net])
-        for net in ("ngate", "nband", "vss"):
+        for net in ("ngate", "nband"):
             taps.setdefault((net, "below"), []).append(spots[index][net])
         taps.setdefault(("enable_b" if index == 1 else "vss", "below"), []).append(spots[index]["stop"])
-    taps.setdefault(("vdd", "above"), []).append(spots["buffer"]["vdd"])
-    taps.setdefault(("vss", "below"), []).append(spots["buffer"]["vss"])
-    nets = ["pgate", "pband", "ngate", "nband", "vdd", "vss", "enable_b"]
+
+    # the supplies are drawn apart (supply_rails); vss here only ties the dummy stop gates
+    nets = ["pgate", "pband", "ngate", "nband", "vss", "enable_b"]
     for net in nets:
-        taps.setdefault((net, "feed"), []).append(bias[net])
+        if net != "vss":
+            taps.setdefault((net, "feed"), []).append(bias[net])
 
     slots = {}
     for level in ("above", "below", "feed"):
@@ -783,9 +789,11 @@ def vco(canvas):
             strip = pya.DBox(x - 0.15, y - 0.15, max(p.x for p in points) + 0.15, y + 0.15)
             c.box(METAL4, strip.left, strip.bottom, strip.right, strip.top)
             strips.append((strip, net))
-            c.via(x, y, top="Metal4", bottom="Metal3")
             ys.append(y)
-        c.box(METAL3, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+        if len(ys) > 1:
+            for y in ys:
+                c.via(x, y, top="Metal4", bottom="Metal3")
+            c.box(METAL3, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
 
     # ring wires, each on its own Metal4 track over the stages and padded to the longest
     wires = []
@@ -825,6 +833,166 @@ def vco(canvas):
         for other_strip, other in strips[index + 1:]:
             if net != other and strip.enlarged(0.25, 0.25).overlaps(other_strip):
                 raise RuntimeError("Metal4 of %s and %s meet at y = %.2f" % (net, other, strip.center().y))
+
+    stop_bus = next(strip for strip, net in strips if net == "vss")
+    supply_rails(c, stage, pins, stages, buffer, buffer_pins, buffer_trans, bias_tracks, stop_bus)
+
+
+class Rails:
+    """vdd and vss shapes on Metal3 to TopMetal1, kept clear of every other net's."""
+
+    LAYERS = (METAL3, METAL4, METAL5, TOPMETAL1)
+    SPACE = 0.3
+    VIA_PITCH = 0.41
+    TOP_VIA = 0.42
+
+    def __init__(self, canvas):
+        self.c = canvas
+        self.dbu = canvas.layout.dbu
+        self.blocked = {}
+        for layer in self.LAYERS:
+            region = pya.Region(canvas.top.begin_shapes_rec(canvas.layout.layer(*layer)))
+            region.merge()
+            self.blocked[layer] = region
+        self.own = {net: {layer: pya.Region() for layer in self.LAYERS} for net in ("vdd", "vss")}
+
+    def clear(self, net, layer, box):
+        other = "vss" if net == "vdd" else "vdd"
+        probe = pya.Region(box.enlarged(self.SPACE, self.SPACE).to_itype(self.dbu))
+        return probe.interacting(self.blocked[layer]).is_empty() and probe.interacting(self.own[other][layer]).is_empty()
+
+    def box(self, net, layer, box):
+        self.c.box(layer, box.left, box.bottom, box.right, box.top)
+        if layer in self.own[net]:
+            self.own[net][layer].insert(box.to_itype(self.dbu))
+
+    def pads(self, x, y, columns, bottom, top):
+        half = 0.145 + self.VIA_PITCH * (columns - 1) / 2
+        names = list(STACK_LAYERS)
+        layers = [STACK_LAYERS[name] for name in names[names.index(bottom) + 1:names.index(top) + 1]]
+        return [(layer, pya.DBox(x - half, y - 0.2, x + half, y + 0.2)) for layer in layers]
+
+    def along(self, net, rail, bottom="Metal2", top="Metal5", checked=None):
+        """Via stacks along the middle of a rail wherever their pads clear the other nets. Returns their pads' extents."""
+        y = rail.center().y
+        placed = []
+        left = rail.left + 0.05
+        while left < rail.right:
+            for columns in (4, 3, 2):
+                half = 0.145 + self.VIA_PITCH * (columns - 1) / 2
+                x = round(left + half, 3)
+                pads = self.pads(x, y, columns, bottom, top)
+                if x + half > rail.right - 0.05:
+                    continue
+                if all(self.clear(net, layer, pad) for layer, pad in pads if checked is None or layer in checked):
+                    self.c.place(self.c.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=1), x, y)
+                    for layer, pad in pads:
+                        self.box(net, layer, pad)
+                    placed.append(pya.DBox(x - half, y - 0.2, x + half, y + 0.2))
+                    left = x + half + 0.4
+                    break
+            else:
+                left += 0.1
+        return placed
+
+    def top_vias(self, net, strip):
+        """TopVia1 in a row along a Metal5 strip, under TopMetal1 that encloses them."""
+        size = self.TOP_VIA
+        count = int((strip.width() - 0.2 + size) // (2 * size))
+        start = strip.center().x - (count - 1) * size
+        for index in range(count):
+            x = start + index * 2 * size
+            self.c.box(TOPVIA1, x - size / 2, strip.center().y - size / 2, x + size / 2, strip.center().y + size / 2)
+        return count
+
+
+def rail_of(canvas, point):
+    """The widest Metal2 shape of a cell under one of its supply pins."""
+    boxes = [shape.dbbox() for shape in canvas.top.shapes(canvas.layout.layer(*METAL2)).each()
+             if shape.dbbox().contains(point)]
+    return max(boxes, key=lambda box: box.width())
+
+
+def supply_rails(c, stage, stage_pins, stages, buffer, buffer_pins, buffer_trans, bias_tracks, stop_bus):
+    """vss on Metal5 and vdd on TopMetal1 from one pin each to the ring, the bias and the output buffer.
+
+    The ring and the bias take their supplies from the same point of each strap, so that the
+    ring's current leaves the starving legs' gate drive alone, and the output buffer reaches the
+    pins on wires of its own.
+    """
+    rails = Rails(c)
+    ring = {net: [trans * rail_of(stage, stage_pins[net]) for trans in stages] for net in ("vdd", "vss")}
+    left = min(rail.left for rail in ring["vss"] + ring["vdd"])
+    right = max(rail.right for rail in ring["vss"] + ring["vdd"])
+    centre = round((left + right) / 2, 2)
+    ring_bottom = min(rail.bottom for rail in ring["vss"])
+    ring_top = max(rail.top for rail in ring["vdd"])
+    bottom = min(trans.disp.y for trans in stages) + stage.top.dbbox().bottom
+    top = min(trans.disp.y for trans in stages) + stage.top.dbbox().top
+
+    # ring vss: stacks on every stage rail under one Metal5 strap, which also covers the stop gates' tie
+    for rail in ring["vss"]:
+        rails.along("vss", rail)
+    strap_vss = pya.DBox(left - 0.5, bottom - 4.0, right + 0.5, ring_bottom + 0.6)
+    rails.box("vss", METAL5, strap_vss)
+    tie = stop_bus & pya.DBox(strap_vss.left + 0.5, stop_bus.bottom, strap_vss.right - 0.5, stop_bus.top)
+    if not rails.along("vss", tie, bottom="Metal4", top="Metal5", checked=(METAL5,)):
+        raise RuntimeError("no room for the stop gates' tie to the vss strap")
+
+    # ring vdd: stacks on every stage rail, a Metal5 strip along each, TopVia1 up to one TopMetal1 strap
+    for rail in ring["vdd"]:
+        pads = rails.along("vdd", rail)
+        strip = pya.DBox(min(pad.left for pad in pads), rail.center().y - 0.5, max(pad.right for pad in pads), rail.center().y + 0.5)
+        rails.box("vdd", METAL5, strip)
+        rails.top_vias("vdd", strip)
+    strap_vdd = pya.DBox(left - 0.5, ring_top - 0.85, right + 0.5, top + 4.0)
+    rails.box("vdd", TOPMETAL1, strap_vdd)
+
+    # pins at the middle of the straps
+    c.top.shapes(c.layout.layer(*METAL5_LABEL)).insert(pya.DText("vss", pya.DTrans(pya.DVector(centre, strap_vss.center().y))))
+    c.top.shapes(c.layout.layer(*TOPMETAL1_LABEL)).insert(pya.DText("vdd", pya.DTrans(pya.DVector(centre, strap_vdd.center().y))))
+
+    # output buffer: its own wires to the pins, vss under the vss strap and vdd over the vdd strap
+    buffer_vss = buffer_trans * rail_of(buffer, buffer_pins["vss"])
+    pads = rails.along("vss", buffer_vss)
+    rails.box("vss", METAL5, pya.DBox(min(p.left for p in pads), buffer_vss.center().y - 0.2, max(p.right for p in pads), buffer_vss.center().y + 0.2))
+    wire = pya.DBox(centre - 1.0, strap_vss.bottom - 3.0, max(p.right for p in pads), strap_vss.bottom - 1.0)
+    rails.box("vss", METAL5, wire)
+    rails.box("vss", METAL5, pya.DBox(min(p.left for p in pads), wire.bottom, max(p.right for p in pads), buffer_vss.center().y + 0.2))
+    rails.box("vss", METAL5, pya.DBox(centre - 1.0, wire.top, centre + 1.0, strap_vss.bottom))
+
+    buffer_vdd = buffer_trans * rail_of(buffer, buffer_pins["vdd"])
+    pads = rails.along("vdd", buffer_vdd)
+    strip = pya.DBox(min(p.left for p in pads), buffer_vdd.center().y - 0.5, max(p.right for p in pads), buffer_vdd.center().y + 0.5)
+    rails.box("vdd", METAL5, strip)
+    rails.top_vias("vdd", strip)
+    wire = pya.DBox(centre - 1.0, strap_vdd.top + 2.0, strip.right + 0.5, strap_vdd.top + 4.0)
+    rails.box("vdd", TOPMETAL1, wire)
+    rails.box("vdd", TOPMETAL1, pya.DBox(strip.left - 0.5, strip.bottom - 0.4, strip.right + 0.5, wire.top))
+    rails.box("vdd", TOPMETAL1, pya.DBox(centre - 1.0, strap_vdd.top, centre + 1.0, wire.bottom))
+
+    # bias: a feed of each supply from the pin's point of its strap down to the bias block's tracks
+    feed = 2.5
+    lowest = {net: min(track["y"] for track in bias_tracks[net]) for net in ("vdd", "vss")}
+    rails.box("vss", METAL5, pya.DBox(centre - feed, lowest["vss"] - 0.2, centre + feed, strap_vss.bottom - 1.0))
+    for track in bias_tracks["vss"]:
+        rail = pya.DBox(min(track["xs"]) - 0.3, track["y"] - 0.15, max(track["xs"]) + 0.3, track["y"] + 0.15)
+        pads = rails.along("vss", rail)
+        rails.box("vss", METAL5, pya.DBox(min([p.left for p in pads] + [centre - feed]), track["y"] - 0.2,
+                                          max([p.right for p in pads] + [centre + feed]), track["y"] + 0.2))
+    for track in bias_tracks["vdd"]:
+        rail = pya.DBox(min(track["xs"]) - 0.3, track["y"] - 0.15, max(track["xs"]) + 0.3, track["y"] + 0.15)
+        spots = []
+        for pad in rails.along("vdd", rail):
+            land = pya.DBox(pad.left, pad.bottom - 0.11, pad.right, pad.top + 0.11)
+            if land.width() >= 0.62 and rails.clear("vdd", METAL5, land):
+                rails.box("vdd", METAL5, land)
+                rails.top_vias("vdd", land)
+                spots.append(land)
+        if spots:
+            rails.box("vdd", TOPMETAL1, pya.DBox(min([s.left for s in spots] + [centre - feed]) - 0.5, track["y"] - 0.85,
+                                                 max([s.right for s in spots] + [centre + feed]) + 0.5, track["y"] + 0.85))
+    rails.box("vdd", TOPMETAL1, pya.DBox(centre - feed, lowest["vdd"] - 0.85, centre + feed, strap_vdd.bottom))
 
 
 CELLS = {"pump_buffer": pump_buffer, "charge_pump": charge_pump, "vco": vco, "vco_amp": vco_amp}
