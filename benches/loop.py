@@ -321,7 +321,7 @@ def startup(settings, max_step, duration):
     print(f"cpu_s = {cpu:.4g}")
 
 
-def run_settings():
+def run_settings(blocks=CELLS):
     """The run's corner, band and files, with the netlist's parallel fingers merged outside a mismatch sample."""
     band = int(float(environment("SIGNOFF_BAND")))
     ref_frequency = 125e6 * (1 + 0.25 * band)
@@ -337,7 +337,7 @@ def run_settings():
     }
     with open(settings["netlist"]) as handle:
         cells = handle.read()
-    for cell in CELLS:
+    for cell in blocks:
         if not re.search(rf"(?im)^\.subckt\s+{cell}\b", cells):
             raise BenchError(f"{settings['netlist']} has no subcircuit {cell}")
     with open(settings["header"]) as handle:

@@ -206,3 +206,45 @@ def interpolate_root(points, target):
         raise MeasurementError(
             f"target {target / 1e9:.4f} GHz lies outside {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz")
     return float(np.interp(target, frequencies, volts))
+
+
+def falling_edges(time, value, threshold):
+    """Times at which value falls through threshold, linearly interpolated."""
+    return rising_edges(time, -np.asarray(value, dtype=float), -threshold)
+
+
+def edge_frequency(edges, start, stop):
+    """Mean frequency of the edges inside start..stop, or 0 when fewer than two lie there."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        return 0.0
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def divided_ratio(clock_edges, divided_edges, start, stop, divide):
+    """divide x the divided signal's frequency over the clock's, both inside start..stop.
+
+    The ratio is 0 when the divided signal has fewer than two edges there, as from a divider
+    that has stopped; a clock with fewer than two edges fails.
+    """
+    clock = edge_frequency(clock_edges, start, stop)
+    if clock == 0:
+        raise MeasurementError("fewer than two clock edges in the window")
+    return divide * edge_frequency(divided_edges, start, stop) / clock
+
+
+def duty_cycle(time, value, threshold, start, stop):
+    """Mean high time over mean period of the whole periods inside start..stop, in percent."""
+    rises = rising_edges(time, value, threshold)
+    falls = falling_edges(time, value, threshold)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasurementError("fewer than two rising edges in the window")
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        between = falls[(falls > first) & (falls < second)]
+        if between.size != 1:
+            raise MeasurementError(f"{between.size} falling edges in the period from {first:.6e} s")
+        high += between[0] - first
+    return float(100 * high / (rises[-1] - rises[0]))

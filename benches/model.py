@@ -41,6 +41,39 @@ vbias_supply vdd_bias 0 {vdd}
 """
 
 
+def vco_circuit(enable="{vdd}", ibias="10u"):
+    """The VCO, its amplifier and the divider as the top level wires them, vctrl from a source named vctrl."""
+    return f"""
+* bias from a copy of the pump's diode group
+ibias vdd_bias nbias {ibias}
+rbias vdd_bias nbias 1meg
+xmn_bias1 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmn_bias2 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmn_bias3 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmn_bias4 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+xmn_bias5 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
+
+vctrl vctrl 0 dc 0
+vband band_src 0 {{band*vdd}}
+rband band_src band 200
+venable enable_src 0 {enable}
+renable enable_src enable 200
+
+xvco drive sense band enable nbias clk_out tap vdd vss vco
+xamp vctrl sense drive nbias vdd vss vco_amp
+xdiv tap enable fb early late vdd vss divider
+cload clk_out vss 50f
+
+* the top level's wire loads
+cw_vctrl vctrl vss 20f
+cw_nbias nbias vss 15f
+cw_drive drive vss 4f
+cw_sense sense vss 4f
+cw_tap tap vss 6f
+cw_fb fb vss 12f
+"""
+
+
 def fresh(path):
     """Remove an earlier copy of a file that ngspice appends to."""
     if os.path.exists(path):
@@ -82,35 +115,7 @@ def tuning_curve(settings, volts):
     target = settings["target"]
     assignments = "\n".join(f"let points[{index}] = {value:.6f}" for index, value in enumerate(volts))
     last = len(volts) - 1
-    body = supplies() + f"""
-* bias from a copy of the pump's diode group
-ibias vdd_bias nbias 10u
-rbias vdd_bias nbias 1meg
-xmn_bias1 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
-xmn_bias2 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
-xmn_bias3 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
-xmn_bias4 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
-xmn_bias5 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
-
-vctrl vctrl 0 dc 0
-vband band_src 0 {{band*vdd}}
-rband band_src band 200
-venable enable_src 0 {{vdd}}
-renable enable_src enable 200
-
-xvco drive sense band enable nbias clk_out tap vdd vss vco
-xamp vctrl sense drive nbias vdd vss vco_amp
-xdiv tap enable fb early late vdd vss divider
-cload clk_out vss 50f
-
-* the top level's wire loads
-cw_vctrl vctrl vss 20f
-cw_nbias nbias vss 15f
-cw_drive drive vss 4f
-cw_sense sense vss 4f
-cw_tap tap vss 6f
-cw_fb fb vss 12f
-
+    body = supplies() + vco_circuit() + f"""
 .ic v(xvco.ring1)=0 v(xvco.ring2)={{vdd}} v(xvco.ring3)=0 v(xvco.ring4)={{vdd}} v(xvco.ring5)=0
 .ic v(xdiv.q0)=0 v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0
 
