@@ -1,5 +1,6 @@
 """The VCO's output chain: fb against clk_out at the top of the tuning range, and clk_out's duty cycle in lock."""
 
+import argparse
 import os
 import sys
 
@@ -18,6 +19,7 @@ RELTOL = 1e-3
 SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 2e-3
 SETTLE_LIMIT = 60e-9
+TOP_SETTLE_LIMIT = 90e-9
 STEP_DWELL = 3e-9
 FIRST_VCTRL = 0.6
 VI_OFFSET = 0.28
@@ -71,7 +73,7 @@ let vprevious = 0
 let fprevious = 0
 let steps = 1
 let level_start = {ENABLE_AT:.4e}
-let checkpoint = level_start + 2*window
+let checkpoint = level_start + 3*window
 let limit = {SETTLE_LIMIT:.4e}
 let lock_start = 0
 let top_start = 0
@@ -88,15 +90,32 @@ while phase < 4
   let above = v(clk_out) gt half
   let rising = (above[1,count-1] - above[0,count-2]) gt 0.5
   let later = time[1,count-1]
-  let early_start = now - 2*window
-  let late_start = now - window
-{indent(frequency_lines("fearly", "early_start", "late_start"), 2)}
-{indent(frequency_lines("flate", "late_start", "now"), 2)}
+  let first_start = now - 3*window
+  let second_start = now - 2*window
+  let third_start = now - window
+{indent(frequency_lines("ffirst", "first_start", "second_start"), 2)}
+{indent(frequency_lines("fsecond", "second_start", "third_start"), 2)}
+{indent(frequency_lines("flate", "third_start", "now"), 2)}
+  * settled when three windows in a row agree: two alone also agree at the turn of an overshoot
   let settled = 0
-  if fearly > 0
-    if flate > 0
-      if abs(flate/fearly - 1) < {SETTLE_TOLERANCE:g}
-        let settled = 1
+  let steady = 0
+  if ffirst > 0
+    if fsecond > 0
+      if flate > 0
+        if abs(flate/fsecond - 1) < {SETTLE_TOLERANCE:g}
+          let steady = 1
+          if abs(fsecond/ffirst - 1) < {SETTLE_TOLERANCE:g}
+            let settled = 1
+          end
+        end
+      end
+    end
+  end
+  let near = 0
+  if steady = 1
+    if abs(fsecond/target - 1) < {LOCK_TOLERANCE:g}
+      if abs(flate/target - 1) < {LOCK_TOLERANCE:g}
+        let near = 1
       end
     end
   end
@@ -109,8 +128,9 @@ while phase < 4
     let phase = 4
   end
 
+  * at vdd the amplifier is pinned and the frequency only creeps up, with no overshoot to wait out
   if phase = 2
-    if settled = 1
+    if steady = 1
       let top_start = now
       let checkpoint = now + {TOP_FB_PERIODS * DIVIDE:g}/flate
       let phase = 3
@@ -127,18 +147,25 @@ while phase < 4
   end
 
   if phase = 1
-    echo "{TAG} window lock $&lock_start $&now"
-    let move_to_top = 1
+{indent(frequency_lines("flock", "lock_start", "now"), 4)}
+    if abs(flock/target - 1) < {LOCK_TOLERANCE:g}
+      echo "{TAG} window lock $&lock_start $&now"
+      let move_to_top = 1
+    else
+      echo "{TAG} note clk_out left the target in the lock window, at $&flock Hz"
+      let phase = 0
+      let level_start = now
+    end
   end
 
   if phase = 0
-    if settled = 1
-      if abs(flate/target - 1) < {LOCK_TOLERANCE:g}
-        let lock_start = now
-        let checkpoint = now + {LOCK_PERIODS:g}/flate
-        let phase = 1
-        echo "{TAG} note lock at $&vnext V after $&steps steps"
-      else
+    if near = 1
+      let lock_start = now
+      let checkpoint = now + {LOCK_PERIODS:g}/flate
+      let phase = 1
+      echo "{TAG} note lock at $&vnext V after $&steps steps"
+    else
+      if settled = 1
         if steps >= {SEARCH_STEPS}
           echo "{TAG} reason no lock point within {SEARCH_STEPS} search steps"
           let move_to_top = 1
@@ -170,18 +197,18 @@ while phase < 4
             echo "{TAG} note step $&steps from $&vprevious V at $&fprevious Hz to $&vnext V"
             alter vctrl dc = $&vnext
             let level_start = now
-            let checkpoint = now + {STEP_DWELL:.4e} + 2*window
+            let checkpoint = now + {STEP_DWELL:.4e} + 3*window
           end
         end
-      end
-    else
-      if waited > limit
-        if flate = 0
-          echo "{TAG} reason no clk_out edges at vctrl = $&vnext V"
-        else
-          echo "{TAG} reason clk_out did not settle at vctrl = $&vnext V"
+      else
+        if waited > limit
+          if flate = 0
+            echo "{TAG} reason no clk_out edges at vctrl = $&vnext V"
+          else
+            echo "{TAG} reason clk_out did not settle at vctrl = $&vnext V"
+          end
+          let move_to_top = 1
         end
-        let move_to_top = 1
       end
     end
   end
@@ -190,7 +217,8 @@ while phase < 4
     alter vctrl dc = $&vmax
     let phase = 2
     let level_start = now
-    let checkpoint = now + {STEP_DWELL:.4e} + 2*window
+    let limit = {TOP_SETTLE_LIMIT:.4e}
+    let checkpoint = now + {STEP_DWELL:.4e} + 3*window
   end
 
   if phase < 4
@@ -284,11 +312,15 @@ def figures(table, report, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of the run")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice's relative tolerance")
+    arguments = parser.parse_args()
+
     settings = loop.run_settings(CELLS)
-    settings["reltol"] = RELTOL
     text = "\n".join(["vco output chain from enable", ".param ibias_ua = 10", f".include {settings['header']}",
-                      f".include {settings['netlist']}", f".option reltol={RELTOL:g}", deck_body(settings),
-                      ".end", ""])
+                      f".include {settings['netlist']}", f".option reltol={arguments.reltol:g}",
+                      deck_body(settings, arguments.max_step), ".end", ""])
     model.fresh(os.path.join(settings["dir"], DATA_FILE))
     cpu = loop.run_ngspice(settings, "vco_output", text)
     report = read_report(os.path.join(settings["dir"], "vco_output.log"))
