@@ -36,6 +36,7 @@ measure-test:
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_netlist.py
 	$(PYTHON) tests/test_merged.py
+	$(PYTHON) tests/test_vco_output.py
 
 rules-test:
 	$(PYTHON) tests/test_rules.py

@@ -275,7 +275,7 @@ def read_report(path):
     return report
 
 
-def figures(table, report, vdd):
+def figures(table, report, vdd, target):
     """top_ghz, fb_ratio, lock_vctrl_v, lock_ghz and duty_pct, and the reasons for any figure set to 0."""
     half = vdd / 2
     time = table["time"]
@@ -304,11 +304,22 @@ def figures(table, report, vdd):
         if held.size == 0 or held.max() - held.min() > 1e-6:
             raise BenchError("vctrl is not held over the lock window")
         result["lock_vctrl_v"] = float(held.mean())
-        result["lock_ghz"] = measure.edge_frequency(clk, start, stop) / 1e9
+        lock = measure.edge_frequency(clk, start, stop)
+        if abs(lock / target - 1) > LOCK_TOLERANCE:
+            raise BenchError(f"clk_out runs at {lock / 1e9:.5g} GHz in the lock window, off the target")
+        result["lock_ghz"] = lock / 1e9
         result["duty_pct"] = measure.duty_cycle(time, table["v(clk_out)"], half, start, stop)
     elif not reasons:
         raise BenchError("no lock window and no reason for it")
     return result, reasons
+
+
+def read_run(folder, vdd, target):
+    """Figures, reasons and the number of saved points from a run's log and data file."""
+    report = read_report(os.path.join(folder, "vco_output.log"))
+    table = measure.read_table(os.path.join(folder, DATA_FILE), COLUMNS)
+    result, reasons = figures(table, report, vdd, target)
+    return result, reasons, table["time"].size
 
 
 def main():
@@ -323,15 +334,13 @@ def main():
                       deck_body(settings, arguments.max_step), ".end", ""])
     model.fresh(os.path.join(settings["dir"], DATA_FILE))
     cpu = loop.run_ngspice(settings, "vco_output", text)
-    report = read_report(os.path.join(settings["dir"], "vco_output.log"))
-    table = measure.read_table(os.path.join(settings["dir"], DATA_FILE), COLUMNS)
-    result, reasons = figures(table, report, settings["vdd"])
+    result, reasons, points = read_run(settings["dir"], settings["vdd"], settings["target"])
     for reason in reasons:
         print(reason)
     for name in ("top_ghz", "fb_ratio", "lock_vctrl_v", "lock_ghz", "duty_pct"):
         if name in result:
             print(f"{name} = {result[name]:.6g}")
-    print(f"accepted_points = {table['time'].size}")
+    print(f"accepted_points = {points}")
     print(f"cpu_s = {cpu:.4g}")
 
 

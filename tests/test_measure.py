@@ -21,6 +21,16 @@ def square(period, stop, delay=0.0, high=1.2, step=1e-12, edge=40e-12):
     return time, value
 
 
+def clock(period, duty, stop, delay=0.0, high=1.2, step=1e-12, edge=40e-12):
+    """Trapezoidal clock whose high time at mid-level is duty x period, first rising edge centred at delay."""
+    time = np.arange(0, stop, step)
+    phase = np.mod(time - delay + edge / 2, period)
+    fall = duty * period
+    value = np.where(phase < edge, phase / edge, 1.0)
+    value = np.where(phase >= fall, np.clip(1 - (phase - fall) / edge, 0, 1), value)
+    return time, value * high
+
+
 class Edges(unittest.TestCase):
 
     def test_interpolated_crossing(self):
@@ -252,6 +262,67 @@ class Preset(unittest.TestCase):
     def test_falling_curve_fails(self):
         with self.assertRaises(measure.MeasurementError):
             measure.interpolate_root([(0.4, 1.2e9), (0.8, 0.8e9)], 1.0e9)
+
+
+class DutyAndRatio(unittest.TestCase):
+
+    def test_falling_edge_interpolated(self):
+        time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+        value = np.array([1.2, 1.2, 0.0, 0.0])
+        edges = measure.falling_edges(time, value, 0.3)
+        self.assertEqual(edges.size, 1)
+        self.assertAlmostEqual(edges[0], 1.75e-9, delta=1e-15)
+
+    def test_known_duty(self):
+        time, value = clock(0.8e-9, 0.4, 12e-9, delay=0.25e-9)
+        self.assertAlmostEqual(measure.duty_cycle(time, value, 0.6, 1e-9, 11e-9), 40.0, delta=0.1)
+
+    def test_edges_not_swapped(self):
+        time, value = clock(0.8e-9, 0.6, 12e-9, delay=0.25e-9)
+        self.assertAlmostEqual(measure.duty_cycle(time, value, 0.6, 1e-9, 11e-9), 60.0, delta=0.1)
+        self.assertAlmostEqual(measure.duty_cycle(time, 1.2 - value, 0.6, 1e-9, 11e-9), 40.0, delta=0.1)
+
+    def test_window_is_respected(self):
+        first_time, first = clock(0.8e-9, 0.4, 10e-9, delay=0.25e-9)
+        second_time, second = clock(0.8e-9, 0.55, 10e-9, delay=0.25e-9)
+        time = np.concatenate((first_time, second_time + 10e-9))
+        value = np.concatenate((first, second))
+        self.assertAlmostEqual(measure.duty_cycle(time, value, 0.6, 0, 9.9e-9), 40.0, delta=0.1)
+        self.assertAlmostEqual(measure.duty_cycle(time, value, 0.6, 10.1e-9, 20e-9), 55.0, delta=0.1)
+
+    def test_one_rising_edge_fails(self):
+        time, value = clock(0.8e-9, 0.4, 12e-9, delay=0.25e-9)
+        with self.assertRaises(measure.MeasurementError):
+            measure.duty_cycle(time, value, 0.6, 1e-9, 1.5e-9)
+
+    def test_window_starting_while_high(self):
+        time, value = clock(0.8e-9, 0.4, 12e-9, delay=0.25e-9)
+        self.assertAlmostEqual(measure.duty_cycle(time, value, 0.6, 1.1e-9, 11.3e-9), 40.0, delta=0.1)
+
+    def test_divide_by_eight_gives_one(self):
+        clk = 0.3e-9 + np.arange(200) * 0.8e-9
+        self.assertAlmostEqual(measure.divided_ratio(clk, clk[::8] + 50e-12, 10e-9, 150e-9, 8), 1.0, delta=1e-9)
+
+    def test_divide_by_four_and_sixteen(self):
+        clk = 0.3e-9 + np.arange(200) * 0.8e-9
+        self.assertAlmostEqual(measure.divided_ratio(clk, clk[::4], 10e-9, 150e-9, 8), 2.0, delta=1e-9)
+        self.assertAlmostEqual(measure.divided_ratio(clk, clk[::16], 10e-9, 150e-9, 8), 0.5, delta=1e-9)
+
+    def test_ratio_from_waveforms(self):
+        time, clk = clock(0.8e-9, 0.5, 40e-9, delay=0.2e-9)
+        _, fb = clock(6.4e-9, 0.5, 40e-9, delay=0.25e-9)
+        ratio = measure.divided_ratio(measure.rising_edges(time, clk, 0.6), measure.rising_edges(time, fb, 0.6),
+                                      1e-9, 39e-9, 8)
+        self.assertAlmostEqual(ratio, 1.0, delta=1e-6)
+
+    def test_no_divided_edges_gives_zero(self):
+        clk = 0.3e-9 + np.arange(200) * 0.8e-9
+        self.assertEqual(measure.divided_ratio(clk, np.array([]), 10e-9, 150e-9, 8), 0.0)
+        self.assertEqual(measure.divided_ratio(clk, np.array([20e-9]), 10e-9, 150e-9, 8), 0.0)
+
+    def test_no_clock_edges_fail(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.divided_ratio(np.array([5e-9]), np.array([5e-9, 11e-9]), 0, 20e-9, 8)
 
 
 class Tables(unittest.TestCase):
