@@ -27,6 +27,7 @@ TOP_FB_PERIODS = 3.25
 LOCK_TOLERANCE = 5e-3
 LOCK_PERIODS = 8.5
 SEARCH_STEPS = 8
+RUN_STOP = 1e-6
 LOWEST_VCTRL = 0.05
 COLUMNS = ["time", "v(clk_out)", "v(fb)", "v(vctrl)"]
 DATA_FILE = "vco_output.txt"
@@ -82,7 +83,7 @@ let top_start = 0
 let phase = 0
 alter vctrl dc = $&vnext
 stop when time > $&checkpoint
-tran 2p 1e-6 0 {max_step:.3e}
+tran 2p {RUN_STOP:.3e} 0 {max_step:.3e}
 
 while phase < 4
   let count = length(time)
@@ -130,19 +131,20 @@ while phase < 4
 
   * at vdd the amplifier is pinned and the frequency only creeps up, with no overshoot to wait out
   if phase = 2
-    if steady = 1
+    let ready = steady
+    if waited > limit
+      if flate = 0
+        echo "{TAG} reason no clk_out edges at vctrl = vdd"
+        let phase = 4
+      else
+        echo "{TAG} reason clk_out still moves by more than {SETTLE_TOLERANCE * 100:g}% in {SETTLE_WINDOW * 1e9:g} ns at vctrl = vdd, top window taken as it stands"
+        let ready = 1
+      end
+    end
+    if ready = 1
       let top_start = now
       let checkpoint = now + {TOP_FB_PERIODS * DIVIDE:g}/flate
       let phase = 3
-    else
-      if waited > limit
-        if flate = 0
-          echo "{TAG} reason no clk_out edges at vctrl = vdd"
-        else
-          echo "{TAG} reason clk_out did not settle at vctrl = vdd"
-        end
-        let phase = 4
-      end
     end
   end
 
@@ -155,6 +157,7 @@ while phase < 4
       echo "{TAG} note clk_out left the target in the lock window, at $&flock Hz"
       let phase = 0
       let level_start = now
+      let steps = steps + 1
     end
   end
 
@@ -165,7 +168,17 @@ while phase < 4
       let phase = 1
       echo "{TAG} note lock at $&vnext V after $&steps steps"
     else
-      if settled = 1
+      * a level that creeps past the limit is taken as it stands, and the search goes on from it
+      let ready = settled
+      if waited > limit
+        let ready = 1
+        if flate = 0
+          let ready = 0
+          echo "{TAG} reason no clk_out edges at vctrl = $&vnext V"
+          let move_to_top = 1
+        end
+      end
+      if ready = 1
         if steps >= {SEARCH_STEPS}
           echo "{TAG} reason no lock point within {SEARCH_STEPS} search steps"
           let move_to_top = 1
@@ -200,15 +213,6 @@ while phase < 4
             let checkpoint = now + {STEP_DWELL:.4e} + 3*window
           end
         end
-      else
-        if waited > limit
-          if flate = 0
-            echo "{TAG} reason no clk_out edges at vctrl = $&vnext V"
-          else
-            echo "{TAG} reason clk_out did not settle at vctrl = $&vnext V"
-          end
-          let move_to_top = 1
-        end
       end
     end
   end
@@ -221,6 +225,10 @@ while phase < 4
     let checkpoint = now + {STEP_DWELL:.4e} + 3*window
   end
 
+  if now > {RUN_STOP - 2 * SETTLE_LIMIT:.3e}
+    echo "{TAG} reason the run reached its end"
+    let phase = 4
+  end
   if phase < 4
     if checkpoint < now + window/2
       let checkpoint = now + window
@@ -297,8 +305,7 @@ def figures(table, report, vdd, target):
     elif not reasons:
         raise BenchError("no top window and no reason for it")
 
-    dead = any(reason.startswith("no clk_out edges at vctrl = vdd") for reason in reasons)
-    if "lock" in windows and not dead:
+    if "lock" in windows:
         start, stop = windows["lock"]
         held = table["v(vctrl)"][(time >= start) & (time <= stop)]
         if held.size == 0 or held.max() - held.min() > 1e-6:
