@@ -16,19 +16,27 @@ ENABLE_AT = 0.2e-9
 ENABLE_EDGE = 80e-12
 MAX_STEP = 20e-12
 RELTOL = 1e-3
+RUN_STOP = 1e-6
+
+# settling
 SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 2e-3
 SETTLE_LIMIT = 60e-9
 TOP_SETTLE_LIMIT = 90e-9
+# clk_out answers a step of vctrl about 3 ns late, and two windows that both miss the step agree
 STEP_DWELL = 3e-9
+
+# lock search
 FIRST_VCTRL = 0.6
 VI_OFFSET = 0.28
-TOP_FB_PERIODS = 3.25
 LOCK_TOLERANCE = 5e-3
-LOCK_PERIODS = 8.5
-SEARCH_STEPS = 8
-RUN_STOP = 1e-6
+SEARCH_STEPS = 12
 LOWEST_VCTRL = 0.05
+
+# measurement windows, in periods of clk_out
+TOP_FB_PERIODS = 3.25
+LOCK_PERIODS = 8.5
+
 COLUMNS = ["time", "v(clk_out)", "v(fb)", "v(vctrl)"]
 DATA_FILE = "vco_output.txt"
 # every line that the deck's control script reports starts with this
@@ -80,6 +88,8 @@ let lock_start = 0
 let top_start = 0
 
 * phases: lock search, lock window, settling at vdd, top window, done
+* The lock search comes first, from enable, so that the ring's start and the slow recovery of nbias
+* overlap it. From vdd the amplifier would first have to slew sense down by about 0.4 V.
 let phase = 0
 alter vctrl dc = $&vnext
 stop when time > $&checkpoint

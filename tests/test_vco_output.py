@@ -48,7 +48,7 @@ class Figures(unittest.TestCase):
     def test_no_lock_point_gives_zero_duty(self):
         result, reasons = run_case("vco_output_no_lock.log")
         self.assertEqual(result["duty_pct"], 0.0)
-        self.assertIn("no lock point within 8 search steps", reasons)
+        self.assertIn("no lock point within 12 search steps", reasons)
         self.assertAlmostEqual(result["fb_ratio"], 1.0, delta=1e-3)
 
     def test_missing_window_without_reason_fails(self):
