@@ -36,6 +36,8 @@ LOWEST_VCTRL = 0.05
 # measurement windows, in periods of clk_out
 TOP_FB_PERIODS = 3.25
 LOCK_PERIODS = 8.5
+# echo prints six digits, so each window is drawn in by 1 ps to keep the points around it out
+EDGE_MARGIN = 1e-12
 
 COLUMNS = ["time", "v(clk_out)", "v(fb)", "v(vctrl)"]
 DATA_FILE = "vco_output.txt"
@@ -135,7 +137,9 @@ while phase < 4
 
   * a phase moves on at most once a checkpoint, so they are taken last to first
   if phase = 3
-    echo "{TAG} window top $&top_start $&now"
+    let window_start = top_start + {EDGE_MARGIN:g}
+    let window_stop = now - {EDGE_MARGIN:g}
+    echo "{TAG} window top $&window_start $&window_stop"
     let phase = 4
   end
 
@@ -161,7 +165,9 @@ while phase < 4
   if phase = 1
 {indent(frequency_lines("flock", "lock_start", "now"), 4)}
     if abs(flock/target - 1) < {LOCK_TOLERANCE:g}
-      echo "{TAG} window lock $&lock_start $&now"
+      let window_start = lock_start + {EDGE_MARGIN:g}
+      let window_stop = now - {EDGE_MARGIN:g}
+      echo "{TAG} window lock $&window_start $&window_stop"
       let move_to_top = 1
     else
       echo "{TAG} note clk_out left the target in the lock window, at $&flock Hz"
