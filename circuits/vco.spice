@@ -19,9 +19,13 @@ xmn_leg4 nsrc ngate vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2
 xmn_band nsrc nband vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2
 
 * ring stop and buffer input, the same on every node
+* The first inverter stays small because every femtofarad on the ring moves vctrl at target.
+* It drives only the local second inverter, so its slow edges do not reach the buffer line.
 xmn_stop out stop vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp_load load out vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmn_load load out vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_copy copy out vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; minimum load on the ring node
+xmn_copy copy out vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmp_load load copy vdd vdd sg13_lv_pmos w=1.5u l=0.13u    ; fanout about 3 from the first inverter
+xmn_load load copy vss vss sg13_lv_nmos w=0.75u l=0.13u
 
 .ends vco_stage
 
@@ -106,10 +110,10 @@ xstage4 ring3 ring4 vss load4 pgate ngate pband nband vdd vss vco_stage
 xstage5 ring4 ring5 vss buf1 pgate ngate pband nband vdd vss vco_stage
 
 * output buffer
-xmp_buf2 buf2 buf1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmn_buf2 buf2 buf1 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmp_buf3 tap buf2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmn_buf3 tap buf2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmp_buf2 buf2 buf1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    ; fanout about 4 on buf1 with its wire
+xmn_buf2 buf2 buf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; ratio 1.5 so that its fall keeps pace with its rise into the tap inverter
+xmp_buf3 tap buf2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2    ; drives the clk_out driver and the divider
+xmn_buf3 tap buf2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmp_buf4 clk_out tap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xmn_buf4 clk_out tap vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 

@@ -563,9 +563,11 @@ def vco_stage(canvas):
     nband = nmos(c, 1.1, 0.13, "nband", ["vss", "nsrc", "vss"])
     ninv = nmos(c, 1.0, 0.13, "in", ["nsrc", "out", "nsrc"]).flipped()
     nstop = nmos(c, 0.5, 0.13, "stop", ["vss", "out"]).flipped()
-    nload = nmos(c, 0.3, 0.13, "out", ["vss", "load"]).flipped()
+    nload = nmos(c, 0.3, 0.13, "out", ["vss", "copy"]).flipped()
+    ncopy = nmos(c, 0.75, 0.13, "copy", ["vss", "load"]).flipped()
     pinv = pmos(c, 2.25, 0.13, "in", ["psrc", "out", "psrc"])
-    pload = pmos(c, 0.6, 0.13, "out", ["vdd", "load"])
+    pload = pmos(c, 0.6, 0.13, "out", ["vdd", "copy"])
+    pcopy = pmos(c, 1.5, 0.13, "copy", ["vdd", "load"])
     plegs = pmos(c, 2.7, 0.13, "pgate", ["vdd", "psrc"] * 4 + ["vdd"]).flipped()
     pband = pmos(c, 2.7, 0.13, "pband", ["vdd", "psrc", "vdd"]).flipped()
 
@@ -573,7 +575,8 @@ def vco_stage(canvas):
     legs_n, inverter_n, inverter_p, legs_p = 0.6, 3.8, 5.8, 11.75
     pins = {}
     for unit, x, y in ((nlegs, -1.5, legs_n), (nband, 3.4, legs_n), (ninv, 0.0, inverter_n), (nstop, -1.6, inverter_n),
-                       (nload, 2.0, inverter_n), (pinv, 0.0, inverter_p), (pload, 2.0, inverter_p),
+                       (nload, 2.0, inverter_n), (ncopy, 3.4, inverter_n), (pinv, 0.0, inverter_p),
+                       (pload, 2.0, inverter_p), (pcopy, 3.4, inverter_p),
                        (plegs, -1.5, legs_p), (pband, 3.4, legs_p)):
         for (net, index), point in put(c, unit, x, y).items():
             pins.setdefault((id(unit), net), []).append(point)
@@ -618,6 +621,7 @@ def vco_stage(canvas):
     c.box(METAL2, -3.05, 10.2, -2.75, 10.5)
     c.box(NWELL, -3.75, 5.49, 5.05, 12.1)
     c.box(PSD, -1.68, legs_p - 3.0, 4.9, legs_p + 0.3)
+    c.box(PSD, 1.82, inverter_p - 0.3, 4.39, inverter_p + 0.9)
 
     # out: inverter drains on Metal2, the stop device's drain beside it, the load gates by Metal1
     (x_out_p, _), = stripes(pinv, "out")
@@ -638,12 +642,33 @@ def vco_stage(canvas):
     c.box(METAL1, -0.6, 4.67, 0.435, 4.93)
     via(-0.45, 4.8)
 
-    # load: the dummy buffer input's drains
-    (x_load_n, _), = stripes(nload, "load")
-    (x_load_p, _), = stripes(pload, "load")
-    via(x_load_n, 3.65, True)
-    via(x_load_p, 6.1, True)
-    c.box(METAL2, x_load_n - 0.1, 3.55, x_load_n + 0.1, 6.2)
+    # copy: the first buffer inverter's drains, across to the second one's gates
+    (x_copy_n, _), = stripes(nload, "copy")
+    (x_copy_p, _), = stripes(pload, "copy")
+    via(x_copy_n, 3.65, True)
+    via(x_copy_p, 6.1, True)
+    c.box(METAL2, x_copy_n - 0.1, 3.55, x_copy_n + 0.1, 6.2)
+    (x_gate, _), = stripes(ncopy, "copy")
+    c.box(METAL1, x_gate - 0.13, 4.05, x_gate + 0.03, 5.55)
+    via(x_gate - 0.05, 4.8, True)
+    c.box(METAL2, x_copy_n - 0.1, 4.7, x_gate, 4.9)
+
+    # load: the second inverter's drains, joined around the right of its gate
+    (x_load_n, _), = stripes(ncopy, "load")
+    (x_load_p, _), = stripes(pcopy, "load")
+    x_load = x_load_n + 0.55
+    via(x_load_n, 3.45)
+    via(x_load_p, 6.2)
+    c.box(METAL2, x_load_n - 0.1, 3.35, x_load + 0.1, 3.55)
+    c.box(METAL2, x_load_n - 0.1, 6.1, x_load + 0.1, 6.3)
+    c.box(METAL2, x_load - 0.1, 3.35, x_load + 0.1, 6.3)
+    (x_vss_copy, _), = stripes(ncopy, "vss")
+    via(x_vss_copy, 3.45)
+    c.box(METAL2, x_vss_copy - 0.1, 1.0, x_vss_copy + 0.1, 3.55)
+    (x_vdd_copy, _), = stripes(pcopy, "vdd")
+    via(x_vdd_copy, 6.2)
+    c.box(METAL2, x_vdd_copy - 0.1, 6.1, x_vdd_copy + 0.1, 10.5)
+
     (x_vss_n, _), = stripes(nload, "vss")
     via(x_vss_n, 3.65, True)
     c.box(METAL2, x_vss_n - 0.1, 1.0, x_vss_n + 0.1, 3.75)
@@ -655,7 +680,7 @@ def vco_stage(canvas):
     c.box(METAL2, x_vdd_p - 0.1, 6.0, x_vdd_p + 0.1, 10.5)
 
     # gate ports
-    ports = {"in": (-0.45, 4.8), "out": (x_out_p, 4.8), "load": (x_load_n, 4.8),
+    ports = {"in": (-0.45, 4.8), "out": (x_out_p, 4.8), "load": (x_load, 4.8),
              "vdd": (-1.0, 10.35), "vss": (-2.0, 1.15)}
     for net, unit, y in (("stop", nstop, inverter_n + 0.33), ("ngate", nlegs, legs_n - 0.33),
                          ("nband", nband, legs_n - 0.33), ("pgate", plegs, legs_p + 0.33),
@@ -717,9 +742,9 @@ def vco(canvas):
         spots[index] = {net: trans * point for net, point in pins.items()}
 
     buffer = subcanvas(c, "vco_buffer")
-    lower = [nmos(buffer, 0.75, 0.13, "buf1", ["vss", "buf2"]), nmos(buffer, 1.0, 0.13, "buf2", ["vss", "tap", "vss"]),
+    lower = [nmos(buffer, 1.0, 0.13, "buf1", ["vss", "buf2", "vss"]), nmos(buffer, 1.5, 0.13, "buf2", ["vss", "tap", "vss"]),
              nmos(buffer, 1.5, 0.13, "tap", ["vss", "clk_out"] * 2 + ["vss"])]
-    upper = [pmos(buffer, 1.5, 0.13, "buf1", ["vdd", "buf2"]), pmos(buffer, 2.0, 0.13, "buf2", ["vdd", "tap", "vdd"]),
+    upper = [pmos(buffer, 1.5, 0.13, "buf1", ["vdd", "buf2", "vdd"]), pmos(buffer, 3.0, 0.13, "buf2", ["vdd", "tap", "vdd"]),
              pmos(buffer, 3.0, 0.13, "tap", ["vdd", "clk_out"] * 2 + ["vdd"])]
     outputs = ["buf1", "tap", "clk_out", "vdd", "vss"]
     assemble(buffer, [nrow(buffer, lower), prow(buffer, upper, flipped=True)], outputs)
