@@ -1,5 +1,6 @@
 """The VCO's output chain: fb against clk_out at the top of the tuning range, and clk_out's duty cycle in lock."""
 
+import argparse
 import os
 import sys
 
@@ -18,6 +19,7 @@ RELTOL = 1e-3
 SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 2e-3
 SETTLE_LIMIT = 60e-9
+TOP_SETTLE_LIMIT = 90e-9
 STEP_DWELL = 3e-9
 FIRST_VCTRL = 0.6
 VI_OFFSET = 0.28
@@ -25,6 +27,7 @@ TOP_FB_PERIODS = 3.25
 LOCK_TOLERANCE = 5e-3
 LOCK_PERIODS = 8.5
 SEARCH_STEPS = 8
+RUN_STOP = 1e-6
 LOWEST_VCTRL = 0.05
 COLUMNS = ["time", "v(clk_out)", "v(fb)", "v(vctrl)"]
 DATA_FILE = "vco_output.txt"
@@ -71,7 +74,7 @@ let vprevious = 0
 let fprevious = 0
 let steps = 1
 let level_start = {ENABLE_AT:.4e}
-let checkpoint = level_start + 2*window
+let checkpoint = level_start + 3*window
 let limit = {SETTLE_LIMIT:.4e}
 let lock_start = 0
 let top_start = 0
@@ -80,7 +83,7 @@ let top_start = 0
 let phase = 0
 alter vctrl dc = $&vnext
 stop when time > $&checkpoint
-tran 2p 1e-6 0 {max_step:.3e}
+tran 2p {RUN_STOP:.3e} 0 {max_step:.3e}
 
 while phase < 4
   let count = length(time)
@@ -88,15 +91,32 @@ while phase < 4
   let above = v(clk_out) gt half
   let rising = (above[1,count-1] - above[0,count-2]) gt 0.5
   let later = time[1,count-1]
-  let early_start = now - 2*window
-  let late_start = now - window
-{indent(frequency_lines("fearly", "early_start", "late_start"), 2)}
-{indent(frequency_lines("flate", "late_start", "now"), 2)}
+  let first_start = now - 3*window
+  let second_start = now - 2*window
+  let third_start = now - window
+{indent(frequency_lines("ffirst", "first_start", "second_start"), 2)}
+{indent(frequency_lines("fsecond", "second_start", "third_start"), 2)}
+{indent(frequency_lines("flate", "third_start", "now"), 2)}
+  * settled when three windows in a row agree: two alone also agree at the turn of an overshoot
   let settled = 0
-  if fearly > 0
-    if flate > 0
-      if abs(flate/fearly - 1) < {SETTLE_TOLERANCE:g}
-        let settled = 1
+  let steady = 0
+  if ffirst > 0
+    if fsecond > 0
+      if flate > 0
+        if abs(flate/fsecond - 1) < {SETTLE_TOLERANCE:g}
+          let steady = 1
+          if abs(fsecond/ffirst - 1) < {SETTLE_TOLERANCE:g}
+            let settled = 1
+          end
+        end
+      end
+    end
+  end
+  let near = 0
+  if steady = 1
+    if abs(fsecond/target - 1) < {LOCK_TOLERANCE:g}
+      if abs(flate/target - 1) < {LOCK_TOLERANCE:g}
+        let near = 1
       end
     end
   end
@@ -109,36 +129,56 @@ while phase < 4
     let phase = 4
   end
 
+  * at vdd the amplifier is pinned and the frequency only creeps up, with no overshoot to wait out
   if phase = 2
-    if settled = 1
+    let ready = steady
+    if waited > limit
+      if flate = 0
+        echo "{TAG} reason no clk_out edges at vctrl = vdd"
+        let phase = 4
+      else
+        echo "{TAG} reason clk_out still moves by more than {SETTLE_TOLERANCE * 100:g}% in {SETTLE_WINDOW * 1e9:g} ns at vctrl = vdd, top window taken as it stands"
+        let ready = 1
+      end
+    end
+    if ready = 1
       let top_start = now
       let checkpoint = now + {TOP_FB_PERIODS * DIVIDE:g}/flate
       let phase = 3
-    else
-      if waited > limit
-        if flate = 0
-          echo "{TAG} reason no clk_out edges at vctrl = vdd"
-        else
-          echo "{TAG} reason clk_out did not settle at vctrl = vdd"
-        end
-        let phase = 4
-      end
     end
   end
 
   if phase = 1
-    echo "{TAG} window lock $&lock_start $&now"
-    let move_to_top = 1
+{indent(frequency_lines("flock", "lock_start", "now"), 4)}
+    if abs(flock/target - 1) < {LOCK_TOLERANCE:g}
+      echo "{TAG} window lock $&lock_start $&now"
+      let move_to_top = 1
+    else
+      echo "{TAG} note clk_out left the target in the lock window, at $&flock Hz"
+      let phase = 0
+      let level_start = now
+      let steps = steps + 1
+    end
   end
 
   if phase = 0
-    if settled = 1
-      if abs(flate/target - 1) < {LOCK_TOLERANCE:g}
-        let lock_start = now
-        let checkpoint = now + {LOCK_PERIODS:g}/flate
-        let phase = 1
-        echo "{TAG} note lock at $&vnext V after $&steps steps"
-      else
+    if near = 1
+      let lock_start = now
+      let checkpoint = now + {LOCK_PERIODS:g}/flate
+      let phase = 1
+      echo "{TAG} note lock at $&vnext V after $&steps steps"
+    else
+      * a level that creeps past the limit is taken as it stands, and the search goes on from it
+      let ready = settled
+      if waited > limit
+        let ready = 1
+        if flate = 0
+          let ready = 0
+          echo "{TAG} reason no clk_out edges at vctrl = $&vnext V"
+          let move_to_top = 1
+        end
+      end
+      if ready = 1
         if steps >= {SEARCH_STEPS}
           echo "{TAG} reason no lock point within {SEARCH_STEPS} search steps"
           let move_to_top = 1
@@ -170,18 +210,9 @@ while phase < 4
             echo "{TAG} note step $&steps from $&vprevious V at $&fprevious Hz to $&vnext V"
             alter vctrl dc = $&vnext
             let level_start = now
-            let checkpoint = now + {STEP_DWELL:.4e} + 2*window
+            let checkpoint = now + {STEP_DWELL:.4e} + 3*window
           end
         end
-      end
-    else
-      if waited > limit
-        if flate = 0
-          echo "{TAG} reason no clk_out edges at vctrl = $&vnext V"
-        else
-          echo "{TAG} reason clk_out did not settle at vctrl = $&vnext V"
-        end
-        let move_to_top = 1
       end
     end
   end
@@ -190,9 +221,14 @@ while phase < 4
     alter vctrl dc = $&vmax
     let phase = 2
     let level_start = now
-    let checkpoint = now + {STEP_DWELL:.4e} + 2*window
+    let limit = {TOP_SETTLE_LIMIT:.4e}
+    let checkpoint = now + {STEP_DWELL:.4e} + 3*window
   end
 
+  if now > {RUN_STOP - 2 * SETTLE_LIMIT:.3e}
+    echo "{TAG} reason the run reached its end"
+    let phase = 4
+  end
   if phase < 4
     if checkpoint < now + window/2
       let checkpoint = now + window
@@ -247,7 +283,7 @@ def read_report(path):
     return report
 
 
-def figures(table, report, vdd):
+def figures(table, report, vdd, target):
     """top_ghz, fb_ratio, lock_vctrl_v, lock_ghz and duty_pct, and the reasons for any figure set to 0."""
     half = vdd / 2
     time = table["time"]
@@ -269,37 +305,49 @@ def figures(table, report, vdd):
     elif not reasons:
         raise BenchError("no top window and no reason for it")
 
-    dead = any(reason.startswith("no clk_out edges at vctrl = vdd") for reason in reasons)
-    if "lock" in windows and not dead:
+    if "lock" in windows:
         start, stop = windows["lock"]
         held = table["v(vctrl)"][(time >= start) & (time <= stop)]
         if held.size == 0 or held.max() - held.min() > 1e-6:
             raise BenchError("vctrl is not held over the lock window")
         result["lock_vctrl_v"] = float(held.mean())
-        result["lock_ghz"] = measure.edge_frequency(clk, start, stop) / 1e9
+        lock = measure.edge_frequency(clk, start, stop)
+        if abs(lock / target - 1) > LOCK_TOLERANCE:
+            raise BenchError(f"clk_out runs at {lock / 1e9:.5g} GHz in the lock window, off the target")
+        result["lock_ghz"] = lock / 1e9
         result["duty_pct"] = measure.duty_cycle(time, table["v(clk_out)"], half, start, stop)
     elif not reasons:
         raise BenchError("no lock window and no reason for it")
     return result, reasons
 
 
+def read_run(folder, vdd, target):
+    """Figures, reasons and the number of saved points from a run's log and data file."""
+    report = read_report(os.path.join(folder, "vco_output.log"))
+    table = measure.read_table(os.path.join(folder, DATA_FILE), COLUMNS)
+    result, reasons = figures(table, report, vdd, target)
+    return result, reasons, table["time"].size
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of the run")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice's relative tolerance")
+    arguments = parser.parse_args()
+
     settings = loop.run_settings(CELLS)
-    settings["reltol"] = RELTOL
     text = "\n".join(["vco output chain from enable", ".param ibias_ua = 10", f".include {settings['header']}",
-                      f".include {settings['netlist']}", f".option reltol={RELTOL:g}", deck_body(settings),
-                      ".end", ""])
+                      f".include {settings['netlist']}", f".option reltol={arguments.reltol:g}",
+                      deck_body(settings, arguments.max_step), ".end", ""])
     model.fresh(os.path.join(settings["dir"], DATA_FILE))
     cpu = loop.run_ngspice(settings, "vco_output", text)
-    report = read_report(os.path.join(settings["dir"], "vco_output.log"))
-    table = measure.read_table(os.path.join(settings["dir"], DATA_FILE), COLUMNS)
-    result, reasons = figures(table, report, settings["vdd"])
+    result, reasons, points = read_run(settings["dir"], settings["vdd"], settings["target"])
     for reason in reasons:
         print(reason)
     for name in ("top_ghz", "fb_ratio", "lock_vctrl_v", "lock_ghz", "duty_pct"):
         if name in result:
             print(f"{name} = {result[name]:.6g}")
-    print(f"accepted_points = {table['time'].size}")
+    print(f"accepted_points = {points}")
     print(f"cpu_s = {cpu:.4g}")
 
 
