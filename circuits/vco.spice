@@ -111,7 +111,7 @@ xstage5 ring4 ring5 vss buf1 pgate ngate pband nband vdd vss vco_stage
 
 * output buffer
 xmp_buf2 buf2 buf1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    ; fanout about 4 on buf1 with its wire
-xmn_buf2 buf2 buf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; ratio 1.5 so that its fall keeps pace with its rise into the tap inverter
+xmn_buf2 buf2 buf1 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=2    ; ratio 1.67 centres clk_out's duty cycle at the slow corners
 xmp_buf3 tap buf2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2    ; drives the clk_out driver and the divider
 xmn_buf3 tap buf2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmp_buf4 clk_out tap vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4

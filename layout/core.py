@@ -742,7 +742,7 @@ def vco(canvas):
         spots[index] = {net: trans * point for net, point in pins.items()}
 
     buffer = subcanvas(c, "vco_buffer")
-    lower = [nmos(buffer, 1.0, 0.13, "buf1", ["vss", "buf2", "vss"]), nmos(buffer, 1.5, 0.13, "buf2", ["vss", "tap", "vss"]),
+    lower = [nmos(buffer, 0.9, 0.13, "buf1", ["vss", "buf2", "vss"]), nmos(buffer, 1.5, 0.13, "buf2", ["vss", "tap", "vss"]),
              nmos(buffer, 1.5, 0.13, "tap", ["vss", "clk_out"] * 2 + ["vss"])]
     upper = [pmos(buffer, 1.5, 0.13, "buf1", ["vdd", "buf2", "vdd"]), pmos(buffer, 3.0, 0.13, "buf2", ["vdd", "tap", "vdd"]),
              pmos(buffer, 3.0, 0.13, "tap", ["vdd", "clk_out"] * 2 + ["vdd"])]
