@@ -563,11 +563,11 @@ def vco_stage(canvas):
     nband = nmos(c, 1.1, 0.13, "nband", ["vss", "nsrc", "vss"])
     ninv = nmos(c, 1.0, 0.13, "in", ["nsrc", "out", "nsrc"]).flipped()
     nstop = nmos(c, 0.5, 0.13, "stop", ["vss", "out"]).flipped()
-    nload = nmos(c, 0.3, 0.13, "out", ["vss", "copy"]).flipped()
-    ncopy = nmos(c, 0.75, 0.13, "copy", ["vss", "load"]).flipped()
+    ncopy = nmos(c, 0.3, 0.13, "out", ["vss", "copy"]).flipped()
+    nload = nmos(c, 0.75, 0.13, "copy", ["vss", "load"]).flipped()
     pinv = pmos(c, 2.25, 0.13, "in", ["psrc", "out", "psrc"])
-    pload = pmos(c, 0.6, 0.13, "out", ["vdd", "copy"])
-    pcopy = pmos(c, 1.5, 0.13, "copy", ["vdd", "load"])
+    pcopy = pmos(c, 0.6, 0.13, "out", ["vdd", "copy"])
+    pload = pmos(c, 1.5, 0.13, "copy", ["vdd", "load"])
     plegs = pmos(c, 2.7, 0.13, "pgate", ["vdd", "psrc"] * 4 + ["vdd"]).flipped()
     pband = pmos(c, 2.7, 0.13, "pband", ["vdd", "psrc", "vdd"]).flipped()
 
@@ -575,8 +575,8 @@ def vco_stage(canvas):
     legs_n, inverter_n, inverter_p, legs_p = 0.6, 3.8, 5.8, 11.75
     pins = {}
     for unit, x, y in ((nlegs, -1.5, legs_n), (nband, 3.4, legs_n), (ninv, 0.0, inverter_n), (nstop, -1.6, inverter_n),
-                       (nload, 2.0, inverter_n), (ncopy, 3.4, inverter_n), (pinv, 0.0, inverter_p),
-                       (pload, 2.0, inverter_p), (pcopy, 3.4, inverter_p),
+                       (ncopy, 2.0, inverter_n), (nload, 3.4, inverter_n), (pinv, 0.0, inverter_p),
+                       (pcopy, 2.0, inverter_p), (pload, 3.4, inverter_p),
                        (plegs, -1.5, legs_p), (pband, 3.4, legs_p)):
         for (net, index), point in put(c, unit, x, y).items():
             pins.setdefault((id(unit), net), []).append(point)
@@ -643,39 +643,39 @@ def vco_stage(canvas):
     via(-0.45, 4.8)
 
     # copy: the first buffer inverter's drains, across to the second one's gates
-    (x_copy_n, _), = stripes(nload, "copy")
-    (x_copy_p, _), = stripes(pload, "copy")
+    (x_copy_n, _), = stripes(ncopy, "copy")
+    (x_copy_p, _), = stripes(pcopy, "copy")
     via(x_copy_n, 3.65, True)
     via(x_copy_p, 6.1, True)
     c.box(METAL2, x_copy_n - 0.1, 3.55, x_copy_n + 0.1, 6.2)
-    (x_gate, _), = stripes(ncopy, "copy")
+    (x_gate, _), = stripes(nload, "copy")
     c.box(METAL1, x_gate - 0.13, 4.05, x_gate + 0.03, 5.55)
     via(x_gate - 0.05, 4.8, True)
     c.box(METAL2, x_copy_n - 0.1, 4.7, x_gate, 4.9)
 
     # load: the second inverter's drains, joined around the right of its gate
-    (x_load_n, _), = stripes(ncopy, "load")
-    (x_load_p, _), = stripes(pcopy, "load")
+    (x_load_n, _), = stripes(nload, "load")
+    (x_load_p, _), = stripes(pload, "load")
     x_load = x_load_n + 0.55
     via(x_load_n, 3.45)
     via(x_load_p, 6.2)
     c.box(METAL2, x_load_n - 0.1, 3.35, x_load + 0.1, 3.55)
     c.box(METAL2, x_load_n - 0.1, 6.1, x_load + 0.1, 6.3)
     c.box(METAL2, x_load - 0.1, 3.35, x_load + 0.1, 6.3)
-    (x_vss_copy, _), = stripes(ncopy, "vss")
-    via(x_vss_copy, 3.45)
-    c.box(METAL2, x_vss_copy - 0.1, 1.0, x_vss_copy + 0.1, 3.55)
-    (x_vdd_copy, _), = stripes(pcopy, "vdd")
-    via(x_vdd_copy, 6.2)
-    c.box(METAL2, x_vdd_copy - 0.1, 6.1, x_vdd_copy + 0.1, 10.5)
+    (x_vss_load, _), = stripes(nload, "vss")
+    via(x_vss_load, 3.45)
+    c.box(METAL2, x_vss_load - 0.1, 1.0, x_vss_load + 0.1, 3.55)
+    (x_vdd_load, _), = stripes(pload, "vdd")
+    via(x_vdd_load, 6.2)
+    c.box(METAL2, x_vdd_load - 0.1, 6.1, x_vdd_load + 0.1, 10.5)
 
-    (x_vss_n, _), = stripes(nload, "vss")
+    (x_vss_n, _), = stripes(ncopy, "vss")
     via(x_vss_n, 3.65, True)
     c.box(METAL2, x_vss_n - 0.1, 1.0, x_vss_n + 0.1, 3.75)
     (x_vss_stop, _), = stripes(nstop, "vss")
     via(x_vss_stop, 3.55, True)
     c.box(METAL2, x_vss_stop - 0.1, 1.0, x_vss_stop + 0.1, 3.65)
-    (x_vdd_p, _), = stripes(pload, "vdd")
+    (x_vdd_p, _), = stripes(pcopy, "vdd")
     via(x_vdd_p, 6.1, True)
     c.box(METAL2, x_vdd_p - 0.1, 6.0, x_vdd_p + 0.1, 10.5)
 
