@@ -251,8 +251,10 @@ def main():
     arguments = parser.parse_args()
 
     settings = loop.run_settings(CELLS)
+    # with the ring at its metastable point, the operating point at ff_hot and vctrl = 0.45 V failed
+    # gmin and source stepping with the configuration's 10 Gohm shunts, and converges with 1 Gohm
     text = "\n".join(["vco output chain restarted by enable", ".param ibias_ua = 10", f".include {settings['header']}",
-                      f".include {settings['netlist']}", f".option reltol={arguments.reltol:g}",
+                      f".include {settings['netlist']}", f".option reltol={arguments.reltol:g} rshunt=1e9",
                       deck_body(settings, arguments.max_step), ".end", ""])
     for name in (TOP_FILE, LOCK_FILE):
         model.fresh(os.path.join(settings["dir"], name))
