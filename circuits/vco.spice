@@ -44,7 +44,7 @@ xr_low sense low vss rppd w=0.5u l=38.8u b=0    ; 20.1k
 xmn_en_vi low enable vss vss sg13_lv_nmos w=2u l=0.13u    ; below the resistor, so its drop stays a few mV
 xr_high1 vdd high vss rppd w=0.5u l=49.8u b=0    ; 51.5k in two, sets the offset at 0.28 vdd
 xr_high2 high sense vss rppd w=0.5u l=49.8u b=0
-xmp_vi_copy nmirror drive vdd vdd sg13_lv_pmos w=14u l=1u ng=2    ; ratio 1.17, 1 um long as its drain voltage follows vdd
+xmp_vi_copy nmirror drive vdd vdd sg13_lv_pmos w=15u l=1u ng=2    ; ratio 1.25 centres vctrl at target in 0.40 to 0.80 V, 1 um long as its drain voltage follows vdd
 
 * floor current from nbias
 xmn_floor1 floor nbias floor_low vss sg13_lv_nmos w=10u l=8u    ; 2 uA each

@@ -710,7 +710,7 @@ def vco(canvas):
              nmos(c, 0.5, 0.13, "band", ["pgate", "pband"]), nmos(c, 0.5, 0.13, "band", ["ngate", "nband"]),
              nmos(c, 0.5, 0.13, "band_b", ["vss", "nband"]), nmos(c, 0.3, 0.13, "band", ["vss", "band_b"]),
              nmos(c, 0.3, 0.13, "enable", ["vss", "enable_b"])]
-    upper = [pmos(c, 3.0, 1.0, "drive", ["vdd", "sense"] * 2 + ["vdd"]), pmos(c, 7.0, 1.0, "drive", ["vdd", "nmirror", "vdd"]),
+    upper = [pmos(c, 3.0, 1.0, "drive", ["vdd", "sense"] * 2 + ["vdd"]), pmos(c, 7.5, 1.0, "drive", ["vdd", "nmirror", "vdd"]),
              pmos(c, 3.0, 1.0, "floor", ["vdd", "floor", "vdd"]), pmos(c, 2.25, 1.0, "floor", ["vdd", "nmirror", "vdd"]),
              pmos(c, 0.2, 1.0, "floor", ["vdd", "drive"]),
              pmos(c, 2.7, 0.13, "pgate", ["vdd", "pgate", "vdd"]), pmos(c, 2.7, 0.13, "pgate", ["vdd", "ngate", "vdd"]),
