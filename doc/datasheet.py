@@ -51,6 +51,12 @@ SECTIONS = [
         ("pump_mismatch", "Pump up/down mismatch, 0.40 to 0.80 V"),
         ("pump_charge_offset", "Net pump charge as a phase offset"),
     ]),
+    ("Output clock", [
+        ("fb_follows_top", "Divider at the VCO's top, 8 fb / clk_out at vctrl = vdd"),
+        ("fb_follows_top_nominal", "Divider at the VCO's top, nominal"),
+        ("clk_duty", "clk_out duty cycle at the lock frequency"),
+        ("clk_duty_nominal", "clk_out duty cycle at the lock frequency, nominal"),
+    ]),
     ("Power", [
         ("power", "Supply power in lock"),
     ]),
@@ -444,6 +450,24 @@ def core_areas(config, reports):
     return areas
 
 
+def wiring_lines(reports, corner_order):
+    """vctrl at target in band 1 with capacitance alone (vco) and with wire resistance too (vco_rc), by corner."""
+    found = {}
+    for name in ("vco", "vco_rc"):
+        path = os.path.join(reports, name, "spec", "values.csv")
+        entries = read_values(path, set(corner_order)).get("vctrl_target", [])
+        found[name] = {entry["corner"]: entry["value"] for entry in entries
+                       if ("band", "1") in entry["at"] and entry["sample"] is None}
+    lines = []
+    for corner in corner_order:
+        if corner not in found["vco"] or corner not in found["vco_rc"]:
+            raise DatasheetError(f"no vctrl_target in band 1 at {corner} from both vco and vco_rc under {reports}")
+        capacitance, resistance = found["vco"][corner], found["vco_rc"][corner]
+        lines.append([corner, f"{capacitance:.4f}", f"{resistance:.4f}",
+                      f"{(resistance - capacitance) * 1000:+.1f}".replace("-", "−")])
+    return lines
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
@@ -462,7 +486,7 @@ def plot_links(out):
     return links
 
 
-def render(config, sections, goals, areas, run, command, links):
+def render(config, sections, goals, areas, wiring, run, command, links):
     corners = config["corner"]
     supplies = [corner["vdd"] for corner in corners]
     temperatures = [corner["temp"] for corner in corners]
@@ -530,6 +554,10 @@ Every figure in this section comes from the {run}. Least and worst are taken ove
 The drawn core consists of {len(areas)} cells, each with a configuration of its own that runs DRC, LVS and capacitance extraction. Their areas come from those configurations' reports of the {run}.
 
 {table(["Cell", "Area (µm²)", "Configuration (verdict)"], rows)}
+
+The VCO's supplies are drawn for its current, about 0.5 mA on average and over 1 mA at peak, and are checked once with wire resistance. The table gives vctrl at target in band 1, at each corner's own supply, from the `vco` configuration (capacitance only, as every row above) and from `vco_rc` (resistance and capacitance extracted), both from the {run}.
+
+{table(["Corner", "Capacitance only (V)", "With wire resistance (V)", "Difference (mV)"], wiring)}
 """)
     parts.append("## Plots\n\nThe plots are made by `make plots` from simulations of their own, not by the run above, "
                  "and each names its run and its netlist in its title.\n\n" + "\n\n".join(links) + "\n")
@@ -566,12 +594,13 @@ def main(argv=None):
         sections = spec_lines(config, values, pending, root)
         goals = goal_lines(config, values, pending)
         areas = core_areas(config, reports)
+        wiring = wiring_lines(reports, [corner["name"] for corner in config["corner"]])
         links = plot_links(path(arguments.out))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
-    text = render(config, sections, goals, areas, arguments.run, command, links)
+    text = render(config, sections, goals, areas, wiring, arguments.run, command, links)
     with open(path(arguments.out), "w") as handle:
         handle.write(text)
     print(f"datasheet: wrote {arguments.out} from {arguments.values}")

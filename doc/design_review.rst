@@ -144,3 +144,43 @@ Smaller items from the same review:
 - Comments that narrated design history were taken out of the circuits and the history kept in the notes; a search of ``circuits/`` for 'now', 'was', 'before' and 'instead' finds none left beside a device.
 - Benches take their loads from the top level: ``pfd_check`` and ``pump_charge`` carry its 8 fF on up, upb, dn and dnb.
 - The ``noise`` deck finds its own target vctrl instead of a fixed 0.519 V.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, the model, the lock detector's benches and flow and the datasheet were reviewed by reading them and by their CI run, with scratch runs on the extracted cells where a finding needed one (an .ac of the V-to-I path, the ``vco`` bench on a resistance extraction, and the ``vco`` bench with eight mismatch samples). The rows below are those that concern the drawn VCO; DR-19, DR-21, DR-23 and DR-24 are taken up with the loop's phase margin, the VCO's phase noise and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 26 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+     - Exists now
+   * - DR-20
+     - serious
+     - Every vdd and vss path of the drawn VCO was 0.3 µm wide with single-cut via stacks, and the clk_out driver shared them. With wire resistance extracted, vctrl at target at ss_hot in band 1 was 0.963 V against 0.736 V with capacitance alone, and at tt the rails dropped 31 to 35 mV on average at the legs against 6 to 7 mV at the bias diodes.
+     - vss on Metal5 and vdd on TopMetal1, each from one pin, with via arrays onto every stage's rail. The bias block takes its supplies from the pin's point of each strap, so the diodes and the legs they set see the same rail, and the output buffer has wires of its own to the pins. The drop at the legs is now under 0.2 mV on average.
+     - ``signoff/vco_rc.toml``: vctrl at target in band 1 with resistance and capacitance extracted, at tt, ss_cold, ss_hot and ff_hot, and the rail drop before and after in the notes.
+     - yes
+   * - DR-22
+     - minor
+     - The keeper's comment in ``vco.spice`` gave about 1 mV of amplifier offset, against 13.8 mV measured at ff_hot and 7.1 mV at tt.
+     - The comment gives the measured offset and says that it only shifts vctrl at target, which the loop finds by itself.
+     - Reading.
+     - yes
+   * - DR-25
+     - serious
+     - At ss_cold in band 1, in a mismatch sample, the divider stopped once the VCO passed about 1.44 GHz, because the 0.6/0.3 µm inverter on the ring node drove buf1's 7.4 fF of wire and lost its pulse width. A vctrl overshoot past 0.85 V in such a part would stop fb, and the loop would then stay at the rail. The ``vco`` bench gave top_ghz = 0 for that sample and the failure hid as a missing figure.
+     - Every stage carries a second inverter (1.5/0.75 µm) after its ring-node inverter, inside the stage cell, so each ring node keeps the same load and the first inverter drives about 4 fF. The buffer's first stages are larger. The ``vco`` bench names a missing fb or clk_out edge at vctrl = vdd and goes on.
+     - ``fb_follows_top`` (8 fb over clk_out within 1% at vctrl = vdd, ss_cold and ss_hot, 8 fixed-seed samples) and ``fb_follows_top_nominal`` (tt and ff_hot), from the ``vco_output`` bench, and the planted fault ``stage_buffer_on_nsrc``.
+     - yes
+   * - DR-26
+     - moderate
+     - At the lock frequency clk_out's duty cycle spread 41.6 to 53.5% over eight mismatch samples at ss_cold in band 1, and the serializer takes clk_out.
+     - The same chain. Almost all of the spread came from buf1's slow edges, since the ring nodes themselves sat at 50.1 to 50.9%.
+     - ``clk_duty`` (45 to 55%, ss_cold and ss_hot, 8 fixed-seed samples) and ``clk_duty_nominal`` (tt and ff_hot).
+     - yes

@@ -145,6 +145,30 @@ class Output(unittest.TestCase):
         # 23 against 20 cycles
         self.assertIn("| 15.0 | ≤ 20 | met |", text)
         self.assertIn("| drawn core | 45,000 |", text)
+        self.assertIn("| ss_cold | 0.7100 | 0.7214 | +11.4 |", text)
+        self.assertIn("| ff_hot | 0.5030 | 0.5027 | −0.3 |", text)
+
+
+class Wiring(unittest.TestCase):
+
+    def test_difference_by_corner_and_band(self):
+        lines = datasheet.wiring_lines(REPORTS, ["tt", "ss_cold", "ff_hot"])
+        self.assertEqual(lines[0], ["tt", "0.5480", "0.5495", "+1.5"])
+        self.assertEqual([line[0] for line in lines], ["tt", "ss_cold", "ff_hot"])
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(datasheet.DatasheetError) as caught:
+            datasheet.wiring_lines(REPORTS, ["tt", "ss_cold", "ss_hot", "ff_hot"])
+        self.assertIn("ss_hot", str(caught.exception))
+
+    def test_missing_configuration_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.makedirs(os.path.join(folder, "vco", "spec"))
+            with open(os.path.join(folder, "vco", "spec", "values.csv"), "w") as handle:
+                handle.write("row,where,value,unit,netlist\nvctrl_target,tt band=1,0.5,V,layout\n")
+            with self.assertRaises(datasheet.DatasheetError) as caught:
+                datasheet.wiring_lines(folder, ["tt"])
+        self.assertIn("cannot read", str(caught.exception))
 
 
 class Failures(unittest.TestCase):

@@ -17,9 +17,10 @@ def case(name):
 
 
 def run_case(log, table="vco_output_run.txt", target=TARGET):
+    """Figures of a run whose top and lock windows lie in one table."""
     report = vco_output.read_report(case(log))
     data = measure.read_table(case(table), vco_output.COLUMNS)
-    return vco_output.figures(data, report, VDD, target)
+    return vco_output.figures(data, data, report, VDD, target)
 
 
 class Figures(unittest.TestCase):
@@ -40,15 +41,20 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(result["duty_pct"], 40.0, delta=0.1)
 
     def test_dead_ring_gives_both_zero(self):
-        result, reasons = run_case("vco_output_dead.log")
+        result, reasons = run_case("vco_output_dead.log", "vco_output_dead.txt")
         self.assertEqual(result["fb_ratio"], 0.0)
         self.assertEqual(result["duty_pct"], 0.0)
         self.assertIn("no clk_out edges at vctrl = vdd", reasons)
+        self.assertNotIn("top_ghz", result)
+
+    def test_silent_dead_top_fails(self):
+        with self.assertRaises(vco_output.BenchError):
+            run_case("vco_output_run.log", "vco_output_dead.txt")
 
     def test_no_lock_point_gives_zero_duty(self):
         result, reasons = run_case("vco_output_no_lock.log")
         self.assertEqual(result["duty_pct"], 0.0)
-        self.assertIn("no lock point within 12 search steps", reasons)
+        self.assertIn("no lock point within 6 search steps", reasons)
         self.assertAlmostEqual(result["fb_ratio"], 1.0, delta=1e-3)
 
     def test_missing_window_without_reason_fails(self):
@@ -96,10 +102,17 @@ class Deck(unittest.TestCase):
         self.assertNotIn(".ic", self.text)
         self.assertNotIn("xvco.", self.text)
         self.assertIn("save clk_out fb vctrl", self.text)
-        self.assertIn("wrdata vco_output.txt v(clk_out) v(fb) v(vctrl)", self.text)
+        self.assertIn("wrdata vco_output_top.txt v(clk_out) v(fb) v(vctrl)", self.text)
+        self.assertIn("wrdata vco_output_lock.txt v(clk_out) v(fb) v(vctrl)", self.text)
 
     def test_ring_started_by_enable(self):
-        self.assertIn("venable enable_src 0 pwl(0 0 2.0000e-10 0 2.8000e-10 {vdd})", self.text)
+        self.assertIn("venable enable_src 0 pwl(0 {vdd} 2.0000e-10 {vdd} 2.4000e-10 {0.45*vdd} 2.8000e-10 {vdd})",
+                      self.text)
+
+    def test_every_level_from_its_operating_point(self):
+        runs = [line for line in self.text.splitlines() if line.strip().startswith("tran ")]
+        self.assertEqual(len(runs), 2)
+        self.assertTrue(all("uic" not in line for line in runs))
 
     def test_every_while_and_if_closed(self):
         lines = [line.split() for line in self.text[self.text.index(".control"):].splitlines()]
