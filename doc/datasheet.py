@@ -224,7 +224,7 @@ def summarize(spec, entries):
     if units != {spec.get("unit", "")}:
         raise DatasheetError(f"row {spec['name']}: unit {sorted(units)} against {spec.get('unit', '')!r}")
     typical = [entry for entry in entries if entry["corner"] == "tt"]
-    if not typical:
+    if not typical and "tt" in spec.get("corners", ["tt"]):
         raise DatasheetError(f"row {spec['name']} has no value at tt")
     worst = entries[0]
     for entry in entries[1:]:
@@ -268,6 +268,8 @@ def varying(entries):
 
 
 def typical_text(typical):
+    if not typical:
+        return "not run at tt"
     if any(entry["sample"] is not None for entry in typical) or len(typical) > 4:
         low = min(entry["value"] for entry in typical)
         high = max(entry["value"] for entry in typical)

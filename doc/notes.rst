@@ -693,8 +693,116 @@ Flow of the lock detector
 Datasheet
    ``doc/datasheet.py`` writes ``doc/datasheet.md`` from a run's ``spec/values.csv`` and the analog configurations' reports. It labels each figure by its row: model for the model's rows, extracted where every analog block of the row's bench (charge_pump, pump_buffer, vco, vco_amp) is drawn, schematic otherwise, and says once that the PFD, divider and filter are never drawn. The logic and flow rows read "RTL testbench" and "routed lock detector". A row with no value fails the generator unless ``signoff/pending`` lists it. ``make plots`` makes ``doc/vco_tuning.png`` (the model bench's tuning tables at every corner), ``doc/lock_transient.png`` (a loop run at tt in band 0, extracted) and ``doc/drawn_core.png``.
 
+VCO supply rails
+   The first drawn VCO fed every stage through 0.3 µm Metal3 drops and Metal4 buses with single-cut via stacks, and its output buffer hung on the same buses. Its supplies are now a Metal5 strap for vss and a TopMetal1 strap for vdd over the ring, each with one pin at its middle. Via arrays of two to four columns land on every stage's Metal2 rail, with a Metal5 strip and a row of TopVia1 along each vdd rail. The bias block is fed by a 5 µm Metal5 feed and a TopMetal1 feed from the pins' point of each strap, so the diodes that set pgate and ngate take their supplies from the same point as the 25 legs they set, and the output buffer reaches the pins on wires of its own. Stacks are placed only where their pads keep 0.3 µm from every other net on Metal3 to TopMetal1 (``layout/core.py``, ``supply_rails``). No decoupling was added: with the drop at the legs under 1 mV at peak it had nothing left to mend.
+
+   Rail drop on the resistance-and-capacitance extraction at tt in band 1, with vctrl at each layout's own lock point (0.678 V before, 0.565 V after), from a scratch deck on each run's extracted netlist that was not kept: the pin against the extracted source pieces of all 25 legs of each polarity and against the bias diodes' sources, averaged from 4 to 14 ns, peak of the worst leg. The after figures are from the rails alone (commit 0821514), before the output chain and the copy ratio below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node against its pin
+        - Before, mean / peak
+        - After, mean / peak
+      * - vdd at the PMOS legs
+        - 30.5 / 92.3 mV
+        - 0.16 / 0.85 mV
+      * - vss at the NMOS legs
+        - 34.7 / 102.1 mV
+        - 0.18 / 0.85 mV
+      * - vdd at xmp_diode and xmp_ncopy
+        - 6.3 / 13.2 mV
+        - 0.53 / 0.55 mV
+      * - vss at xmn_diode
+        - 6.6 / 13.0 mV
+        - 0.90 / 0.98 mV
+
+   The difference between the legs and the diodes fell from 24 and 28 mV to under 1 mV. ``signoff/vco_rc.toml`` holds the check as a row: vctrl at target in band 1 on the VCO and its amplifier extracted with ``parasitics = "rc"``, at tt, ss_cold, ss_hot and ff_hot at each corner's own supply. Its netlist holds about 1290 resistors, and the finger merge removes nothing from it (every finger lands on its own piece of a rail), so one case of the whole ``vco`` deck took 207 to 348 CPU-seconds. The configuration runs only the deck's target search (``curve = 0``: the 0.60 and 0.80 V runs and 20 mV either side of the target) with KLU and a relative tolerance of 1e-3, which took a case at ss_hot from 103 to 43 CPU-seconds with vctrl at target 0.3 mV from the run at 1e-4 with the default solver, and 50 CPU-seconds at ff_hot. vctrl at target in band 1, extracted, at the final design (``signoff run signoff/vco.toml`` and ``signoff sim signoff/vco_rc.toml vco --corner tt,ss_cold,ss_hot,ff_hot --at band=1 --at curve=0``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Capacitance only
+        - Resistance and capacitance
+        - Difference
+      * - tt
+        - 0.5477 V
+        - 0.5492 V
+        - +1.5 mV
+      * - ss_cold
+        - 0.7102 V
+        - 0.7214 V
+        - +11.2 mV
+      * - ss_hot
+        - 0.7322 V
+        - 0.7426 V
+        - +10.4 mV
+      * - ff_hot
+        - 0.5027 V
+        - 0.5034 V
+        - +0.7 mV
+
+   Before the rails, the same two extractions gave 0.736 and 0.963 V at ss_hot, and the resistance extraction 0.678 V at tt.
+
+VCO output chain
+   On the first drawn chain every ring node drove a 0.6/0.3 µm inverter, and stage 5's drove buf1: about 7.4 fF of wire, 2.9 fF of it to buf2, which switches the other way, and the gate of the buffer's 1.5/0.75 µm inverter. In mismatch samples at ss_cold the ring nodes themselves sat at 50.1 to 50.9% duty, while buf1 moved it by +6.2% in one sample and −1.6% in another, and buf2 added about 2% more; near 1.44 GHz buf1's narrowed pulse no longer brought tap to ground and the divider stopped. A larger inverter on the ring nodes was ruled out, because 1.5 fF more on each ring node had moved vctrl at target by +83 to +123 mV in the first circuit's review. Every stage now carries a second inverter (1.5/0.75 µm) on the output of its ring-node inverter, inside the stage cell, so the five ring nodes keep the same load and each first inverter drives about 4 fF. The buffer's first inverter is 3/1.8 µm and the tap driver 6/3 µm. The design failures below give the sizing steps.
+
+   ``vco_output`` bench, band 1, extracted VCO with the divider and the top level's loads, 8 fixed-seed samples at ss_cold and ss_hot (``signoff sim signoff/pll.toml vco_output --corner ss_cold,ss_hot --at band=1 --samples 8``), the bench as it now stands on each design:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - 8 fb / clk_out at vctrl = vdd
+        - Duty cycle at the lock frequency
+      * - Before, ss_cold, nominal and 8 samples
+        - 0 in samples 1, 2 and 7 (no clk_out edge at vdd in two, no fb edge in one), 0.9976 to 0.99999 in the rest, 0.9988 nominal
+        - 42.56 to 53.28%, 50.89% nominal
+      * - Before, ss_hot
+        - 0 in sample 2 (no fb edge), 0.9990 to 1.00004 in the rest, 0.9995 nominal
+        - 42.19 to 52.70%, 50.21% nominal
+      * - After, ss_cold (the chain and the rails, before the copy ratio)
+        - 0.9998 to 1.0001
+        - 47.65 to 51.26%, 49.26% nominal
+      * - After, ss_hot (the same)
+        - 1.0000 to 1.0001
+        - 47.78 to 51.01%, 49.22% nominal
+
+   The CI run below gives the final design. The chain costs 61 to 67 µA more VCO current (about 11%, measured by the ``vco`` bench at the target), and the loop's power at tt in band 1 rose from 1.198 to 1.296 mW (``signoff sim signoff/pll.toml loop --corner tt --at band=1``, settling 26 cycles, offset +3.23 ps, period deviation 0.094%, lock at edge 19). No duty-cycle-restoring stage was needed.
+
+vco_output bench
+   ``benches/vco_output.py`` runs one ngspice deck with the VCO, its amplifier and the divider as ``pll.spice`` wires them, the top level's wire loads (20 fF on vctrl, 15 fF on nbias, 4 fF on drive and sense, 6 fF on tap, 12 fF on fb) and 50 fF on clk_out, and reads only clk_out, fb and vctrl, so it needs no inner net of the drawn VCO. Each level starts from the operating point at its vctrl, where the bias has settled and the odd ring sits at its metastable point, and a dip of enable to 0.45 vdd (40 ps down, 40 ps up, through 200 Ω) kicks the ring into oscillation. The first run holds vctrl at vdd for 3.25 fb periods of the target after 3.5 ns and gives ``fb_ratio``, 8 times fb's frequency over clk_out's over the same window, or 0 when fb has fewer than two edges there. A secant search from 0.6 V then finds the vctrl at which clk_out runs within 0.5% of the target, and ``duty_pct`` is the mean high time over the mean period of clk_out's whole periods over 8.5 target periods after 3.5 ns, at vdd/2. A missing edge is named (for example "no clk_out edges at vctrl = vdd") and its figure printed as 0, so that a stopped divider fails its row. The figures come from ``measure.edge_frequency``, ``measure.divided_ratio`` and ``measure.duty_cycle`` (``tests/test_measure.py``: 40% and 60% duty, ratios of 1, 2 and 0.5, no fb edge, no clock edge) and the readout from ``tests/test_vco_output.py`` (a good run, a stopped divider, a dead ring, no lock point, a lock window off the target, missing, unfinished and garbled logs and tables). At ss_hot, nominal, the final design gives a duty cycle of 49.208% at a 20 ps step and reltol 1e-3, 49.212% at 10 ps and 49.192% at 1e-4, and ``fb_ratio`` 1.0000 in all three. A nominal run takes 17 to 28 CPU-seconds with merged fingers, and a mismatch sample 25 to 37.
+
+   The top that the bench reads is 1 to 3% below the ``vco`` bench's (1.506 against 1.522 GHz at ss_hot), because the dip leaves the bias a little off its point; it still lies above the 1.44 GHz at which the first chain stopped.
+
+vctrl at target after the rails and the chain
+   With the rails drawn, vctrl at target on the capacitance extraction rose from 0.736 to 0.762 V at ss_hot in band 1, and with the new chain as well it was 0.759 V; over eight mismatch samples the ``vco_output`` bench then found the lock point at up to 0.797 V at ss_hot. The V-to-I copy (``xmp_vi_copy``) went from 14 to 15 µm, a ratio of 1.25 for 1.17, which lowers vctrl at target by about 7% of its span above 0.28 vdd: ``signoff run signoff/vco.toml`` now gives 0.494 to 0.732 V at each corner's own supply (0.503 to 0.759 V before the change), and 0.460 V at ff_hot in band 0 at 1.08 V, the lowest of the 16 cases. The model's phase margin at ff_hot in band 0 went from 54.2° to 53.7° with Kvco from 4.64 to 4.78 GHz/V (``signoff sim signoff/pll.toml model --corner ff_hot --at band=0``).
+
+Planted fault in the output chain
+   ``tests/faults/stage_buffer_on_nsrc.patch`` wires the source of every stage's second inverter's NMOS to the stage's starved source node instead of vss, in the schematic and in the layout alike, so DRC and LVS still pass. Its falling edge is then set by the starving legs. On a scratch copy with the patch and ``make -B layout``, ``vco_output`` gave a duty cycle of 43.57% at tt and 41.06% at ff_hot in band 1 (fb_ratio 1.0001 and 1.0000), so ``clk_duty_nominal`` fails with a figure, and the fault reruns only two short runs.
+
 Design failures
 ---------------
+
+vctrl at target rose with the drawn rails
+   After the rails were drawn, vctrl at target on the capacitance extraction rose from 0.736 to 0.762 V at ss_hot in band 1 (``signoff sim signoff/vco.toml vco --corner ss_hot --at band=1``). The ring nodes carried 0.3 to 1.4 fF more wiring capacitance, ring5 the most (2.66 fF to vdd against 0.88 fF), from the vdd stacks and strips beside its Metal4 track. A Metal5 strip narrowed from 1.0 to 0.64 µm changed ring5's load by 0.08 fF and was not kept. The V-to-I copy ratio went from 1.17 to 1.25 instead, which brought the case to 0.732 V (see above).
+
+Duty cycle overcorrected by the buffer's first inverter
+   With the second inverter in every stage, raising the buffer's first NMOS from 1.5 to 2.0 µm moved the duty cycle at ss_cold from 51.50% to 48.64% on a scratch deck, about three times what was expected. It is 1.8 µm, which gave 49.30% on the ``vco_output`` bench at ss_cold.
+
+pSD notch between the buffer-input inverters
+   The first layout of the second inverter left a 0.31 µm gap of pSD between the two PMOS of each stage's buffer-input inverters, five pSD.b errors in DRC (``signoff run signoff/vco.toml --only drc,lvs``). One pSD box now spans both.
+
+Output bench too slow from enable
+   The first ``vco_output`` bench started the ring from enable low and moved vctrl within one transient (``stop``, ``alter``, ``resume``). The bias took over 20 ns to come up, clk_out answered a step of vctrl about 3 ns late and settled over 20 to 30 ns, and at vdd the pinned amplifier let the frequency creep for over 150 ns, so a nominal run took 39 to 80 CPU-seconds and the four rows about 1200 CPU-seconds a CI run. Each level now starts from its own operating point. At ss_hot with vctrl at 0.81 V, a low pulse of enable (100 ps at 0 V) left clk_out 8% slow 2.6 ns later, and a dip to 0 V without a hold 2% slow at 3.4 ns, both within 0.1% only after about 9 ns, because they pull the amplifier off its point, while a dip to 0.5 V (0.46 vdd) left it within 0.1% after 3.5 ns (scratch decks on the run's netlist). The bench dips to 0.45 vdd. A nominal run now takes 17 to 28 CPU-seconds.
+
+Output bench's search lost its vectors
+   The first search with one ``tran`` a level ran without end: vectors made after a ``tran`` belong to its plot, which the next ``tran`` replaces, so the step count and the next vctrl read as empty. Every vector the search keeps is now made before the first analysis, in the const plot.
+
+Output bench's operating point failed at ff_hot
+   At ff_hot the operating point at vctrl = 0.445 V, with the ring at its metastable point, failed dynamic and true gmin stepping and source stepping with the configuration's 10 GΩ shunts (``signoff sim signoff/pll.toml vco_output --corner ff_hot --at band=1``), and ngspice fell back to a transient operating point, which the bench treats as a failure. With 1 GΩ shunts in the bench's deck it converges; a nanoampere at each node is far below the bias currents.
+
 
 C1 fault gave no value at ff_hot
    The first whole CI run with the model (fresh clone at commit 9e40543) ended in SIGNOFF FAIL: under the ``c1_tenth`` patch the model bench stopped at ff_hot in both bands on its own fit check ("the filter's admittance departs 11.1% from the fitted R, C1, C2"), so two of the eight runs gave no value and signoff could not call the fault caught, although the other six gave 12.5 to 14.9°. The filter's admittance held a shunt conductance of 24 nS at ff_hot (2.1 nS at tt), a leak that the three-element fit left out; against the 28 pF of the real C1 it stays within the check's 5% at 10 kHz, against 2.8 pF it does not. The fit now takes the conductance as a fourth unknown (``tests/test_model.py`` recovers 24 nS with R, C1 and C2 within 1e-4), and it still fails where the conductance is not small against 1/R. The bench prints it as ``filter_conductance_ns``, and the model's filter has no leak. ``signoff sim signoff/pll.toml model --corner ff_hot --at band=0`` after the fix: C1 25.28 pF, 54.20° (54.21° before), and on a scratch copy with the patch C1 2.54 pF and 9.6°.

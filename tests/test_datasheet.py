@@ -126,6 +126,18 @@ class Orders(unittest.TestCase):
         self.assertEqual(datasheet.summarize(spec, [low, high])["worst"]["value"], 42)
         self.assertEqual(datasheet.summarize(spec, [high, low])["worst"]["value"], 42)
 
+    def test_row_without_tt(self):
+        spec = {"name": "duty", "min": 45, "max": 55, "unit": "%", "corners": ["ss_cold", "ss_hot"]}
+        cold = {"corner": "ss_cold", "at": (), "sample": 1, "value": 47.0, "unit": "%", "text": "ss_cold sample 1"}
+        hot = {"corner": "ss_hot", "at": (), "sample": 2, "value": 52.0, "unit": "%", "text": "ss_hot sample 2"}
+        summary = datasheet.summarize(spec, [cold, hot])
+        self.assertEqual(summary["typical"], [])
+        self.assertEqual(datasheet.typical_text(summary["typical"]), "not run at tt")
+        self.assertEqual(summary["worst"]["value"], 47)
+        del spec["corners"]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.summarize(spec, [cold, hot])
+
 
 class Output(unittest.TestCase):
 
