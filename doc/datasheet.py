@@ -433,9 +433,11 @@ def core_areas(config, reports):
                 report = json.load(handle)
         except (OSError, json.JSONDecodeError) as error:
             raise DatasheetError(f"cannot read {path}: {error}") from error
+        name = report.get("name", os.path.basename(os.path.dirname(path)))
         for key, value in report.get("figures", {}).items():
-            figures[key] = (value, report.get("name", os.path.basename(os.path.dirname(path))),
-                            report.get("verdict"))
+            # a cell's area is taken from its own configuration where it has one, as vco_rc holds vco too
+            if key not in figures or name == key.split(".")[0]:
+                figures[key] = (value, name, report.get("verdict"))
     areas = []
     for cell in config["cell"]:
         if not cell.get("layout"):

@@ -782,8 +782,23 @@ vctrl at target after the rails and the chain
 Planted fault in the output chain
    ``tests/faults/stage_buffer_on_nsrc.patch`` wires the source of every stage's second inverter's NMOS to the stage's starved source node instead of vss, in the schematic and in the layout alike, so DRC and LVS still pass. Its falling edge is then set by the starving legs. On a scratch copy with the patch and ``make -B layout``, ``vco_output`` gave a duty cycle of 43.57% at tt and 41.06% at ff_hot in band 1 (fb_ratio 1.0001 and 1.0000), so ``clk_duty_nominal`` fails with a figure, and the fault reruns only two short runs.
 
+CI runs with the rails and the output chain
+   Two whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores.
+
+   - At commit c83c5a6: 30.0 minutes of wall time and 191.2 CPU-minutes (189.6 user, 1.6 system), exit code 2. All five configurations end in SIGNOFF PASS, with every planted fault caught, but ``make datasheet-check`` stopped on the new rows that are not run at tt (see the design failures).
+   - At commit 2701308 (the last CI run): 29.9 minutes of wall time and 190.0 CPU-minutes (188.4 user, 1.6 system), exit code 0, every configuration in SIGNOFF PASS with every planted fault caught, and every value of ``spec/values.csv`` equal to that of the run before. The datasheet was generated from this run's values (copied to ``build/signoff`` so that the datasheet names no temporary folder); the commits after it change only the README, the notes, the datasheet and its plots, and the generator's choice of configuration for a cell's area (below).
+
+   What this work added to a CI run, from the first run's logs: the 18 ``vco_output`` runs 445 CPU-seconds (18 to 28 each), the ``stage_buffer_on_nsrc`` fault's two runs 46 CPU-seconds and its layout build, ``signoff/vco_rc.toml`` 44 s of wall time for its four cases on four cores, the ``vco`` deck's longer run at vdd (14 ns against 6 ns) about 3 CPU-seconds in each of its 24 cases, and the larger VCO in the eight loop runs, which took 535 to 703 CPU-seconds each against 493 to 640 at commit 7eaeed9. The whole run grew from 175.4 to 191.2 CPU-minutes in the first run and 190.0 in the last, 14.6 to 15.8 CPU-minutes.
+
+   Figures of the last run, extracted: settling 19 and 26 cycles at tt, 12 to 32 and 17 to 52 over the four corners; static phase offset +2.47 and +3.23 ps at tt, −0.39 to +5.14 ps and −1.76 to +3.23 ps over the corners; period deviation 0.042 to 0.106% and 0.063 to 0.155%; power 1.296 mW at tt in band 1; vctrl at target 0.460 to 0.732 V over the 16 cases; ``fb_follows_top`` 0.99981 to 1.00008 over the 16 samples (tops of 1.478 to 1.566 GHz), 1.00015 at tt and 1.00006 at ff_hot; ``clk_duty`` 48.44 to 50.98% over the 16 samples, 49.41% at tt and 49.75% at ff_hot; the lock point over the samples lay at 0.694 to 0.739 V at ss_cold and 0.717 to 0.767 V at ss_hot; model phase margin 53.7 to 62.6°, lock time 0.836 to 1.654 µs, agreement 10.5% and 7.7%; phase noise −83.7 dBc/Hz at tt and −77.6 at ff_hot (stretch, missed).
+
 Design failures
 ---------------
+
+Datasheet generator demanded a tt value
+   The first CI run with the output rows stopped in ``make datasheet-check`` with "row fb_follows_top has no value at tt": the generator took a typical value from tt for every row, and ``fb_follows_top`` and ``clk_duty`` run only at the slow corners. A row whose ``corners`` leave tt out now prints "not run at tt" as its typical value, and a row that should run at tt and has no value there still fails (``tests/test_datasheet.py``).
+
+   The datasheet generated from the last CI run then gave the areas of ``vco`` and ``vco_amp`` as those of ``signoff/vco_rc.toml``, which holds the same cells, since the last report read set each area. A cell's area now comes from its own configuration where one exists (``tests/test_datasheet.py``).
 
 vctrl at target rose with the drawn rails
    After the rails were drawn, vctrl at target on the capacitance extraction rose from 0.736 to 0.762 V at ss_hot in band 1 (``signoff sim signoff/vco.toml vco --corner ss_hot --at band=1``). The ring nodes carried 0.3 to 1.4 fF more wiring capacitance, ring5 the most (2.66 fF to vdd against 0.88 fF), from the vdd stacks and strips beside its Metal4 track. A Metal5 strip narrowed from 1.0 to 0.64 µm changed ring5's load by 0.08 fF and was not kept. The V-to-I copy ratio went from 1.17 to 1.25 instead, which brought the case to 0.732 V (see above).

@@ -217,6 +217,12 @@ class Failures(unittest.TestCase):
     def test_unknown_corner(self):
         self.check_fails(case("values_bad_corner"), "unreadable place 'ss_warm band=1'")
 
+    def test_area_from_the_cells_own_configuration(self):
+        config = datasheet.read_config(CONFIG, ROOT)
+        areas = {name: source for name, _, source, _ in datasheet.core_areas(config, REPORTS)}
+        self.assertEqual(areas["vco"], "vco")
+        self.assertEqual(areas["vco_amp"], "a_vco_rc")
+
     def test_missing_area(self):
         with tempfile.TemporaryDirectory() as folder:
             code, errors = generate(case("values"), os.path.join(folder, "datasheet.md"), reports=folder)
