@@ -790,7 +790,7 @@ CI runs with the rails and the output chain
 
    What this work added to a CI run, from the first run's logs: the 18 ``vco_output`` runs 445 CPU-seconds (18 to 28 each), the ``stage_buffer_on_nsrc`` fault's two runs 46 CPU-seconds and its layout build, ``signoff/vco_rc.toml`` 44 s of wall time for its four cases on four cores, the ``vco`` deck's longer run at vdd (14 ns against 6 ns) about 3 CPU-seconds in each of its 24 cases, and the larger VCO in the eight loop runs, which took 535 to 703 CPU-seconds each against 493 to 640 at commit 7eaeed9. The whole run grew from 175.4 to 191.2 CPU-minutes in the first run and 190.0 in the last, 14.6 to 15.8 CPU-minutes.
 
-   Figures of the last run, extracted: settling 19 and 26 cycles at tt, 12 to 32 and 17 to 52 over the four corners; static phase offset +2.47 and +3.23 ps at tt, −0.39 to +5.14 ps and −1.76 to +3.23 ps over the corners; period deviation 0.042 to 0.106% and 0.063 to 0.155%; power 1.296 mW at tt in band 1; vctrl at target 0.460 to 0.732 V over the 16 cases; ``fb_follows_top`` 0.99981 to 1.00008 over the 16 samples (tops of 1.478 to 1.566 GHz), 1.00015 at tt and 1.00006 at ff_hot; ``clk_duty`` 48.44 to 50.98% over the 16 samples, 49.41% at tt and 49.75% at ff_hot; the lock point over the samples lay at 0.694 to 0.739 V at ss_cold and 0.717 to 0.767 V at ss_hot; model phase margin 53.7 to 62.6°, lock time 0.836 to 1.654 µs, agreement 10.5% and 7.7%; phase noise −83.7 dBc/Hz at tt and −77.6 at ff_hot (stretch, missed).
+   Figures of the last run, extracted: settling 19 and 26 cycles at tt, 12 to 32 and 17 to 52 over the four corners; static phase offset +2.47 and +3.23 ps at tt, −0.39 to +5.14 ps and −1.76 to +3.23 ps over the corners; period deviation 0.042 to 0.106% and 0.063 to 0.155%; power 1.296 mW at tt in band 1; vctrl at target 0.460 to 0.732 V over the 16 cases; ``fb_follows_top`` 0.99981 to 1.00008 over the 16 samples (tops of 1.478 to 1.566 GHz), 1.00015 at tt and 1.00006 at ff_hot; ``clk_duty`` 48.44 to 50.98% over the 16 samples, 49.41% at tt and 49.75% at ff_hot; the lock point over the samples lay at 0.694 to 0.739 V at ss_cold and 0.717 to 0.767 V at ss_hot, about 0.78 V at worst with the 10 mV that wire resistance adds at ss_hot, inside the 0.80 V of vctrl at target, which no row runs with mismatch; model phase margin 53.7 to 62.6°, lock time 0.836 to 1.654 µs, agreement 10.5% and 7.7%; phase noise −83.7 dBc/Hz at tt and −77.6 at ff_hot (stretch, missed).
 
 Design failures
 ---------------
