@@ -104,7 +104,7 @@ if ftop = 0
   echo "{TAG} reason no clk_out edges at vctrl = vdd"
 end
 
-* lock search from {FIRST_VCTRL:g} V, secants with the top as the first second point
+* lock search from {FIRST_VCTRL:g} V, by secants, the first one against the top
 let vprevious = vmax
 let fprevious = ftop
 while searching > 0

@@ -774,6 +774,8 @@ VCO output chain
 vco_output bench
    ``benches/vco_output.py`` runs one ngspice deck with the VCO, its amplifier and the divider as ``pll.spice`` wires them, the top level's wire loads (20 fF on vctrl, 15 fF on nbias, 4 fF on drive and sense, 6 fF on tap, 12 fF on fb) and 50 fF on clk_out, and reads only clk_out, fb and vctrl, so it needs no inner net of the drawn VCO. Each level starts from the operating point at its vctrl, where the bias has settled and the odd ring sits at its metastable point, and a dip of enable to 0.45 vdd (40 ps down, 40 ps up, through 200 Ω) kicks the ring into oscillation. The first run holds vctrl at vdd for 3.25 fb periods of the target after 3.5 ns and gives ``fb_ratio``, 8 times fb's frequency over clk_out's over the same window, or 0 when fb has fewer than two edges there. A secant search from 0.6 V then finds the vctrl at which clk_out runs within 0.5% of the target, and ``duty_pct`` is the mean high time over the mean period of clk_out's whole periods over 8.5 target periods after 3.5 ns, at vdd/2. A missing edge is named (for example "no clk_out edges at vctrl = vdd") and its figure printed as 0, so that a stopped divider fails its row. The figures come from ``measure.edge_frequency``, ``measure.divided_ratio`` and ``measure.duty_cycle`` (``tests/test_measure.py``: 40% and 60% duty, ratios of 1, 2 and 0.5, no fb edge, no clock edge) and the readout from ``tests/test_vco_output.py`` (a good run, a stopped divider, a dead ring, no lock point, a lock window off the target, missing, unfinished and garbled logs and tables). At ss_hot, nominal, the final design gives a duty cycle of 49.208% at a 20 ps step and reltol 1e-3, 49.212% at 10 ps and 49.192% at 1e-4, and ``fb_ratio`` 1.0000 in all three. A nominal run takes 17 to 28 CPU-seconds with merged fingers, and a mismatch sample 25 to 37.
 
+   Wire resistance, checked once: with ``vco`` and ``vco_amp`` extracted with ``parasitics = "rc"`` in a scratch copy of ``signoff/pll.toml`` (not kept), the nominal ``vco_output`` runs in band 1 gave duty cycles of 49.35, 49.26, 49.19 and 49.71% at tt, ss_cold, ss_hot and ff_hot, within 0.06 points of the capacitance extraction, and ``fb_ratio`` 0.9998 to 1.0000, with tops 2 to 4% lower (1.477 GHz at ss_hot). Each run took 94 to 151 CPU-seconds. No sample was run with resistance; the samples' duty cycles lie 3.4 points or more inside the limits.
+
    The top that the bench reads is 1 to 3% below the ``vco`` bench's (1.506 against 1.522 GHz at ss_hot), because the dip leaves the bias a little off its point; it still lies above the 1.44 GHz at which the first chain stopped.
 
 vctrl at target after the rails and the chain
