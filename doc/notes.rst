@@ -633,12 +633,12 @@ CI runs with the model, logic and flow
 
    - At commit 9e40543: 23.5 minutes of wall time and 165.7 CPU-minutes, exit code 2. ``signoff/charge_pump.toml`` passed; ``signoff/pll.toml`` met all 23 rows and both agreement goals (10.5% and 7.7%) and caught ``fb_activity_dropped``, but ended in SIGNOFF FAIL on the ``c1_tenth`` fault (see the design failures), so ``signoff/pump_buffer.toml`` and ``signoff/vco.toml`` did not run.
    - At commit 5c05d3d: 27.0 minutes of wall time and 190.7 CPU-minutes (188.9 user, 1.8 system), exit code 0. All four configurations end in SIGNOFF PASS, with every planted fault caught. The eight loop runs took 615 to 800 CPU-seconds each under the full load. The ``model`` bench took 63 to 91 CPU-seconds a run, 10.4 CPU-minutes for its eight runs, and the ``c1_tenth`` fault's eight model runs 66 to 84 CPU-seconds each, 10.4 CPU-minutes, with phase margins of 9.6 to 14.9°; both faults of ``signoff/pll.toml`` took 164 s of wall time. Model figures: settling 21 and 28 cycles at tt, lock time 0.836 to 1.324 µs in band 0 and 0.963 to 1.642 µs in band 1, phase margin 54.2 to 62.6° and 58.6 to 62.7°. ``logic``: 11 checks, no failure, no unknown output in 5711 reset checks. ``flow``: setup slack 3.82 ns (slow), hold slack 0.122 ns (fast), no routing violation. Every loop figure equals that of the previous CI run.
-   - At commit 7eaeed9 (the last CI run), after the loop and model benches came to share one function for the run's settings and the finger merge: 25.7 minutes of wall time and 175.4 CPU-minutes (173.7 user, 1.7 system), exit code 0, all four configurations in SIGNOFF PASS with every planted fault caught, and every value of ``spec/values.csv`` equal to that of the run before. The loop runs took 493 to 640 CPU-seconds each, the ``model`` bench 58 to 77 CPU-seconds a run (9.1 CPU-minutes in all), the ``c1_tenth`` fault's eight model runs 12.2 CPU-minutes, and both faults of ``signoff/pll.toml`` 194 s of wall time. The datasheet was generated from this run's values; the commits after it change only the README, the notes, the design review and the datasheet.
+   - At commit 7eaeed9 (the last CI run before the VCO's rails and output chain were redrawn), after the loop and model benches came to share one function for the run's settings and the finger merge: 25.7 minutes of wall time and 175.4 CPU-minutes (173.7 user, 1.7 system), exit code 0, all four configurations in SIGNOFF PASS with every planted fault caught, and every value of ``spec/values.csv`` equal to that of the run before. The loop runs took 493 to 640 CPU-seconds each, the ``model`` bench 58 to 77 CPU-seconds a run (9.1 CPU-minutes in all), the ``c1_tenth`` fault's eight model runs 12.2 CPU-minutes, and both faults of ``signoff/pll.toml`` 194 s of wall time. The datasheet was generated from this run's values; the commits after it change only the README, the notes, the design review and the datasheet.
 
 Real-number model
    ``model/pll_model.sv`` steps the loop at 1 ps: the PFD sets up on ref's rising edge and dn on fb's, and clears both ``reset_pulse`` after both are high; the pump takes its up and down currents from tables over vctrl; the filter charge is integrated and the split across R updated exactly for a current held over one step; the VCO is a phase integrator on the tuning table that clocks a Johnson divider (fb = q1, early = q0, late = q2), with edge times interpolated inside the step. It stops with an error when vctrl leaves its tables. The ``model`` bench (``benches/model.py``) simulates, at its own corner and band, on the extracted VCO, amplifier, pump and buffer with merged fingers: the tuning curve with the divider and the 50 fF load at 13 vctrl points from 0 V to vdd, the up and down currents with vctrl held from 0 V to vdd, R, C1 and C2 fitted from an .ac run of ``loop_filter``, and the PFD's pulses with ref and fb aligned and apart, loaded by the pump. It writes ``model_params.txt`` in its run folder and runs the model in Verilator twice: from the same preset as the transistor loop (vctrl and C1 at 98% of the target, first ref edge on the first fb edge, 100 cycles) and from enable with the filter discharged (4 µs). Settling and lock time come from ``measure.settle_cycles`` on the model's edges, the phase margin from L(s) with Kvco the slope of the tuning table at the target and Icp the mean of up and down there. A run takes 62 to 82 CPU-seconds, 35 of them in the tuning runs. ``tests/test_model.py`` (``make model-test``) checks the phase margin and crossover against closed forms, the filter fit on an exact admittance, the tuning slope, the model in both simulators against the second-order closed form (peak phase error and its time within 5%, ringing frequency within 3%), and that a vctrl off its table, a garbled or short table, a missing value and a missing file stop the model.
 
-   Agreement with the transistors at tt (19 and 26 cycles from the loop, extracted, last CI run), two attempts:
+   Agreement with the transistors at tt (19 and 26 cycles from the loop, extracted, CI run at 7eaeed9), two attempts:
 
    1. The PFD as reset pulse alone: 24 and 33 cycles, 26% and 27% off. Compared cycle by cycle with a transistor loop at tt in band 1 (a run folder of ``make loop-mismatch``), the model's phase error peaked at 396 ps against 351 ps, so the transistor pump moved more charge early on. The PFD and pump alone at tt in band 1, with fb 100 and 300 ps after and before ref, gave a net charge a cycle larger than Icp·φ by about 32 ps of current: the earlier input's pulse lasts φ plus about 101 ps, while the later input's pulse is a runt whose complementary drive never completes its swing.
    2. That runt in the model, as measured by the bench at its corner: the later pulse delivers ``late_cut`` less on-time than the reset pulse, growing linearly with the inputs' separation up to ``late_span``, both read from the net charge with the pump at the lock vctrl at ±300 and ±30 ps (30.1 ps in band 0, 32.5 ps in band 1 at tt). 21 and 28 cycles, 10.5% and 7.7% off. Before that measurement existed, a scratch copy with a guessed cut of 50 ps gave 26 cycles in band 1; it was not kept.
@@ -785,12 +785,13 @@ Planted fault in the output chain
    ``tests/faults/stage_buffer_on_nsrc.patch`` wires the source of every stage's second inverter's NMOS to the stage's starved source node instead of vss, in the schematic and in the layout alike, so DRC and LVS still pass. Its falling edge is then set by the starving legs. On a scratch copy with the patch and ``make -B layout``, ``vco_output`` gave a duty cycle of 43.57% at tt and 41.06% at ff_hot in band 1 (fb_ratio 1.0001 and 1.0000), so ``clk_duty_nominal`` fails with a figure, and the fault reruns only two short runs.
 
 CI runs with the rails and the output chain
-   Two whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores.
+   Three whole ``.ci/run`` runs in fresh clones with an empty HOME, each alone on the 8 cores.
 
    - At commit c83c5a6: 30.0 minutes of wall time and 191.2 CPU-minutes (189.6 user, 1.6 system), exit code 2. All five configurations end in SIGNOFF PASS, with every planted fault caught, but ``make datasheet-check`` stopped on the new rows that are not run at tt (see the design failures).
-   - At commit 2701308 (the last CI run): 29.9 minutes of wall time and 190.0 CPU-minutes (188.4 user, 1.6 system), exit code 0, every configuration in SIGNOFF PASS with every planted fault caught, and every value of ``spec/values.csv`` equal to that of the run before. The datasheet was generated from this run's values (copied to ``build/signoff`` so that the datasheet names no temporary folder); the commits after it change only the README, the notes, the datasheet and its plots, and the generator's choice of configuration for a cell's area (below).
+   - At commit 2701308: 29.9 minutes of wall time and 190.0 CPU-minutes (188.4 user, 1.6 system), exit code 0, every configuration in SIGNOFF PASS with every planted fault caught, and every value of ``spec/values.csv`` equal to that of the run before. The generator's choice of configuration for a cell's area changed after it (below).
+   - At commit a861387 (the last CI run): 29.0 minutes of wall time and 185.2 CPU-minutes (183.7 user, 1.6 system), exit code 0, every configuration in SIGNOFF PASS with every planted fault caught, and every value equal to that of the two runs before. The datasheet was generated from this run's values (copied to ``build/signoff`` so that the datasheet names no temporary folder); the commits after it change only the README, the notes and the datasheet.
 
-   What this work added to a CI run, from the first run's logs: the 18 ``vco_output`` runs 445 CPU-seconds (18 to 28 each), the ``stage_buffer_on_nsrc`` fault's two runs 46 CPU-seconds and its layout build, ``signoff/vco_rc.toml`` 44 s of wall time for its four cases on four cores, the ``vco`` deck's longer run at vdd (14 ns against 6 ns) about 3 CPU-seconds in each of its 24 cases, and the larger VCO in the eight loop runs, which took 535 to 703 CPU-seconds each against 493 to 640 at commit 7eaeed9. The whole run grew from 175.4 to 191.2 CPU-minutes in the first run and 190.0 in the last, 14.6 to 15.8 CPU-minutes.
+   What this work added to a CI run, from the first run's logs: the 18 ``vco_output`` runs 445 CPU-seconds (18 to 28 each), the ``stage_buffer_on_nsrc`` fault's two runs 46 CPU-seconds and its layout build, ``signoff/vco_rc.toml`` 44 s of wall time for its four cases on four cores, the ``vco`` deck's longer run at vdd (14 ns against 6 ns) about 3 CPU-seconds in each of its 24 cases, and the larger VCO in the eight loop runs, which took 535 to 703 CPU-seconds each against 493 to 640 at commit 7eaeed9. The whole run grew from 175.4 to 185.2 to 191.2 CPU-minutes over the three runs, 9.8 to 15.8 CPU-minutes.
 
    Figures of the last run, extracted: settling 19 and 26 cycles at tt, 12 to 32 and 17 to 52 over the four corners; static phase offset +2.47 and +3.23 ps at tt, −0.39 to +5.14 ps and −1.76 to +3.23 ps over the corners; period deviation 0.042 to 0.106% and 0.063 to 0.155%; power 1.296 mW at tt in band 1; vctrl at target 0.460 to 0.732 V over the 16 cases; ``fb_follows_top`` 0.99981 to 1.00008 over the 16 samples (tops of 1.478 to 1.566 GHz), 1.00015 at tt and 1.00006 at ff_hot; ``clk_duty`` 48.44 to 50.98% over the 16 samples, 49.41% at tt and 49.75% at ff_hot; the lock point over the samples lay at 0.694 to 0.739 V at ss_cold and 0.717 to 0.767 V at ss_hot, about 0.78 V at worst with the 10 mV that wire resistance adds at ss_hot, inside the 0.80 V of vctrl at target, which no row runs with mismatch; model phase margin 53.7 to 62.6°, lock time 0.836 to 1.654 µs, agreement 10.5% and 7.7%; phase noise −83.7 dBc/Hz at tt and −77.6 at ff_hot (stretch, missed).
 
@@ -800,7 +801,7 @@ Design failures
 Datasheet generator demanded a tt value
    The first CI run with the output rows stopped in ``make datasheet-check`` with "row fb_follows_top has no value at tt": the generator took a typical value from tt for every row, and ``fb_follows_top`` and ``clk_duty`` run only at the slow corners. A row whose ``corners`` leave tt out now prints "not run at tt" as its typical value, and a row that should run at tt and has no value there still fails (``tests/test_datasheet.py``).
 
-   The datasheet generated from the last CI run then gave the areas of ``vco`` and ``vco_amp`` as those of ``signoff/vco_rc.toml``, which holds the same cells, since the last report read set each area. A cell's area now comes from its own configuration where one exists (``tests/test_datasheet.py``).
+   The datasheet generated from the CI run at 2701308 gave the areas of ``vco`` and ``vco_amp`` as those of ``signoff/vco_rc.toml``, which holds the same cells, since the last report read set each area. A cell's area now comes from its own configuration where one exists (``tests/test_datasheet.py``).
 
 vctrl at target rose with the drawn rails
    After the rails were drawn, vctrl at target on the capacitance extraction rose from 0.736 to 0.762 V at ss_hot in band 1 (``signoff sim signoff/vco.toml vco --corner ss_hot --at band=1``). The ring nodes carried 0.3 to 1.4 fF more wiring capacitance, ring5 the most (2.66 fF to vdd against 0.88 fF), from the vdd stacks and strips beside its Metal4 track. A Metal5 strip narrowed from 1.0 to 0.64 µm changed ring5's load by 0.08 fF and was not kept. The V-to-I copy ratio went from 1.17 to 1.25 instead, which brought the case to 0.732 V (see above).

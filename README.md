@@ -12,7 +12,7 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
 
 ## Results
 
-The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles, with the lock detector in d_cosim fed from the loop run's waveforms. The model figures come from the real-number model (`model/pll_model.sv`), whose parameters the `model` bench takes from block simulations of the extracted cells at the same corner. Unless a row says otherwise, each figure comes from the last CI run (`.ci/run` in a fresh clone at commit 2701308, `signoff run` on every configuration). The datasheet (`doc/datasheet.md`) is generated from the same run.
+The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles, with the lock detector in d_cosim fed from the loop run's waveforms. The model figures come from the real-number model (`model/pll_model.sv`), whose parameters the `model` bench takes from block simulations of the extracted cells at the same corner. Unless a row says otherwise, each figure comes from the last CI run (`.ci/run` in a fresh clone at commit a861387, `signoff run` on every configuration). The datasheet (`doc/datasheet.md`) is generated from the same run.
 
 | Figure | Band 0 (1.0 GHz) | Band 1 (1.25 GHz) | Limit | Source and run |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | Unknown outputs after reset, Icarus | none in 5711 checks | | none | RTL, CI run, `logic` |
 | Lock detector routed, slow and fast corners, 5% derate | setup slack 3.82 ns, hold slack 0.122 ns, no routing violation | | 0 ns, no violation | routed lock detector, CI run, `flow` |
 
-The last CI run took 29.9 minutes of wall time and 190.0 CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pll.toml`, `signoff/pump_buffer.toml`, `signoff/vco.toml` and `signoff/vco_rc.toml` all end in SIGNOFF PASS, with every planted fault caught (C1 at a tenth by `phase_margin`, the lock detector's fb-activity condition dropped by `logic_failures`, the second inverter of every VCO stage returned to its starved source by `clk_duty_nominal`). The phase noise stretch row is missed at tt and ff_hot and is listed in `signoff/pending`. The project's stretch row `pump_charge_offset` misses at one crossing outside the corners (fast and hot at 1.08 V), after three recorded attempts, and stays listed in `signoff/pending`. The design notes (`doc/notes.rst`) record the runs and the design failures.
+The last CI run took 29.0 minutes of wall time and 185.2 CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pll.toml`, `signoff/pump_buffer.toml`, `signoff/vco.toml` and `signoff/vco_rc.toml` all end in SIGNOFF PASS, with every planted fault caught (C1 at a tenth by `phase_margin`, the lock detector's fb-activity condition dropped by `logic_failures`, the second inverter of every VCO stage returned to its starved source by `clk_duty_nominal`). The phase noise stretch row is missed at tt and ff_hot and is listed in `signoff/pending`. The project's stretch row `pump_charge_offset` misses at one crossing outside the corners (fast and hot at 1.08 V), after three recorded attempts, and stays listed in `signoff/pending`. The design notes (`doc/notes.rst`) record the runs and the design failures.
 
 ## Ports
 
