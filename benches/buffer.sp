@@ -6,6 +6,8 @@ pump buffer loop gain with the pump dummy node as its load
 
 .include $ROOT/circuits/charge_pump.spice
 .include $ROOT/circuits/pump_buffer.spice
+.include $ROOT/circuits/vco.spice
+.include $ROOT/circuits/vco_amp.spice
 
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1
@@ -26,8 +28,16 @@ vdnb dnb 0 {vdd}
 
 vctrl vctrl 0 dc {vin}
 
-xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
+xpump up upb dn dnb band ibias nbias vctrl dummy track vdd vss charge_pump
 xbuffer vctrl minus dummy nbias vdd vss pump_buffer
+
+* the vco's bias at the same vctrl sinks the pump's tracking current, as the top level wires it
+xvco drive sense band vco_on nbias clk_vco tap_vco track vdd vss vco
+xamp vctrl sense drive nbias vdd vss vco_amp
+vvco_on vco_on 0 {vdd}
+cw_drive drive vss 4f
+cw_sense sense vss 4f
+cw_track track vss 10f
 
 * probe in the feedback wire from the output back to the inverting input
 vprobe minus dummy dc 0 ac 1

@@ -59,7 +59,7 @@ rband band_src band 200
 venable enable_src 0 {enable}
 renable enable_src enable 200
 
-xvco drive sense band enable nbias clk_out tap vdd vss vco
+xvco drive sense band enable nbias clk_out tap vdd vdd vss vco
 xamp vctrl sense drive nbias vdd vss vco_amp
 xdiv tap enable fb early late vdd vss divider
 cload clk_out vss 50f
@@ -203,8 +203,20 @@ end
 
 # pump currents
 
+def track_circuit(vctrl):
+    """The VCO and its amplifier at the pump's vctrl, whose track output sinks the pump's tracking current."""
+    return f"""
+venable_vco vco_on 0 {{vdd}}
+xvco drive sense band vco_on nbias clk_vco tap_vco track_vco vdd vss vco
+xamp {vctrl} sense drive nbias vdd vss vco_amp
+vtrack track_vco track 0
+cw_drive drive vss 4f
+cw_sense sense vss 4f
+"""
+
+
 def pump_currents(settings, vctrl_stop, points):
-    """Up and down output currents with vctrl held, each direction on alone."""
+    """Up and down output currents with vctrl held, each direction on alone, and the VCO's tracking current."""
     body = supplies() + f"""
 .param upstate = 1
 ibias vdd_bias ibias 10u
@@ -218,33 +230,33 @@ vdn dn 0 {{(1-upstate)*vdd}}
 vdnb dnb 0 {{upstate*vdd}}
 
 vctrl out 0 0.6
-xpump up upb dn dnb band ibias nbias out dummy vdd vss charge_pump
+xpump up upb dn dnb band ibias nbias out dummy track vdd vss charge_pump
 xbuffer out dummy dummy nbias vdd vss pump_buffer
-
+""" + track_circuit("out") + f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-save vctrl#branch
+save vctrl#branch vtrack#branch
 alterparam upstate = 1
 reset
 dc vctrl 0 {vctrl_stop:.6f} {vctrl_stop / (points - 1):.6e}
-wrdata pump.txt i(vctrl)
+wrdata pump.txt i(vctrl) i(vtrack)
 alterparam upstate = 0
 reset
 dc vctrl 0 {vctrl_stop:.6f} {vctrl_stop / (points - 1):.6e}
-wrdata pump.txt i(vctrl)
+wrdata pump.txt i(vctrl) i(vtrack)
 .endc
 """
     fresh(os.path.join(settings["dir"], "pump.txt"))
     cpu = loop.run_ngspice(settings, "pump", block_deck(settings, "charge pump currents with vctrl held", body))
     path = os.path.join(settings["dir"], "pump.txt")
-    tables = read_blocks(path, ["v-sweep", "i(vctrl)"])
+    tables = read_blocks(path, ["v-sweep", "i(vctrl)", "i(vtrack)"])
     if len(tables) != 2 or any(table["v-sweep"].size != points for table in tables):
         raise BenchError(f"{path}: expected two sweeps of {points} points")
     volts = tables[0]["v-sweep"]
-    return volts, tables[0]["i(vctrl)"], -tables[1]["i(vctrl)"], cpu
+    return volts, tables[0]["i(vctrl)"], -tables[1]["i(vctrl)"], -tables[0]["i(vtrack)"], cpu
 
 
 # loop filter
@@ -319,8 +331,11 @@ wrdata filter.txt conductance susceptance
 
 # pfd reset pulse
 
-def pfd_pulses(settings, vctrl):
-    """Pulse widths with ref and fb aligned, and the net charge a cycle with fb apart, the pfd loaded by the pump."""
+def pfd_pulses(settings, vctrl, track):
+    """Pulse widths with ref and fb aligned, and the net charge a cycle with fb apart, the pfd loaded by the pump.
+
+    The VCO's tracking current at vctrl comes from a source, because the ring would run in this transient.
+    """
     period = settings["ref_period"]
     edge = loop.REF_EDGE
     first = 2e-9
@@ -342,9 +357,10 @@ vfb fb_src 0 {delayed}
 rfb fb_src fb {loop.REF_SOURCE_OHMS}
 
 xpfd ref fb enable up upb dn dnb vdd vss pfd
-xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
+xpump up upb dn dnb band ibias nbias vctrl dummy track vdd vss charge_pump
 xbuffer vctrl dummy dummy nbias vdd vss pump_buffer
 vctrl vctrl 0 {vctrl:.6f}
+itrack track vss {track:.6e}
 
 * the top level's wire loads
 cw_up up vss 8f
@@ -620,9 +636,10 @@ def main():
     print("tuning table in GHz: " + " ".join(f"{f / 1e9:.5f}" for f in frequencies))
     lock_vctrl = crossing_vctrl(volts, frequencies, settings["target"])
     preset_vctrl = crossing_vctrl(volts, frequencies, PRESET_FRACTION * settings["target"])
-    pump_volts, up, down, cpu_pump = pump_currents(settings, settings["vdd"], TABLE_POINTS)
+    pump_volts, up, down, track, cpu_pump = pump_currents(settings, settings["vdd"], TABLE_POINTS)
+    track_lock = float(np.interp(lock_vctrl, pump_volts, track))
     r, c1, c2, conductance, cpu_filter = filter_values(settings, lock_vctrl)
-    up_width, down_width, charges, cpu_pfd = pfd_pulses(settings, lock_vctrl)
+    up_width, down_width, charges, cpu_pfd = pfd_pulses(settings, lock_vctrl, track_lock)
     pulse = (up_width + down_width) / 2
 
     kvco = table_slope(volts, frequencies, lock_vctrl)
@@ -648,6 +665,8 @@ def main():
     print(f"icp_ua = {icp * 1e6:.5g}")
     print(f"up_ua = {np.interp(lock_vctrl, pump_volts, up) * 1e6:.5g}")
     print(f"down_ua = {np.interp(lock_vctrl, pump_volts, down) * 1e6:.5g}")
+    print(f"track_ua = {track_lock * 1e6:.5g}")
+    print(f"icp_at_zero_ua = {(up[0] + down[0]) / 2 * 1e6:.5g}")
     print(f"r_kohm = {r / 1e3:.5g}")
     print(f"c1_pf = {c1 * 1e12:.5g}")
     print(f"c2_pf = {c2 * 1e12:.5g}")

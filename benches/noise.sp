@@ -27,7 +27,7 @@ venable_b enable_b 0 0
 
 * whole vco, to find vctrl at the target
 vctrl vctrl 0 dc 0.5
-xvco drive sense band enable nbias clk_out tap vdd vss vco
+xvco drive sense band enable nbias clk_out tap vdd vdd vss vco
 xamp vctrl sense drive nbias vdd vss vco_amp
 cload clk_out vss 50f
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0 v(xvco.ring4)={vdd} v(xvco.ring5)=0

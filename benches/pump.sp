@@ -6,6 +6,8 @@ charge pump up and down current match over the vctrl range
 
 .include $ROOT/circuits/charge_pump.spice
 .include $ROOT/circuits/pump_buffer.spice
+.include $ROOT/circuits/vco.spice
+.include $ROOT/circuits/vco_amp.spice
 
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1
@@ -27,8 +29,16 @@ vdnb dnb 0 {upstate*vdd}
 * vctrl held by the bench
 vctrl out 0 0.6
 
-xpump up upb dn dnb band ibias nbias out dummy vdd vss charge_pump
+xpump up upb dn dnb band ibias nbias out dummy track vdd vss charge_pump
 xbuffer out dummy dummy nbias vdd vss pump_buffer
+
+* the vco's bias at the same vctrl sinks the pump's tracking current, as the top level wires it
+xvco drive sense band vco_on nbias clk_vco tap_vco track vdd vss vco
+xamp out sense drive nbias vdd vss vco_amp
+vvco_on vco_on 0 {vdd}
+cw_drive drive vss 4f
+cw_sense sense vss 4f
+cw_track track vss 10f
 
 .control
 set num_threads=1

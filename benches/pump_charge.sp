@@ -5,10 +5,8 @@ net pump charge a reference cycle with ref and fb in phase
 .param vin = 0.6
 .param tref = {8n / (1 + 0.25*band)}
 .param tfirst = 2n
-.param icp = {25u - 5u*band}
 .csparam tref = {tref}
 .csparam tfirst = {tfirst}
-.csparam icp = {icp}
 .csparam half = {vdd/2}
 
 .include $ROOT/circuits/pfd.spice
@@ -16,6 +14,8 @@ net pump charge a reference cycle with ref and fb in phase
 .include $ROOT/circuits/pump_buffer.spice
 .include $ROOT/circuits/loop_filter.spice
 .include $ROOT/circuits/divider.spice
+.include $ROOT/circuits/vco.spice
+.include $ROOT/circuits/vco_amp.spice
 
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1
@@ -43,8 +43,27 @@ xdivider tap enable fb early late vdd vss divider
 vhold vctrl 0 {vin}
 
 xpfd ref fb enable up upb dn dnb vdd vss pfd
-xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
+xpump up upb dn dnb band ibias nbias vctrl dummy track vdd vss charge_pump
 xbuffer vctrl dummy dummy nbias vdd vss pump_buffer
+
+* the vco's bias at the held vctrl sinks the pump's tracking current, as the top level wires it
+* ring1 is held low, so that the ring stands still in the transients
+xvco drive sense band vco_on nbias clk_vco tap_vco track vdd vss vco
+xamp vctrl sense drive nbias vdd vss vco_amp
+vvco_on vco_on 0 {vdd}
+vring_hold xvco.ring1 0 0
+
+* the switch inputs, forced through switches for the current runs and left free in the transients
+.model force sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vforce force 0 0
+vforce_up up_forced 0 0
+vforce_upb upb_forced 0 0
+vforce_dn dn_forced 0 0
+vforce_dnb dnb_forced 0 0
+sforce_up up up_forced force 0 force
+sforce_upb upb upb_forced force 0 force
+sforce_dn dn dn_forced force 0 force
+sforce_dnb dnb dnb_forced force 0 force
 
 * the filter is enabled from the operating point, so c1 starts charged to vctrl and draws no charge in the window
 xfilter vctrl vdd vdd vss loop_filter
@@ -56,6 +75,9 @@ cw_dn dn vss 8f
 cw_dnb dnb vss 8f
 cw_dummy dummy vss 8f
 cw_nbias nbias vss 15f
+cw_drive drive vss 4f
+cw_sense sense vss 4f
+cw_track track vss 10f
 cw_tap tap vss 6f
 cw_fb fb vss 12f
 cdetector_fb fb vss 2f
@@ -84,6 +106,9 @@ let t_end = t_stop + 0.2n
 let offsets = vector(3)
 let phases = vector(3)
 let levels = vector(3)
+let up_currents = vector(3)
+let down_currents = vector(3)
+let supply = 2*half
 let levels[0] = 0.4
 let levels[1] = 0.6
 let levels[2] = 0.8
@@ -92,6 +117,23 @@ while index < 3
   let level = levels[index]
   alterparam vin = $&level
   reset
+
+  * the pump's own current at this vctrl, each direction on alone
+  alter vforce dc = 1
+  alter vforce_up dc = $&supply
+  alter vforce_upb dc = 0
+  alter vforce_dn dc = 0
+  alter vforce_dnb dc = $&supply
+  op
+  let up_currents[index] = i(vhold)
+  alter vforce_up dc = 0
+  alter vforce_upb dc = $&supply
+  alter vforce_dn dc = $&supply
+  alter vforce_dnb dc = 0
+  op
+  let down_currents[index] = -i(vhold)
+  alter vforce dc = 0
+
   * a largest step of 2 ps keeps each offset within 0.2 ps of a 1 ps run
   tran 1p $&t_end 0 2p
   let charge = 0
@@ -104,7 +146,7 @@ while index < 3
     echo "error: no charge integral at vctrl = $&level"
     let offsets[index] = 1e6
   else
-    let offsets[index] = charge / icp * 1e12
+    let offsets[index] = charge / ((up_currents[index] + down_currents[index]) / 2) * 1e12
   end
   let phases[index] = (fb_edge - ref_edge) * 1e12
   let index = index + 1
@@ -133,6 +175,13 @@ echo "offset_0v40_ps = $&offset_0v40_ps"
 echo "offset_0v60_ps = $&offset_0v60_ps"
 echo "offset_0v80_ps = $&offset_0v80_ps"
 echo "phase_error_ps = $&phase_error_ps"
+let currents = (up_currents + down_currents) / 2 * 1e6
+let icp_0v40_ua = currents[0]
+let icp_0v60_ua = currents[1]
+let icp_0v80_ua = currents[2]
+echo "icp_0v40_ua = $&icp_0v40_ua"
+echo "icp_0v60_ua = $&icp_0v60_ua"
+echo "icp_0v80_ua = $&icp_0v80_ua"
 .endc
 
 .end

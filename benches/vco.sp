@@ -35,7 +35,7 @@ rband band_src band 200
 venable enable_src 0 {vdd}
 renable enable_src enable 200
 
-xvco drive sense band enable nbias clk_out tap vdd_vco vss vco
+xvco drive sense band enable nbias clk_out tap vdd vdd_vco vss vco
 xamp vctrl sense drive nbias vdd_vco vss vco_amp
 xdiv tap enable fb early late vdd vss divider
 cload clk_out vss 50f

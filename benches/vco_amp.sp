@@ -26,7 +26,7 @@ vband band 0 {band*vdd}
 venable enable 0 {vdd}
 vctrl vctrl 0 dc {vin}
 
-xvco drive sense band enable nbias clk_out tap vdd vss vco
+xvco drive sense band enable nbias clk_out tap vdd vdd vss vco
 xamp vctrl minus drive nbias vdd vss vco_amp
 cload clk_out vss 50f
 cw_vctrl vctrl vss 20f

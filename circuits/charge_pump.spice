@@ -1,4 +1,4 @@
-.subckt charge_pump up upb dn dnb band ibias nbias out dummy vdd vss
+.subckt charge_pump up upb dn dnb band ibias nbias out dummy pbias vdd vss
 
 * bias input
 * a subcircuit can't join two ports without an element, so the pin reaches nbias through a short rppd link
@@ -18,10 +18,16 @@ xmnc_d ncas ncas vss vss sg13_lv_nmos w=1u l=8u      ; about 0.21 V across the f
 
 * feed into the pmos diode group
 xmf1 feed nbias vss vss sg13_lv_nmos w=10u l=8u
-xmf2 feed nbias vss vss sg13_lv_nmos w=10u l=8u
-xmf3 feed nbias vss vss sg13_lv_nmos w=10u l=8u
-xmf4 feed nbias vss vss sg13_lv_nmos w=10u l=8u
-xmf5 feed nbias vss vss sg13_lv_nmos w=10u l=8u
+
+* start-up boost: four more feed units while vctrl lies below about 0.35 V, where the
+* vco's tracking current is still at its floor
+xmbs_p start out vdd vdd sg13_lv_pmos w=0.6u l=2u
+xmbs_n start out vss vss sg13_lv_nmos w=1u l=1u
+xmbs_sw feed start boost vss sg13_lv_nmos w=4u l=0.13u
+xmfb1 boost nbias vss vss sg13_lv_nmos w=10u l=8u
+xmfb2 boost nbias vss vss sg13_lv_nmos w=10u l=8u
+xmfb3 boost nbias vss vss sg13_lv_nmos w=10u l=8u
+xmfb4 boost nbias vss vss sg13_lv_nmos w=10u l=8u
 xmfc pbias ncas feed vss sg13_lv_nmos w=10u l=0.5u
 
 * pmos diode group, cascoded so its vsd equals that of the legs

@@ -9,10 +9,10 @@
 .subckt pll vdd vss ref band enable ibias clk_out fb early late
 
 xpfd ref fb enable up upb dn dnb vdd vss pfd
-xpump up upb dn dnb band ibias nbias vctrl dummy vdd vss charge_pump
+xpump up upb dn dnb band ibias nbias vctrl dummy track vdd vss charge_pump
 xbuffer vctrl dummy dummy nbias vdd vss pump_buffer
 xfilter vctrl enable vdd vss loop_filter
-xvco drive sense band enable nbias clk_out tap vdd vss vco
+xvco drive sense band enable nbias clk_out tap track vdd vss vco
 xvco_amp vctrl sense drive nbias vdd vss vco_amp
 xdivider tap enable fb early late vdd vss divider
 

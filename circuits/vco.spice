@@ -30,7 +30,7 @@ xmn_load load copy vss vss sg13_lv_nmos w=0.75u l=0.13u
 .ends vco_stage
 
 
-.subckt vco_bias drive sense band enable enable_b nbias pgate ngate pband nband vdd vss
+.subckt vco_bias drive sense band enable enable_b nbias pgate ngate pband nband track vdd vss
 
 * band inverter
 xmp_bandb band_b band vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -68,6 +68,7 @@ xmp_keep drive floor vdd vdd sg13_lv_pmos w=0.2u l=1u    ; smallest current that
 xmn_mirror nmirror nmirror degen vss sg13_lv_nmos w=4.8u l=1u
 xr_degen degen vss vss rppd w=0.5u l=5.6u b=0    ; 3 kohm
 xmn_copy pgate nmirror vss vss sg13_lv_nmos w=4.8u l=1u
+xmn_track track nmirror vss vss sg13_lv_nmos w=0.6u l=1u    ; a tenth of the legs' unit current into the pump's diode, so icp follows what the ring needs
 
 * diodes at the leg current density
 * The legs run at a low current density, so that they stay in saturation and leave
@@ -93,14 +94,14 @@ xmn_off_nband nband band_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends vco_bias
 
 
-.subckt vco drive sense band enable nbias clk_out tap vdd vss
+.subckt vco drive sense band enable nbias clk_out tap track vdd vss
 
 * enable inverter
 xmp_enb enable_b enable vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmn_enb enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bias
-xbias drive sense band enable enable_b nbias pgate ngate pband nband vdd vss vco_bias
+xbias drive sense band enable enable_b nbias pgate ngate pband nband track vdd vss vco_bias
 
 * ring
 * enable_b stops the ring at ring1, and stage 5 drives the output buffer; the other

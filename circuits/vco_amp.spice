@@ -6,6 +6,8 @@ xmt1 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmt2 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmt3 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmt4 tail nbias vss vss sg13_lv_nmos w=10u l=8u
+xmt5 tail nbias vss vss sg13_lv_nmos w=10u l=8u
+xmt6 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmi1 side_a minus tail vss sg13_lv_nmos w=8u l=1u ng=2
 xmi2 side_b in tail vss sg13_lv_nmos w=8u l=1u ng=2
 

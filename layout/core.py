@@ -449,7 +449,7 @@ def charge_pump(canvas):
     legs = range(1, 6)
 
     # bias mirror from ibias, with the feed and the cascode bias source
-    bias = mirror_rows(c, NMOS, 10.0, 8.0, "nbias", "vss", [("nbias", 5), ("feed", 5), ("pcas", 1)], 1)
+    bias = mirror_rows(c, NMOS, 10.0, 8.0, "nbias", "vss", [("nbias", 5), ("feed", 1), ("boost", 4), ("pcas", 1)], 1)
 
     # down mirror: diode group and five legs, 2 um fingers
     down = mirror_rows(c, NMOS, 2.0, 20.0, "ndown", "vss",
@@ -466,6 +466,7 @@ def charge_pump(canvas):
     lower = [nmos(c, 5.0, 0.5, "ncas", ["ndiode", "ndown", "ndiode"]), nmos(c, 10.0, 0.5, "ncas", ["feed", "pbias"])]
     lower += cascodes[:2] + switches + cascodes[2:]
     lower += [nmos(c, 1.0, 8.0, "ncas", ["vss", "ncas"])]
+    lower += [nmos(c, 1.0, 1.0, "out", ["vss", "start"]), nmos(c, 4.0, 0.13, "start", ["boost", "feed"])]
     lower += [nmos(c, 0.3, 0.13, "band", ["vss", "bandb"]), nmos(c, 0.5, 0.13, "bandb", ["pcas", "pcas5"]),
               nmos(c, 0.5, 0.13, "bandb", ["ncas", "ncas5"]), nmos(c, 0.5, 0.13, "band", ["vss", "ncas5"])]
 
@@ -476,6 +477,7 @@ def charge_pump(canvas):
     upper = [pmos(c, 10.0, 0.5, "pcas", ["pdiode", "pbias", "pdiode"]), pmos(c, 10.0, 0.5, "pcas", ["pfeed", "ndown", "pfeed"])]
     upper += cascodes[:2] + switches + cascodes[2:]
     upper += [pmos(c, 2.0, 2.0, "pcas", ["vdd", "pcas"]), pmos(c, 2.0, 2.0, "pcas", ["vdd", "ncas"])]
+    upper += [pmos(c, 0.6, 2.0, "out", ["vdd", "start"])]
     upper += [pmos(c, 0.5, 0.13, "band", ["vdd", "bandb"]), pmos(c, 0.5, 0.13, "band", ["pcas", "pcas5"]),
               pmos(c, 0.5, 0.13, "bandb", ["vdd", "pcas5"]), pmos(c, 0.5, 0.13, "band", ["ncas", "ncas5"])]
 
@@ -483,15 +485,15 @@ def charge_pump(canvas):
     passive = [rppd(c, 2.0, 0.5, "ibias", "nbias"), cmim(c, 26.0, 26.0, "dummy", "vss")]
 
     rows = bias + down + [nrow(c, lower), prow(c, upper, flipped=True)] + up + [passive_row(passive)]
-    assemble(c, rows, ["up", "upb", "dn", "dnb", "band", "ibias", "nbias", "out", "dummy", "vdd", "vss"])
+    assemble(c, rows, ["up", "upb", "dn", "dnb", "band", "ibias", "nbias", "out", "dummy", "pbias", "vdd", "vss"])
 
 
 def vco_amp(canvas):
     c = canvas
     wide = 10.0
 
-    # tail, four units from nbias
-    tails = [nmos(c, wide, 8.0, "nbias", ["vss", "tail"]) for _ in range(4)]
+    # tail, eight units from nbias
+    tails = [nmos(c, wide, 8.0, "nbias", ["vss", "tail"]) for _ in range(6)]
     tails = [dummy(c, NMOS, wide, 8.0, "vss")] + tails + [dummy(c, NMOS, wide, 8.0, "vss")]
 
     # input pair, common centroid, and the folding mirror
@@ -706,6 +708,7 @@ def vco(canvas):
     lower = [nmos(c, 10.0, 8.0, "nbias", ["floor_low", "floor"]), nmos(c, 10.0, 8.0, "nbias", ["floor", "floor_low"]),
              nmos(c, 2.0, 0.13, "enable", ["vss", "floor_low"]), nmos(c, 2.0, 0.13, "enable", ["vss", "low"]),
              nmos(c, 4.8, 1.0, "nmirror", ["degen", "nmirror"]), nmos(c, 4.8, 1.0, "nmirror", ["vss", "pgate"]),
+             nmos(c, 0.6, 1.0, "nmirror", ["vss", "track"]),
              nmos(c, 1.1, 0.13, "ngate", ["vss", "ngate", "vss"]), nmos(c, 1.0, 0.13, "enable_b", ["vss", "ngate"]),
              nmos(c, 0.5, 0.13, "band", ["pgate", "pband"]), nmos(c, 0.5, 0.13, "band", ["ngate", "nband"]),
              nmos(c, 0.5, 0.13, "band_b", ["vss", "nband"]), nmos(c, 0.3, 0.13, "band", ["vss", "band_b"]),
@@ -723,7 +726,7 @@ def vco(canvas):
     resistors = [rppd(c, 0.5, 49.8, "vdd", "high"), rppd(c, 0.5, 38.8, "low", "sense"),
                  rppd(c, 0.5, 49.8, "sense", "high"), rppd(c, 0.5, 5.6, "vss", "degen")]
 
-    ports = ["drive", "sense", "band", "enable", "nbias", "vdd", "vss"]
+    ports = ["drive", "sense", "band", "enable", "nbias", "track", "vdd", "vss"]
     inner = ["pgate", "ngate", "pband", "nband", "enable_b"]
     bias_tracks = assemble(c, [nrow(c, lower), prow(c, upper, flipped=True), passive_row(resistors)], ports + inner)
     bias = take_labels(c, inner + ["vdd", "vss"])
