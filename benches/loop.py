@@ -289,6 +289,7 @@ def figures(settings, table, lock_time, lock):
         "lock_detected": 1 if lock[-1] > 0.75 * settings["vdd"] else 0,
         "power_mw": measure.mean_power(time, -table["i(vsupply)"], settings["vdd"], start, stop) * 1e3,
         "initial_phase_error_ps": measure.phase_errors(ref[:1], fb)[0] * 1e12,
+        "peak_phase_error_ps": measure.peak_phase_error(ref, fb) * 1e12,
         "lock_rise_edge": measure.lock_rise_edge(ref, lock_time, lock, 0.75 * settings["vdd"]),
         "vctrl_end_v": float(table["v(vctrl)"][-1]),
         "accepted_points": int(time.size),

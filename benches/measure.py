@@ -107,6 +107,14 @@ def phase_errors(ref_edges, fb_edges):
     return fb_edges[nearest(fb_edges, ref_edges)] - ref_edges
 
 
+def peak_phase_error(ref_edges, fb_edges):
+    """Largest |t(fb) - t(ref)| over the given reference edges."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size == 0 or np.asarray(fb_edges).size == 0:
+        raise MeasurementError("no reference or fb edges for the peak phase error")
+    return float(np.max(np.abs(phase_errors(ref_edges, fb_edges))))
+
+
 def settled_cycles(ref_edges, fb_edges, ref_period, frequency_tolerance=0.005, phase_tolerance=100e-12):
     """Whether each reference cycle meets both the frequency and the phase criterion.
 

@@ -89,6 +89,26 @@ class Phase(unittest.TestCase):
             measure.mean_phase_error(np.array([]), np.arange(10) * 8e-9)
 
 
+class PeakPhaseError(unittest.TestCase):
+
+    def test_known_sequence(self):
+        ref = 10e-9 + np.arange(6) * 8e-9
+        errors = np.array([0.0, 150e-12, 320e-12, -60e-12, 20e-12, 5e-12])
+        self.assertAlmostEqual(measure.peak_phase_error(ref, ref + errors), 320e-12, delta=1e-18)
+
+    def test_sign_flip(self):
+        ref = 10e-9 + np.arange(6) * 8e-9
+        errors = np.array([0.0, -150e-12, -320e-12, 60e-12, -20e-12, 5e-12])
+        self.assertAlmostEqual(measure.peak_phase_error(ref, ref + errors), 320e-12, delta=1e-18)
+        self.assertAlmostEqual(measure.peak_phase_error(ref, ref - errors), 320e-12, delta=1e-18)
+
+    def test_empty_input_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.peak_phase_error(np.array([]), np.arange(10) * 8e-9)
+        with self.assertRaises(measure.MeasurementError):
+            measure.peak_phase_error(np.arange(10) * 8e-9, np.array([]))
+
+
 class Settling(unittest.TestCase):
 
     ref_period = 8e-9
