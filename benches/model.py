@@ -27,6 +27,19 @@ ENABLE_AT = 2e-9
 LOCK_RUN = 4e-6
 MODEL_SOURCES = [os.path.join(ROOT, "model", "pll_model.sv"), os.path.join(ROOT, "model", "model_top.sv")]
 
+# the nets that drive the starving legs' gates; the response is read there, so a filter placed
+# between the bias diodes and the legs must move these names to its far side
+LEG_GATES = {"pgate": "xvco.pgate", "ngate": "xvco.ngate"}
+VI_SWEEP = "dec 40 10k 2g"
+INJECTION = 5e-6
+# the ring's frequency still drifts by about 0.1% a period after 2 ns, but the injected runs
+# drift with the baseline, so their frequency steps hold to 0.3% from the first period on
+SENSITIVITY_STOP = 6e-9
+SENSITIVITY_SETTLE = 2e-9
+VI_FORMS = ((1, 2), (1, 3), (2, 3))
+VI_FIT_TOLERANCE = 0.01
+VI_KEYS = ("vi_b1", "vi_b2", "vi_a1", "vi_a2", "vi_a3")
+
 
 def block_deck(settings, title, body):
     return "\n".join([title, f".include {settings['header']}", f".include {settings['netlist']}", body, ".end", ""])
@@ -41,7 +54,7 @@ vbias_supply vdd_bias 0 {vdd}
 """
 
 
-def vco_circuit(enable="{vdd}", ibias="10u"):
+def vco_circuit(enable="{vdd}", ibias="10u", vctrl="dc 0"):
     """The VCO, its amplifier and the divider as the top level wires them, vctrl from a source named vctrl."""
     return f"""
 * bias from a copy of the pump's diode group
@@ -53,7 +66,7 @@ xmn_bias3 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias4 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 xmn_bias5 nbias nbias vss vss sg13_lv_nmos w=10u l=8u
 
-vctrl vctrl 0 dc 0
+vctrl vctrl 0 {vctrl}
 vband band_src 0 {{band*vdd}}
 rband band_src band 200
 venable enable_src 0 {enable}
@@ -71,6 +84,12 @@ cw_drive drive vss 4f
 cw_sense sense vss 4f
 cw_tap tap vss 6f
 cw_fb fb vss 12f
+"""
+
+
+def ring_start():
+    return """.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0 v(xvco.ring4)={vdd} v(xvco.ring5)=0
+.ic v(xdiv.q0)=0 v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0
 """
 
 
@@ -116,9 +135,7 @@ def tuning_curve(settings, volts):
     assignments = "\n".join(f"let points[{index}] = {value:.6f}" for index, value in enumerate(volts))
     last = len(volts) - 1
     body = supplies() + vco_circuit() + f"""
-.ic v(xvco.ring1)=0 v(xvco.ring2)={{vdd}} v(xvco.ring3)=0 v(xvco.ring4)={{vdd}} v(xvco.ring5)=0
-.ic v(xdiv.q0)=0 v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0
-
+{ring_start()}
 .control
 set num_threads=1
 set wr_singlescale
@@ -317,6 +334,251 @@ wrdata filter.txt conductance susceptance
     return r, c1, c2, conductance, cpu
 
 
+# v-to-i response
+
+def gate_response(settings, vctrl):
+    """vctrl to each leg gate, small signal about vctrl, as (frequency, {gate: complex transfer})."""
+    gates = list(LEG_GATES.values())
+    columns = [f"{name}_{part}" for name in LEG_GATES for part in ("real", "imag")]
+    lets = "\n".join(f"let {name}_real = real(v({net}))\nlet {name}_imag = imag(v({net}))"
+                     for name, net in LEG_GATES.items())
+    body = supplies() + vco_circuit(vctrl=f"dc {vctrl:.6f} ac 1") + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(gates)}
+op
+print {' '.join(f'v({net})' for net in gates)}
+ac {VI_SWEEP}
+{lets}
+wrdata vi_response.txt {' '.join(columns)}
+.endc
+"""
+    cpu = loop.run_ngspice(settings, "vi_response", block_deck(settings, "vco v-to-i response to the leg gates", body))
+    table = measure.read_table(os.path.join(settings["dir"], "vi_response.txt"), ["frequency"] + columns)
+    transfers = {name: table[name + "_real"] + 1j * table[name + "_imag"] for name in LEG_GATES}
+    return table["frequency"], transfers, cpu
+
+
+def gate_sensitivities(settings, vctrl):
+    """df/dV of clk_out at each leg gate, from a current pushed into each gate in turn, vctrl held.
+
+    Pushing into pgate moves ngate too, because ngate is mirrored from pgate, so the two
+    sensitivities come from solving the two runs together.
+    """
+    nets = list(LEG_GATES.values())
+    sources = "\n* current into each leg gate, one run at a time\n" + \
+        "\n".join(f"iinj_{name} vss {net} dc 0" for name, net in LEG_GATES.items()) + "\n"
+    names = list(LEG_GATES)
+    runs = [""]
+    for index, name in enumerate(names):
+        off = f"alter iinj_{names[index - 1]} dc = 0\n" if index else ""
+        runs.append(off + f"alter iinj_{name} dc = {INJECTION:g}")
+    transients = "\n".join(f"{alter}\ntran 2p {SENSITIVITY_STOP:.3e} 0 10p\n"
+                           f"wrdata sensitivity.txt v(clk_out) {' '.join(f'v({net})' for net in nets)}"
+                           for alter in runs)
+    body = supplies() + vco_circuit(vctrl=f"dc {vctrl:.6f}") + sources + f"""
+{ring_start()}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+save clk_out {' '.join(nets)}
+{transients}
+.endc
+"""
+    body = f".option reltol={TUNING_RELTOL:g}\n" + body
+    path = fresh(os.path.join(settings["dir"], "sensitivity.txt"))
+    cpu = loop.run_ngspice(settings, "sensitivity", block_deck(settings, "vco leg gate sensitivities", body))
+    tables = read_blocks(path, ["time", "v(clk_out)"] + [f"v({net})" for net in nets])
+    if len(tables) != len(runs):
+        raise BenchError(f"{path}: {len(tables)} runs for {len(runs)}")
+    points = [window_point(settings, table, nets) for table in tables]
+    base_frequency, base_levels = points[0]
+    shifts = np.array([np.subtract(levels, base_levels) for _, levels in points[1:]])
+    steps = np.array([frequency - base_frequency for frequency, _ in points[1:]])
+    if abs(np.linalg.det(shifts)) < 1e-12:
+        raise BenchError("the injected gates did not move independently")
+    sensitivity = np.linalg.solve(shifts, steps)
+    moves = {injected: dict(zip(names, row)) for injected, row in zip(names, shifts)}
+    return dict(zip(names, sensitivity)), moves, cpu
+
+
+def window_point(settings, table, nets):
+    """clk_out frequency over whole periods after the settling time, and each gate's mean over those periods."""
+    time = table["time"]
+    edges = measure.rising_edges(time, table["v(clk_out)"], settings["vdd"] / 2)
+    edges = edges[edges >= SENSITIVITY_SETTLE]
+    if edges.size < 4:
+        raise BenchError("a sensitivity run has fewer than four clk_out edges after settling")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    inside = (time > edges[0]) & (time < edges[-1])
+    points = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
+    means = []
+    for net in nets:
+        samples = np.interp(points, time, table[f"v({net})"])
+        means.append(float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (edges[-1] - edges[0])))
+    return frequency, means
+
+
+def combine_gates(transfers, sensitivities):
+    """One response from vctrl to frequency, each gate's own response weighted by its share of Kvco.
+
+    H = (wp Hp + wn Hn)/(wp + wn), with Hp and Hn each normalised to its value at the lowest
+    frequency, and w = df/dV at the gate times dV/dvctrl of that gate at that frequency.
+    """
+    weights = {}
+    normalised = {}
+    for name, transfer in transfers.items():
+        transfer = np.asarray(transfer, dtype=complex)
+        if transfer.size < 2 or not np.all(np.isfinite(transfer)):
+            raise BenchError(f"the {name} response has fewer than two points or a value that is not finite")
+        first = transfer[0]
+        if first.real == 0 or abs(first.imag) > 0.01 * abs(first.real):
+            raise BenchError(f"the {name} response is not flat at its lowest frequency ({first:.4g})")
+        normalised[name] = transfer / first
+        weights[name] = float(sensitivities[name] * first.real)
+    total = sum(weights.values())
+    if total <= 0:
+        raise BenchError("the leg gates' weights give a frequency that does not rise with vctrl")
+    response = sum(weights[name] * normalised[name] for name in transfers) / total
+    return response, weights
+
+
+def response_at(frequency, response, omega):
+    """H at omega in rad/s, interpolated on log frequency."""
+    magnitude, phase = response_polar(frequency, response, omega)
+    return magnitude * np.exp(1j * phase)
+
+
+def response_polar(frequency, response, omega):
+    """|H| and its unwrapped phase at omega in rad/s, each interpolated linearly on log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    wanted = np.asarray(omega, dtype=float) / (2 * np.pi)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BenchError("the V-to-I response needs two or more points in increasing frequency")
+    if np.any(wanted < frequency[0] * (1 - 1e-9)) or np.any(wanted > frequency[-1] * (1 + 1e-9)):
+        raise BenchError(f"{np.min(wanted) / 1e6:.4g} to {np.max(wanted) / 1e6:.4g} MHz lies outside the measured "
+                         f"V-to-I response ({frequency[0] / 1e6:.4g} to {frequency[-1] / 1e6:.4g} MHz)")
+    position = np.log(frequency)
+    where = np.log(np.clip(wanted, frequency[0], frequency[-1]))
+    magnitude = np.exp(np.interp(where, position, np.log(np.abs(response))))
+    phase = np.interp(where, position, np.unwrap(np.angle(response)))
+    return magnitude, phase
+
+
+def loop_margins(icp, kvco, r, c1, c2, divide, delay, frequency, response):
+    """Margins of L(jw) H(jw), H measured at the given frequencies and interpolated between them.
+
+    The phase is taken without wrapping, from L's closed form and H's unwrapped phase. Where |L H|
+    falls through one more than once, the crossing with the least margin is reported.
+    """
+    if min(icp, kvco, r, c1) <= 0 or c2 < 0 or delay < 0:
+        raise BenchError("loop gain needs positive Icp, Kvco, R and C1")
+    frequency = np.asarray(frequency, dtype=float)
+    tau_zero = r * c1
+    tau_pole = r * c1 * c2 / (c1 + c2)
+
+    def gain(omega):
+        return loop_gain(omega, icp, kvco, r, c1, c2, divide, delay) * response_at(frequency, response, omega)
+
+    def phase(omega):
+        loop_phase = -np.pi + np.arctan(omega * tau_zero) - np.arctan(omega * tau_pole) - omega * delay
+        return loop_phase + response_polar(frequency, response, omega)[1]
+
+    def refine(function, low, high):
+        # function(low) > 0 > function(high)
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            if function(middle) > 0:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
+    low, high = 2 * np.pi * frequency[0], 2 * np.pi * frequency[-1]
+    grid = np.geomspace(low, high, 4000)
+    magnitude = np.abs(gain(grid))
+    if magnitude[0] < 1 or magnitude[-1] > 1:
+        raise BenchError(f"the loop gain with the V-to-I response does not cross unity inside the measured "
+                         f"{frequency[0] / 1e6:.4g} to {frequency[-1] / 1e6:.4g} MHz")
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    crossings = [refine(lambda omega: abs(gain(omega)) - 1, grid[index], grid[index + 1]) for index in falls]
+    margins = [math.degrees(phase(omega) + np.pi) for omega in crossings]
+    worst = int(np.argmin(margins))
+    crossover = crossings[worst]
+
+    unwrapped = phase(grid)
+    below = np.nonzero((unwrapped[:-1] > -np.pi) & (unwrapped[1:] <= -np.pi))[0]
+    if below.size == 0:
+        raise BenchError("the phase of the loop gain with the V-to-I response never reaches -180 degrees "
+                         "inside the measured range")
+    index = below[0]
+    phase_crossover = refine(lambda omega: phase(omega) + np.pi, grid[index], grid[index + 1])
+    vi = complex(response_at(frequency, response, crossover))
+    return {"crossover": crossover, "phase_margin": margins[worst], "phase_crossover": phase_crossover,
+            "gain_margin_db": -20 * math.log10(abs(gain(phase_crossover))), "vi_at_crossover": vi}
+
+
+def rational_response(frequency, numerator, denominator):
+    """(1 + b1 s + b2 s^2 ...)/(1 + a1 s + a2 s^2 ...), coefficients from s^1 up."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    top = 1 + sum(value * s ** (power + 1) for power, value in enumerate(numerator))
+    bottom = 1 + sum(value * s ** (power + 1) for power, value in enumerate(denominator))
+    return top / bottom
+
+
+def fit_vi_response(frequency, response, crossover):
+    """The lowest-order rational H that stays within VI_FIT_TOLERANCE of the measured response from
+    a tenth of the crossover (in Hz) to three times it.
+
+    Each form of VI_FORMS is fitted by Sanathanan-Koerner iteration (the linearised fit reweighted by
+    the last denominator), each point weighted by 1/|H| so that the error is relative. Returns the
+    numerator's and the denominator's coefficients from s^1 up and the largest relative error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size == 0 or frequency.shape != response.shape:
+        raise BenchError("the V-to-I fit has no points, or frequencies and values of unequal length")
+    if not np.all(np.isfinite(response)) or np.any(response == 0) or not math.isfinite(crossover) or crossover <= 0:
+        raise BenchError("the V-to-I response or the crossover is zero or not finite")
+    low, high = crossover / 10, 3 * crossover
+    if low < frequency.min() or high > frequency.max():
+        raise BenchError(f"the fit range {low / 1e6:.4g} to {high / 1e6:.4g} MHz around the crossover lies outside "
+                         f"the measured {frequency.min() / 1e6:.4g} to {frequency.max() / 1e6:.4g} MHz")
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 2 * sum(VI_FORMS[-1]):
+        raise BenchError(f"the fit range holds {inside.sum()} points, too few for the V-to-I fit")
+    s = 2j * np.pi * frequency[inside]
+    measured = response[inside]
+    tried = []
+    for zeros, poles in VI_FORMS:
+        weight = 1 / np.abs(measured)
+        for _ in range(30):
+            columns = [s ** power for power in range(1, zeros + 1)] + \
+                      [-measured * s ** power for power in range(1, poles + 1)]
+            matrix = np.stack(columns, axis=1) * weight[:, None]
+            rhs = (measured - 1) * weight
+            stacked = np.vstack([matrix.real, matrix.imag])
+            # columns scaled to unit length, because the coefficients span tens of decades
+            scale = np.linalg.norm(stacked, axis=0)
+            solution, *_ = np.linalg.lstsq(stacked / scale, np.concatenate([rhs.real, rhs.imag]), rcond=None)
+            solution = solution / scale
+            denominator = 1 + sum(value * s ** (power + 1) for power, value in enumerate(solution[zeros:]))
+            weight = 1 / np.abs(denominator * measured)
+        numerator, denominator = list(solution[:zeros]), list(solution[zeros:])
+        error = float(np.max(np.abs(rational_response(frequency[inside], numerator, denominator) / measured - 1)))
+        stable = np.all(np.roots([*denominator[::-1], 1]).real < 0)
+        tried.append(f"{zeros} zeros and {poles} poles {error * 100:.2f}%" + ("" if stable else " unstable"))
+        if stable and error <= VI_FIT_TOLERANCE:
+            return numerator, denominator, error
+    raise BenchError(f"no rational form fits the V-to-I response within {VI_FIT_TOLERANCE * 100:g}% over "
+                     f"{low / 1e6:.4g} to {high / 1e6:.4g} MHz: " + ", ".join(tried))
+
+
 # pfd reset pulse
 
 def pfd_pulses(settings, vctrl):
@@ -499,7 +761,7 @@ def table_slope(volts, values, at):
 
 def write_params(path, settings, parameters, tables, source):
     lines = [f"# model parameters from {source} at corner {settings['corner']}, band {settings['band']}"]
-    for name in ("vdd", "ref_period", "divide", "reset_pulse", "late_cut", "late_span", "r", "c1", "c2"):
+    for name in ("vdd", "ref_period", "divide", "reset_pulse", "late_cut", "late_span", "r", "c1", "c2") + VI_KEYS:
         if name not in parameters:
             continue
         value = parameters[name]
@@ -541,7 +803,7 @@ def run_model(settings, name, ref_delay, stop, vctrl_initial=None, enable_at=Non
 
 
 def read_edges(path):
-    edges = {"ref": [], "fb": [], "enable": [], "end": []}
+    edges = {"ref": [], "fb": [], "enable": [], "clamped": [], "end": []}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
@@ -575,8 +837,10 @@ def model_figures(settings, params, preset_vctrl, initial_phase, lock_run, prefi
                                  vctrl_initial=preset_vctrl)
     figures["initial_phase_error_ps"] = measure.phase_errors(edges["ref"][:1], edges["fb"])[0] * 1e12
     figures["settle_cycles"] = measure.settle_cycles(edges["ref"], edges["fb"], period)
+    figures["peak_phase_error_ps"] = measure.peak_phase_error(edges["ref"], edges["fb"]) * 1e12
     figures["phase_offset_ps"] = measure.phase_offset(edges["ref"], edges["fb"]) * 1e12
     figures["vctrl_end_v"] = vctrl_end
+    figures["tuning_clamped_ns"] = clamped(edges)
     if lock_run is None:
         return figures
 
@@ -585,7 +849,15 @@ def model_figures(settings, params, preset_vctrl, initial_phase, lock_run, prefi
     settle = measure.settle_cycles(edges["ref"], edges["fb"], period)
     figures["lock_time_us"] = None if settle is None else (edges["ref"][settle] - ENABLE_AT) * 1e6
     figures["startup_vctrl_end_v"] = vctrl_end
+    figures["startup_tuning_clamped_ns"] = clamped(edges)
     return figures
+
+
+def clamped(edges):
+    """Time that the filtered vctrl spent held at an end of the tuning table, in ns."""
+    if edges["clamped"].size != 1:
+        raise BenchError("the model run gave no clamped time")
+    return float(edges["clamped"][0]) * 1e9
 
 
 def report(figures, suffix):
@@ -623,15 +895,24 @@ def main():
     pump_volts, up, down, cpu_pump = pump_currents(settings, settings["vdd"], TABLE_POINTS)
     r, c1, c2, conductance, cpu_filter = filter_values(settings, lock_vctrl)
     up_width, down_width, charges, cpu_pfd = pfd_pulses(settings, lock_vctrl)
+    vi_frequency, transfers, cpu_response = gate_response(settings, lock_vctrl)
+    sensitivities, shifts, cpu_sensitivity = gate_sensitivities(settings, lock_vctrl)
+    vi, weights = combine_gates(transfers, sensitivities)
     pulse = (up_width + down_width) / 2
 
     kvco = table_slope(volts, frequencies, lock_vctrl)
     icp = (np.interp(lock_vctrl, pump_volts, up) + np.interp(lock_vctrl, pump_volts, down)) / 2
     scale = arguments.scale_icp_kvco
-    crossover, margin = phase_margin(icp * scale, kvco, r, c1, c2, DIVIDE, settings["ref_period"] / 2)
+    delay = settings["ref_period"] / 2
+    crossover_static, margin_static = phase_margin(icp * scale, kvco, r, c1, c2, DIVIDE, delay)
+    margins = loop_margins(icp * scale, kvco, r, c1, c2, DIVIDE, delay, vi_frequency, vi)
+    numerator, denominator, fit_error = fit_vi_response(vi_frequency, vi, margins["crossover"] / (2 * math.pi))
+    peak = int(np.argmax(np.abs(vi)))
     late_cut, late_span, small_cut = late_side(charges, icp)
     scalars = {"vdd": settings["vdd"], "ref_period": settings["ref_period"], "divide": DIVIDE,
                "reset_pulse": pulse, "late_cut": late_cut, "late_span": late_span, "r": r, "c1": c1, "c2": c2}
+    coefficients = numerator + [0.0] * (2 - len(numerator)) + denominator + [0.0] * (3 - len(denominator))
+    scalars.update(zip(VI_KEYS, coefficients))
 
     def params_file(name, factor):
         # a few nA of leakage against a rail reads as a negative current, which the table takes as none
@@ -660,9 +941,29 @@ def main():
     print(f"late_span_ps = {late_span * 1e12:.4g}")
     print(f"lock_vctrl_v = {lock_vctrl:.5g}")
     print(f"preset_vctrl_v = {preset_vctrl:.5g}")
-    print(f"crossover_mhz = {crossover / 2 / math.pi / 1e6:.5g}")
-    print(f"phase_margin_deg = {margin:.5g}")
-    print(f"block_cpu_s = {cpu_tuning + cpu_pump + cpu_filter + cpu_pfd:.4g}")
+    for name in LEG_GATES:
+        print(f"vi_sensitivity_{name}_ghz_per_v = {sensitivities[name] / 1e9:.5g}")
+        print(f"vi_slope_{name} = {transfers[name][0].real:.5g}")
+        print(f"vi_weight_{name}_ghz_per_v = {weights[name] / 1e9:.5g}")
+    for injected, moved in shifts.items():
+        for name, shift in moved.items():
+            print(f"vi_shift_{name}_by_{injected}_mv = {shift * 1e3:.4g}")
+    print(f"vi_kvco_ghz_per_v = {sum(weights.values()) / 1e9:.5g}")
+    print(f"vi_peak = {abs(vi[peak]):.4g}")
+    print(f"vi_peak_mhz = {vi_frequency[peak] / 1e6:.4g}")
+    print(f"vi_gain_at_crossover = {abs(margins['vi_at_crossover']):.4g}")
+    print(f"vi_phase_at_crossover_deg = {math.degrees(np.angle(margins['vi_at_crossover'])):.4g}")
+    print(f"vi_fit_zeros = {len(numerator)}")
+    print(f"vi_fit_poles = {len(denominator)}")
+    print(f"vi_fit_error_pct = {fit_error * 100:.3g}")
+    print(f"crossover_static_mhz = {crossover_static / 2 / math.pi / 1e6:.5g}")
+    print(f"phase_margin_static_deg = {margin_static:.5g}")
+    print(f"crossover_mhz = {margins['crossover'] / 2 / math.pi / 1e6:.5g}")
+    print(f"phase_margin_deg = {margins['phase_margin']:.5g}")
+    print(f"phase_crossover_mhz = {margins['phase_crossover'] / 2 / math.pi / 1e6:.5g}")
+    print(f"gain_margin_db = {margins['gain_margin_db']:.4g}")
+    print(f"block_cpu_s = {cpu_tuning + cpu_pump + cpu_filter + cpu_pfd + cpu_response + cpu_sensitivity:.4g}")
+    print(f"vi_cpu_s = {cpu_response + cpu_sensitivity:.4g}")
     print(f"tuning_cpu_s = {cpu_tuning:.4g}")
     print(f"pfd_cpu_s = {cpu_pfd:.4g}")
 
@@ -676,8 +977,9 @@ def main():
             path = params_file(f"model_params_{factor:g}.txt", factor * scale)
             figures = model_figures(settings, path, preset_vctrl, arguments.initial_phase, arguments.lock_run,
                                     f"icp_kvco_{factor:g}_")
-            figures["phase_margin_deg"] = phase_margin(icp * factor * scale, kvco, r, c1, c2, DIVIDE,
-                                                       settings["ref_period"] / 2)[1]
+            swept = loop_margins(icp * factor * scale, kvco, r, c1, c2, DIVIDE, delay, vi_frequency, vi)
+            figures["phase_margin_deg"] = swept["phase_margin"]
+            figures["gain_margin_db"] = swept["gain_margin_db"]
             report(figures, f"_icp_kvco_{round(factor * 100)}")
         for phase, name in ((1e-9, "early"), (-1e-9, "late")):
             report(model_figures(settings, settings["params"], preset_vctrl, phase, None, f"fb_{name}_"),

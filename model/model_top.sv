@@ -46,6 +46,7 @@ module model_top;
       begin
         #(stop * 1e12);
         now = $realtime;
+        $fdisplay(edges, "clamped %.6e", dut.clamped_time);
         $fdisplay(edges, "end %.15e %.6f", now * 1e-12, dut.vctrl);
         $fclose(edges);
         $finish;

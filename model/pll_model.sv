@@ -14,9 +14,11 @@ module pll_model #(
   localparam int TUNING = 0;
   localparam int UP = 1;
   localparam int DOWN = 2;
+  localparam int VI_ORDER = 3;
 
   real vctrl;
   real vc1;
+  real vtune;           // vctrl through the v-to-i filter, where the tuning table is read
 
   // parameter file
   real vdd;
@@ -28,6 +30,9 @@ module pll_model #(
   real r;
   real c1;
   real c2;
+  real vi_b [3];        // 1, b1, b2 of the v-to-i filter's numerator
+  real vi_a [4];        // 1, a1, a2, a3 of its denominator
+  bit filtered;
   real table_v [3 * TABLE_SIZE];
   real table_y [3 * TABLE_SIZE];
   int table_n [3];
@@ -43,6 +48,16 @@ module pll_model #(
   real c_total;
   real split_decay;
   real split_gain;
+
+  // v-to-i filter as a companion-form state space, its time scaled by a1
+  real vi_f [VI_ORDER * VI_ORDER];
+  real vi_g [VI_ORDER];
+  real vi_d [VI_ORDER];
+  real vi_x [VI_ORDER];
+  real vi_rest;         // the first state per volt of vctrl held
+  real tuning_low;
+  real tuning_high;
+  real clamped_time;    // with the filtered vctrl held at an end of the tuning table
 
   // state
   real charge;          // on c1 and c2 together
@@ -132,11 +147,15 @@ module pll_model #(
     string line;
     string key;
     bit [6:0] seen;
+    bit [4:0] vi_seen;
     real value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open the parameter file %s", path);
     line_number = 0;
     seen = 0;
+    vi_seen = 0;
+    vi_b = '{1.0, 0.0, 0.0};
+    vi_a = '{1.0, 0.0, 0.0, 0.0};
     late_cut = 0;
     late_span = 1e-12;
     table_n[TUNING] = 0;
@@ -162,6 +181,11 @@ module pll_model #(
       else if (key == "r") begin r = value; seen[4] = 1; end
       else if (key == "c1") begin c1 = value; seen[5] = 1; end
       else if (key == "c2") begin c2 = value; seen[6] = 1; end
+      else if (key == "vi_b1") begin vi_b[1] = value; vi_seen[0] = 1; end
+      else if (key == "vi_b2") begin vi_b[2] = value; vi_seen[1] = 1; end
+      else if (key == "vi_a1") begin vi_a[1] = value; vi_seen[2] = 1; end
+      else if (key == "vi_a2") begin vi_a[2] = value; vi_seen[3] = 1; end
+      else if (key == "vi_a3") begin vi_a[3] = value; vi_seen[4] = 1; end
       else if (key == "tuning") which = TUNING;
       else if (key == "up") which = UP;
       else if (key == "down") which = DOWN;
@@ -196,6 +220,10 @@ module pll_model #(
     if (ref_period <= 0 || reset_pulse < 0 || r <= 0 || c1 <= 0 || c2 < 0 || vdd <= 0 || late_span <= 0)
       $fatal(1, "%s: a scalar is out of range", path);
     if (divide != 8) $fatal(1, "%s: divide is %0d, but the johnson divider divides by 8", path, divide);
+    filtered = vi_seen != 0;
+    if (filtered && !vi_seen[2]) $fatal(1, "%s: a v-to-i filter needs vi_a1", path);
+    tuning_low = table_v[0];
+    tuning_high = table_v[table_n[TUNING] - 1];
     vctrl_low = table_v[0];
     vctrl_high = table_v[table_n[TUNING] - 1];
     for (int index = 1; index < 3; index++) begin
@@ -204,6 +232,90 @@ module pll_model #(
         vctrl_high = table_v[index * TABLE_SIZE + table_n[index] - 1];
     end
   endtask
+
+  // F = exp(A h) and G = (integral of exp(A t) over the step) B, by their series, for a vctrl held
+  // over each step; the checks keep the scaled step small, so that thirty terms are exact
+  task automatic vi_setup(string path);
+    int n;
+    real scale;
+    real alpha [4];
+    real beta [3];
+    real m [VI_ORDER * VI_ORDER];
+    real term [VI_ORDER * VI_ORDER];
+    real next [VI_ORDER * VI_ORDER];
+    real phi [VI_ORDER * VI_ORDER];
+    real norm;
+    real row;
+    vi_rest = 0;
+    if (!filtered) return;
+    if (vi_a[1] <= 0 || vi_a[2] < 0 || vi_a[3] < 0 || (vi_a[3] > 0 && vi_a[1] * vi_a[2] <= vi_a[3]))
+      $fatal(1, "%s: the v-to-i filter's denominator (a1 %g, a2 %g, a3 %g) is not stable", path,
+             vi_a[1], vi_a[2], vi_a[3]);
+    n = vi_a[3] > 0 ? 3 : (vi_a[2] > 0 ? 2 : 1);
+    if ((vi_b[2] != 0 && n < 3) || (vi_b[1] != 0 && n < 2))
+      $fatal(1, "%s: the v-to-i filter's numerator must be of lower order than its denominator", path);
+
+    scale = vi_a[1];
+    for (int k = 0; k < 4; k++) alpha[k] = vi_a[k] / scale ** k;
+    for (int k = 0; k < 3; k++) beta[k] = vi_b[k] / scale ** k;
+    for (int k = 0; k < VI_ORDER * VI_ORDER; k++) m[k] = 0;
+    for (int k = 0; k < VI_ORDER; k++) begin
+      vi_d[k] = k < n ? beta[k] / alpha[n] : 0.0;
+      vi_x[k] = 0;
+    end
+    for (int i = 0; i < n - 1; i++) m[i * VI_ORDER + i + 1] = step / scale;
+    for (int k = 0; k < n; k++) m[(n - 1) * VI_ORDER + k] = -alpha[k] / alpha[n] * step / scale;
+    vi_rest = alpha[n];
+
+    norm = 0;
+    for (int i = 0; i < n; i++) begin
+      row = 0;
+      for (int k = 0; k < n; k++) row += m[i * VI_ORDER + k] < 0 ? -m[i * VI_ORDER + k] : m[i * VI_ORDER + k];
+      if (row > norm) norm = row;
+    end
+    if (norm > 0.5) $fatal(1, "%s: the v-to-i filter is too fast for the %g ps step", path, STEP_PS);
+
+    for (int k = 0; k < VI_ORDER * VI_ORDER; k++) begin
+      term[k] = (k % (VI_ORDER + 1)) == 0 ? 1.0 : 0.0;
+      vi_f[k] = term[k];
+      phi[k] = term[k];
+    end
+    for (int power = 1; power <= 30; power++) begin
+      for (int i = 0; i < VI_ORDER; i++)
+        for (int k = 0; k < VI_ORDER; k++) begin
+          next[i * VI_ORDER + k] = 0;
+          for (int j = 0; j < VI_ORDER; j++) next[i * VI_ORDER + k] += term[i * VI_ORDER + j] * m[j * VI_ORDER + k];
+          next[i * VI_ORDER + k] /= power;
+        end
+      for (int k = 0; k < VI_ORDER * VI_ORDER; k++) begin
+        term[k] = next[k];
+        vi_f[k] += term[k];
+        phi[k] += term[k] / (power + 1);
+      end
+    end
+    for (int i = 0; i < VI_ORDER; i++) vi_g[i] = phi[i * VI_ORDER + n - 1] * step / scale;
+  endtask
+
+  function automatic void vi_hold(real value);
+    for (int k = 0; k < VI_ORDER; k++) vi_x[k] = 0;
+    vi_x[0] = value * vi_rest;
+    vtune = value;
+  endfunction
+
+  function automatic void vi_update(real held);
+    real x [VI_ORDER];
+    real y;
+    for (int i = 0; i < VI_ORDER; i++) begin
+      x[i] = vi_g[i] * held;
+      for (int k = 0; k < VI_ORDER; k++) x[i] += vi_f[i * VI_ORDER + k] * vi_x[k];
+    end
+    y = 0;
+    for (int i = 0; i < VI_ORDER; i++) begin
+      vi_x[i] = x[i];
+      y += vi_d[i] * x[i];
+    end
+    vtune = y;
+  endfunction
 
   // linear interpolation, starting from the last segment used
   function automatic real interpolate(int which, real x);
@@ -231,6 +343,7 @@ module pll_model #(
     split = 0;
     vctrl = 0;
     vc1 = 0;
+    vi_hold(0.0);
     phase = 0.5;
     q = 4'b0000;
     up = 0;
@@ -252,6 +365,8 @@ module pll_model #(
     tau = r * c1 * c2 / c_total;
     split_decay = tau > 0 ? $exp(-step / tau) : 0.0;
     split_gain = r * c1 / c_total * (1 - split_decay);
+    vi_setup(path);
+    clamped_time = 0;
 
     hint[TUNING] = 0;
     hint[UP] = 0;
@@ -266,6 +381,7 @@ module pll_model #(
       vctrl = initial_vctrl;
       vc1 = initial_vctrl;
       charge = c_total * initial_vctrl;
+      vi_hold(initial_vctrl);
     end
     frequency = 0;
     loaded = 1;
@@ -290,6 +406,7 @@ module pll_model #(
     real current;
     real edge_time;
     real separation;
+    real previous;
     logic was_fb;
     wait (loaded);
     forever begin
@@ -306,7 +423,13 @@ module pll_model #(
         $fatal(1, "vctrl = %.4f V at %.1f ps lies outside the parameter tables", vctrl, $realtime);
 
       // vco and divider
-      frequency = interpolate(TUNING, vctrl);
+      // a filtered vctrl beyond the tuning table is held at its end, because the small-signal
+      // filter can undershoot there (below 0 V after enable) where the VCO sits on its floor
+      if (vtune < tuning_low || vtune > tuning_high) begin
+        vtune = vtune < tuning_low ? tuning_low : tuning_high;
+        clamped_time += step;
+      end
+      frequency = interpolate(TUNING, vtune);
       phase += frequency * step;
       if (phase >= 1.0) begin
         phase -= 1.0;
@@ -360,10 +483,15 @@ module pll_model #(
       end
 
       // filter
+      previous = vctrl;
       charge += current * step;
       split = split * split_decay + current * split_gain;
       vctrl = (charge + c1 * split) / c_total;
       vc1 = vctrl - split;
+
+      // v-to-i filter, vctrl taken as the mean over the step
+      if (filtered) vi_update((previous + vctrl) / 2);
+      else vtune = vctrl;
     end
   end
 

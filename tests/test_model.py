@@ -25,6 +25,25 @@ def closed_crossover(icp, kvco, r, c1, divide):
     return math.sqrt((a + math.sqrt(a * a + 4 * k * k)) / 2)
 
 
+def step_integral(numerator, denominator, time):
+    """Integral from 0 to time of the unit step response of (1 + b1 s + ...)/(1 + a1 s + ...), distinct poles."""
+    top = np.array([*numerator[::-1], 1.0])
+    bottom = np.array([*denominator[::-1], 1.0])
+    poles = np.roots(bottom)
+    slope = np.polyder(bottom)
+    time = np.asarray(time, dtype=float)
+    total = time.astype(complex)
+    for pole in poles:
+        residue = np.polyval(top, pole) / (pole * np.polyval(slope, pole))
+        total += residue * (np.exp(pole * time) - 1) / pole
+    return total.real
+
+
+def second_order(frequency, natural, damping, zero=0.0):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (1 + s * zero) / (1 + 2 * damping * s / natural + (s / natural) ** 2)
+
+
 class PhaseMargin(unittest.TestCase):
 
     def test_no_c2_no_delay(self):
@@ -68,6 +87,139 @@ class PhaseMargin(unittest.TestCase):
     def test_no_gain_fails(self):
         with self.assertRaises(model.BenchError):
             model.phase_margin(0.0, 2.7e9, 4500, 28e-12, 0.0, 8, 0.0)
+
+
+class ResponseMargins(unittest.TestCase):
+
+    icp, kvco, r, c1, c2 = 25e-6, 2.7e9, 4500, 28e-12, 0.93e-12
+    frequency = np.logspace(4, 9.3, 213)
+
+    def margins(self, response, icp=None, delay=4e-9):
+        return model.loop_margins(icp or self.icp, self.kvco, self.r, self.c1, self.c2, 8, delay,
+                                  self.frequency, response)
+
+    def test_flat_response_gives_the_static_margin(self):
+        found = self.margins(np.ones(self.frequency.size, dtype=complex))
+        crossover, margin = model.phase_margin(self.icp, self.kvco, self.r, self.c1, self.c2, 8, 4e-9)
+        self.assertAlmostEqual(found["crossover"] / crossover, 1, delta=1e-6)
+        self.assertAlmostEqual(found["phase_margin"], margin, delta=1e-4)
+        self.assertAlmostEqual(abs(found["vi_at_crossover"]), 1, delta=1e-12)
+
+    def test_delay_and_gain_in_the_response(self):
+        # H = 2 exp(-jw 1 ns) is the loop with twice the current and 1 ns more delay
+        response = 2 * np.exp(-2j * np.pi * self.frequency * 1e-9)
+        found = self.margins(response)
+        crossover, margin = model.phase_margin(2 * self.icp, self.kvco, self.r, self.c1, self.c2, 8, 5e-9)
+        self.assertAlmostEqual(found["crossover"] / crossover, 1, delta=1e-5)
+        self.assertAlmostEqual(found["phase_margin"], margin, delta=0.01)
+        self.assertAlmostEqual(found["gain_margin_db"], self.margins(np.ones(self.frequency.size), 2 * self.icp,
+                                                                     5e-9)["gain_margin_db"], delta=0.01)
+
+    def test_gain_margin_of_a_known_loop(self):
+        # C2 = 0: the phase reaches -180 degrees where atan(w R C1) = w delay
+        delay = 4e-9
+        low, high = 1e6, 1e10
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if math.atan(middle * self.r * self.c1) > middle * delay:
+                low = middle
+            else:
+                high = middle
+        expected = -20 * math.log10(abs(model.loop_gain(low, self.icp, self.kvco, self.r, self.c1, 0.0, 8, delay)))
+        found = model.loop_margins(self.icp, self.kvco, self.r, self.c1, 0.0, 8, delay, self.frequency,
+                                   np.ones(self.frequency.size))
+        self.assertAlmostEqual(found["phase_crossover"] / low, 1, delta=1e-6)
+        self.assertAlmostEqual(found["gain_margin_db"], expected, delta=1e-4)
+
+    def test_peaking_costs_margin(self):
+        flat = self.margins(np.ones(self.frequency.size))
+        peaked = self.margins(second_order(self.frequency, 2 * np.pi * 30e6, 0.35))
+        self.assertLess(peaked["phase_margin"], flat["phase_margin"] - 5)
+        self.assertLess(peaked["gain_margin_db"], flat["gain_margin_db"])
+        self.assertGreater(peaked["crossover"], flat["crossover"])
+
+    def test_outside_the_measured_range_fails(self):
+        narrow = np.logspace(4, 6, 41)
+        with self.assertRaises(model.BenchError):
+            model.loop_margins(self.icp, self.kvco, self.r, self.c1, self.c2, 8, 4e-9, narrow, np.ones(narrow.size))
+        with self.assertRaises(model.BenchError):
+            model.response_at(narrow, np.ones(narrow.size), 2 * np.pi * 2e6)
+
+    def test_interpolation_between_points(self):
+        frequency = np.array([1e6, 1e7])
+        response = np.array([1.0, 4.0 * np.exp(-1j)])
+        middle = model.response_at(frequency, response, 2 * np.pi * math.sqrt(1e13))
+        self.assertAlmostEqual(abs(middle), 2, delta=1e-12)
+        self.assertAlmostEqual(np.angle(middle), -0.5, delta=1e-12)
+
+
+class GateCombination(unittest.TestCase):
+
+    def test_gates_moving_apart(self):
+        # pgate falls and ngate rises with vctrl; both raise the frequency
+        frequency = np.logspace(4, 9, 101)
+        s = 2j * np.pi * frequency
+        pgate = -0.52 * (1 + s * 2e-9) / (1 + s * 4e-9)
+        ngate = 0.50 / (1 + s * 6e-9)
+        sensitivities = {"pgate": -4.4e9, "ngate": 4.7e9}
+        response, weights = model.combine_gates({"pgate": pgate, "ngate": ngate}, sensitivities)
+        self.assertAlmostEqual(weights["pgate"] / (-4.4e9 * pgate[0].real), 1, delta=1e-12)
+        self.assertGreater(weights["pgate"], 0)
+        self.assertGreater(weights["ngate"], 0)
+        # the weights take the real part of the lowest point, which lags 1e-4 rad at 10 kHz here
+        expected = (-4.4e9 * pgate + 4.7e9 * ngate) / (-4.4e9 * pgate[0] + 4.7e9 * ngate[0])
+        self.assertLess(np.max(np.abs(response - expected)), 1e-4)
+        self.assertAlmostEqual(abs(response[0]), 1, delta=1e-6)
+        # the two gates differ in phase, so the result lies between them
+        index = np.argmin(np.abs(frequency - 30e6))
+        phases = sorted([np.angle(pgate[index] / pgate[0]), np.angle(ngate[index] / ngate[0])])
+        self.assertTrue(phases[0] < np.angle(response[index]) < phases[1])
+
+    def test_falling_frequency_fails(self):
+        transfer = {"pgate": np.array([-0.5, -0.4]), "ngate": np.array([0.5, 0.4])}
+        with self.assertRaises(model.BenchError):
+            model.combine_gates(transfer, {"pgate": 4e9, "ngate": -4e9})
+
+    def test_response_not_flat_at_its_start_fails(self):
+        transfer = {"pgate": np.array([-0.5 + 0.1j, -0.4]), "ngate": np.array([0.5, 0.4])}
+        with self.assertRaises(model.BenchError):
+            model.combine_gates(transfer, {"pgate": -4e9, "ngate": 4e9})
+
+
+class ResponseFit(unittest.TestCase):
+
+    frequency = np.logspace(4, 9.3, 213)
+
+    def test_known_second_order_is_recovered(self):
+        natural, damping, zero = 2 * np.pi * 30e6, 0.35, 0.5e-9
+        numerator, denominator, error = model.fit_vi_response(
+            self.frequency, second_order(self.frequency, natural, damping, zero), 12e6)
+        self.assertEqual((len(numerator), len(denominator)), (1, 2))
+        self.assertAlmostEqual(numerator[0] / zero, 1, delta=1e-6)
+        self.assertAlmostEqual(denominator[0] / (2 * damping / natural), 1, delta=1e-6)
+        self.assertAlmostEqual(denominator[1] * natural ** 2, 1, delta=1e-6)
+        self.assertLess(error, 1e-8)
+
+    def test_third_order_takes_the_larger_form(self):
+        response = second_order(self.frequency, 2 * np.pi * 30e6, 0.3) / (1 + 2j * np.pi * self.frequency / 80e6)
+        numerator, denominator, error = model.fit_vi_response(self.frequency, response, 12e6)
+        self.assertEqual(len(denominator), 3)
+        self.assertLess(error, model.VI_FIT_TOLERANCE)
+
+    def test_no_points_fails(self):
+        with self.assertRaisesRegex(model.BenchError, "no points"):
+            model.fit_vi_response(np.array([]), np.array([]), 12e6)
+
+    def test_no_crossover_in_the_range_fails(self):
+        response = second_order(self.frequency, 2 * np.pi * 30e6, 0.35)
+        for crossover in (500, 1e9, 0.0):
+            with self.assertRaises(model.BenchError):
+                model.fit_vi_response(self.frequency, response, crossover)
+
+    def test_no_form_fits_fails(self):
+        response = np.exp(-2j * np.pi * self.frequency * 20e-9)
+        with self.assertRaisesRegex(model.BenchError, "no rational form"):
+            model.fit_vi_response(self.frequency, response, 12e6)
 
 
 class FilterFit(unittest.TestCase):
@@ -225,6 +377,55 @@ class ModelRuns(unittest.TestCase):
 
     def test_second_order_icarus(self):
         self.second_order("icarus")
+
+    def step_edges(self, simulator, name):
+        """fb edges after vctrl steps from 0.6 to 0.5 V at the first fb edge, and their prediction with and
+        without the filter of model_vi_step.txt, from the integral of its step response."""
+        result, path = run_model(simulator, os.path.join(CASES, name), 200e-9, vctrl_initial=0.6)
+        self.assertEqual(result.returncode, 0, result.stdout)
+        fb = model.read_edges(path)[0]["fb"]
+        start = fb[0]
+
+        def predict(numerator, denominator):
+            def cycles(time):
+                return 1.1e9 * time - 0.1e9 * step_integral(numerator, denominator, time)
+            edges = []
+            for count in range(1, fb.size):
+                low, high = 0.0, 8 * count / 0.5e9
+                for _ in range(80):
+                    middle = (low + high) / 2
+                    if cycles(middle) < 8 * count:
+                        low = middle
+                    else:
+                        high = middle
+                edges.append(start + (low + high) / 2)
+            return np.array(edges)
+
+        filtered = predict([7.986e-09, -1.483e-17], [1.038e-08, 4.836e-17, 1.0045e-25])
+        plain = predict([], [1e-30])
+        return fb[1:], filtered, plain
+
+    def vi_step(self, simulator):
+        fb, filtered, plain = self.step_edges(simulator, "model_vi_step.txt")
+        self.assertGreater(fb.size, 20)
+        self.assertLess(np.max(np.abs(fb - filtered)), 1e-12)
+        # the filter lags vctrl by a1 - b1 = 2.4 ns, a quarter of a VCO cycle
+        self.assertGreater(np.max(np.abs(fb - plain)), 200e-12)
+
+        fb, filtered, plain = self.step_edges(simulator, "model_vi_none.txt")
+        self.assertLess(np.max(np.abs(fb - plain)), 1e-12)
+
+    def test_vi_step_verilator(self):
+        self.vi_step("verilator")
+
+    def test_vi_step_icarus(self):
+        self.vi_step("icarus")
+
+    def test_bad_vi_filter_fails(self):
+        for simulator in ("icarus", "verilator"):
+            self.fails(simulator, os.path.join(CASES, "model_vi_garbled.txt"), "'4.8x36e-17' is not a number")
+            self.fails(simulator, os.path.join(CASES, "model_vi_unstable.txt"), "is not stable")
+            self.fails(simulator, os.path.join(CASES, "model_vi_no_a1.txt"), "needs vi_a1")
 
     def fails(self, simulator, params, words, **run):
         result, _ = run_model(simulator, params, run.pop("stop", 50e-9), **run)
