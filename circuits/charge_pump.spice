@@ -17,10 +17,12 @@ xmnc_p ncas pcas vdd vdd sg13_lv_pmos w=2u l=2u
 xmnc_d ncas ncas vss vss sg13_lv_nmos w=1u l=8u      ; about 0.21 V across the feed and down-leg sources
 
 * feed into the pmos diode group
+* one fixed unit, and the vco's track sink on pbias adds the rest of the diode's current,
+* so icp falls where the ring needs less current and kvco is high
 xmf1 feed nbias vss vss sg13_lv_nmos w=10u l=8u
 
-* start-up boost: four more feed units while vctrl lies below about 0.35 V, where the
-* vco's tracking current is still at its floor
+* start-up boost: four more feed units while vctrl lies below about 0.35 to 0.45 V, where the
+* vco's track current is still near its floor, so the loop slews from a discharged filter
 xmbs_p start out vdd vdd sg13_lv_pmos w=0.6u l=2u
 xmbs_n start out vss vss sg13_lv_nmos w=1u l=1u
 xmbs_sw feed start boost vss sg13_lv_nmos w=4u l=0.13u

@@ -68,7 +68,7 @@ xmp_keep drive floor vdd vdd sg13_lv_pmos w=0.2u l=1u    ; smallest current that
 xmn_mirror nmirror nmirror degen vss sg13_lv_nmos w=4.8u l=1u
 xr_degen degen vss vss rppd w=0.5u l=5.6u b=0    ; 3 kohm
 xmn_copy pgate nmirror vss vss sg13_lv_nmos w=4.8u l=1u
-xmn_track track nmirror vss vss sg13_lv_nmos w=0.6u l=1u    ; a tenth of the legs' unit current into the pump's diode, so icp follows what the ring needs
+xmn_track track nmirror vss vss sg13_lv_nmos w=0.6u l=1u    ; an eighth of xmn_copy into the pump's diode, so icp follows the current that the ring needs
 
 * diodes at the leg current density
 * The legs run at a low current density, so that they stay in saturation and leave

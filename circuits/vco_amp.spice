@@ -2,7 +2,7 @@
 
 * input pair
 * nmos pair, because its vgs of about 0.25 V leaves the tail room at in = 0.40 V
-xmt1 tail nbias vss vss sg13_lv_nmos w=10u l=8u
+xmt1 tail nbias vss vss sg13_lv_nmos w=10u l=8u    ; six units, 12 uA, keep the closed loop flat near the pll's crossover
 xmt2 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmt3 tail nbias vss vss sg13_lv_nmos w=10u l=8u
 xmt4 tail nbias vss vss sg13_lv_nmos w=10u l=8u
@@ -23,6 +23,6 @@ xmn_fold_copy out fold vss vss sg13_lv_nmos w=2u l=1u
 
 * miller compensation across the V-to-I device it drives, whose drain is minus
 xrz out zero vss rppd w=0.5u l=29u b=0    ; 15k, above 1/gm of the V-to-I device at its least current, so the zero stays in the left half plane
-xcc zero minus cap_cmim w=15u l=15u    ; about 0.34 pF, 72 deg or more at every corner with the extracted vco bias as load
+xcc zero minus cap_cmim w=15u l=15u    ; about 0.34 pF, 64 deg or more at every corner with the extracted vco bias as load
 
 .ends vco_amp
