@@ -355,7 +355,7 @@ def run_settings(blocks=CELLS):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--max-step", type=float, default=8e-12, help="largest time step of the loop run")
+    parser.add_argument("--max-step", type=float, default=16e-12, help="largest time step of the loop run")
     # 1e-3 moves no loop figure by a tenth of its margin against 1e-4 at tt and ss_hot, for a quarter
     # less CPU, now that the loop run holds no XSPICE device (Design notes, "Tolerance trial without bridges")
     parser.add_argument("--reltol", type=float, default=1e-3, help="ngspice's relative tolerance in every run of the bench")
