@@ -27,6 +27,7 @@ cw_nbias nbias vss 15f       ; shared by pump, buffer and vco
 cw_tap tap vss 6f
 cw_drive drive vss 4f         ; amplifier output to the vco mirror gates
 cw_sense sense vss 4f
+cw_track track vss 10f        ; vco bias to the pump's diode, about 100 um
 cw_fb fb vss 12f             ; back to the pfd and out to the lock detector
 
 .ends pll
