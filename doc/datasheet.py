@@ -42,12 +42,14 @@ SECTIONS = [
         ("phase_noise", "Phase noise at 1 MHz offset, estimate from .noise"),
     ]),
     ("Stability", [
-        ("phase_margin", "Loop phase margin"),
+        ("phase_margin", "Loop phase margin, with the V-to-I's response"),
+        ("gain_margin", "Loop gain margin, with the V-to-I's response"),
         ("buffer_stability", "Pump buffer phase margin"),
         ("vco_amp_stability", "VCO amplifier phase margin"),
     ]),
     ("Control voltage and charge pump", [
         ("vctrl_target", "vctrl at the target frequency"),
+        ("lock_vctrl", "vctrl at the lock frequency over the mismatch samples"),
         ("pump_mismatch", "Pump up/down mismatch, 0.40 to 0.80 V"),
         ("pump_charge_offset", "Net pump charge as a phase offset"),
     ]),
@@ -74,6 +76,7 @@ PLOTS = [
     ("lock_transient.png", "Lock transient of the extracted loop at tt in band 0"),
     ("drawn_core.png", "The drawn core"),
 ]
+SLOPES = ("slope_low_ghz_per_v", "slope_high_ghz_per_v", "slope_ratio")
 UNITS = {"us": "µs", "deg": "°", "reference cycles": "ref. cycles"}
 KNOWN = {row for _, rows in SECTIONS for row, _ in rows}
 AGREEMENT = re.compile(r"^\s*abs\(\s*spec\.(\w+)\s*/\s*spec\.(\w+)\s*-\s*1\s*\)\s*\*\s*100\s*$")
@@ -472,6 +475,75 @@ def wiring_lines(reports, corner_order):
     return lines
 
 
+def log_figures(path, names):
+    """Figures that a run printed as 'name = number' in its log, each exactly once."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    found = {}
+    for name in names:
+        printed = re.findall(rf"(?m)^{re.escape(name)} =(.*)$", text)
+        if not printed:
+            raise DatasheetError(f"{path}: no {name} in the log")
+        if len(printed) > 1:
+            raise DatasheetError(f"{path}: {name} is printed {len(printed)} times, not once")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} '{printed[0].strip()}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {name} '{printed[0].strip()}' is not finite")
+        found[name] = value
+    return found
+
+
+def place_key(entry):
+    def normal(value):
+        try:
+            return f"{float(value):g}"
+        except ValueError:
+            return value
+    return entry["corner"], frozenset((key, normal(value)) for key, value in entry["at"])
+
+
+def slope_lines(runs, config, values, root):
+    """The vco bench's source label, and the tuning curve's slopes below and above 0.6 V and their
+    ratio from the log of every vco run."""
+    corner_order = [corner["name"] for corner in config["corner"]]
+    supplies = {corner["name"]: corner["vdd"] for corner in config["corner"]}
+    places = {}
+    for spec in config["spec"]:
+        if spec["figure"].split(".")[0] != "vco":
+            continue
+        found = {place_key(entry): entry for entry in values.get(spec["name"], []) if entry["sample"] is None}
+        for expected in spec_entries(spec, corner_order):
+            key = place_key(expected)
+            if key not in found:
+                where = " ".join([expected["corner"]] + [f"{name}={value}" for name, value in expected["at"]])
+                raise DatasheetError(f"no {spec['name']} value at {where}, so no vco run to read its slopes from")
+            places.setdefault(key, found[key])
+    if not places:
+        raise DatasheetError("no row of the configuration runs the vco bench, so the tuning curve has no run")
+
+    lines = []
+    for entry in places.values():
+        # signoff names each run's folder after its place, as written in values.csv
+        folder = re.sub(r"[^\w.+-]", "_", entry["text"])
+        path = os.path.join(runs, "vco", folder, "command.log")
+        figures = log_figures(path, SLOPES)
+        low, high, ratio = (figures[name] for name in SLOPES)
+        if low <= 0 or high <= 0:
+            raise DatasheetError(f"{path}: slopes of {low:g} and {high:g} GHz/V, not both positive")
+        if abs(ratio - high / low) > 1e-4 * abs(ratio):
+            raise DatasheetError(f"{path}: slope_ratio {ratio:g} is not slope_high over slope_low ({high / low:.4g})")
+        at = dict(entry["at"])
+        vdd = float(at["vdd"]) if "vdd" in at else supplies[entry["corner"]]
+        lines.append([entry["corner"], at.get("band", "–"), f"{vdd:.2f}", f"{low:.2f}", f"{high:.2f}", f"{ratio:.3f}"])
+    return source_label("vco.slope_ratio", config, root)[0], lines
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
@@ -490,7 +562,7 @@ def plot_links(out):
     return links
 
 
-def render(config, sections, goals, areas, wiring, run, command, links):
+def render(config, sections, goals, areas, wiring, slopes, run, command, links):
     corners = config["corner"]
     supplies = [corner["vdd"] for corner in corners]
     temperatures = [corner["temp"] for corner in corners]
@@ -548,6 +620,13 @@ Every figure in this section comes from the {run}. Least and worst are taken ove
         parts.append("### Model against transistors\n\nThe model's settling is compared with the transistors' "
                      "at tt in each band, as the difference in percent.\n\n"
                      + table(["Comparison", "Difference (%)", "Limit", "Status"], goals) + "\n")
+    label, rows = slopes
+    parts.append(f"""### Tuning curve
+
+The linearity of the tuning curve is given by the ratio of its slope from 0.6 to 0.8 V of vctrl to its slope from 0.4 to 0.6 V, so a straight curve gives 1. The `vco` bench ({label}) measures the curve at 0.40, 0.60 and 0.80 V in each of its runs of the {run} and prints the two slopes and their ratio in the run's log. They are not rows of the specification and carry no limit.
+
+{table(["Corner", "Band", "vdd (V)", "Slope 0.4 to 0.6 V (GHz/V)", "Slope 0.6 to 0.8 V (GHz/V)", "Ratio"], rows)}
+""")
 
     total = sum(area for _, area, _, _ in areas)
     rows = [[f"`{name}`", f"{area:,.0f}", f"`{config_name}` ({verdict or 'no verdict'})"]
@@ -575,6 +654,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/pll.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--reports", help="folder of the run's configurations (default: three up from values)")
+    parser.add_argument("--runs", help="folder of the run's bench runs (default: the folder of values)")
     parser.add_argument("--root", default=ROOT)
     parser.add_argument("--out", default="doc/datasheet.md")
     arguments = parser.parse_args(argv)
@@ -588,6 +668,7 @@ def main(argv=None):
     values_path = path(arguments.values)
     reports = path(arguments.reports) if arguments.reports else \
         os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(values_path))))
+    runs = path(arguments.runs) if arguments.runs else os.path.dirname(os.path.abspath(values_path))
 
     try:
         config = read_config(path(arguments.config), root)
@@ -599,12 +680,13 @@ def main(argv=None):
         goals = goal_lines(config, values, pending)
         areas = core_areas(config, reports)
         wiring = wiring_lines(reports, [corner["name"] for corner in config["corner"]])
+        slopes = slope_lines(runs, config, values, root)
         links = plot_links(path(arguments.out))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
-    text = render(config, sections, goals, areas, wiring, arguments.run, command, links)
+    text = render(config, sections, goals, areas, wiring, slopes, arguments.run, command, links)
     with open(path(arguments.out), "w") as handle:
         handle.write(text)
     print(f"datasheet: wrote {arguments.out} from {arguments.values}")

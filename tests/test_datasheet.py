@@ -2,6 +2,7 @@ import contextlib
 import importlib.util
 import io
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -18,18 +19,19 @@ specification.loader.exec_module(datasheet)
 CONFIG = os.path.join(CASES, "datasheet_pll.toml")
 PENDING = os.path.join(CASES, "datasheet_pending")
 REPORTS = os.path.join(CASES, "datasheet_reports")
+RUNS = os.path.join(CASES, "datasheet_runs")
 
 
 def case(name):
     return os.path.join(CASES, f"datasheet_{name}.csv")
 
 
-def generate(values, out, reports=REPORTS):
+def generate(values, out, reports=REPORTS, runs=RUNS):
     """Run the generator on the test configuration; returns its exit code and stderr."""
     errors = io.StringIO()
     with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
         code = datasheet.main([values, "--run", "test run", "--config", CONFIG, "--pending", PENDING,
-                               "--reports", reports, "--out", out])
+                               "--reports", reports, "--runs", runs, "--out", out])
     return code, errors.getvalue()
 
 
@@ -153,7 +155,8 @@ class Output(unittest.TestCase):
         self.assertIn("| Settling from a preset 2% below target | every corner, bands 0 and 1 | 12 | "
                       "20 (band 0), 30 (band 1) | 60 (ss_cold, band 1) | ≤ 70 |", text)
         self.assertIn("| Static phase offset, t(fb) − t(ref) | every corner, bands 0 and 1 | −30 |", text)
-        self.assertIn("| Loop phase margin |", text)
+        self.assertIn("| Loop phase margin, with the V-to-I's response |", text)
+        self.assertIn("| tt | 1 | 1.08 | 3.14 | 1.79 | 0.569 |", text)
         # 23 against 20 cycles
         self.assertIn("| 15.0 | ≤ 20 | met |", text)
         self.assertIn("| drawn core | 45,000 |", text)
@@ -181,6 +184,99 @@ class Wiring(unittest.TestCase):
             with self.assertRaises(datasheet.DatasheetError) as caught:
                 datasheet.wiring_lines(folder, ["tt"])
         self.assertIn("cannot read", str(caught.exception))
+
+
+class Slopes(unittest.TestCase):
+
+    def setUp(self):
+        self.config = datasheet.read_config(CONFIG, ROOT)
+        self.values = datasheet.read_values(case("values"), {corner["name"] for corner in self.config["corner"]})
+
+    def slopes(self, runs):
+        return datasheet.slope_lines(runs, self.config, self.values, ROOT)
+
+    def runs_with(self, folder, log):
+        """A copy of the good runs with tt band=1 vdd=1.08's log replaced."""
+        runs = os.path.join(folder, "runs")
+        shutil.copytree(RUNS, runs)
+        shutil.copy(os.path.join(CASES, log), os.path.join(runs, "vco", "tt_band_1_vdd_1.08", "command.log"))
+        return runs
+
+    def test_every_case_in_order(self):
+        label, lines = self.slopes(RUNS)
+        self.assertEqual(label, "extracted layout")
+        self.assertEqual([line[:3] for line in lines],
+                         [["tt", "0", "1.08"], ["tt", "0", "1.32"], ["tt", "1", "1.08"], ["tt", "1", "1.32"]])
+        self.assertEqual(lines[1], ["tt", "0", "1.32", "4.04", "3.09", "0.764"])
+
+    def test_low_and_high_the_right_way_round(self):
+        # 3.13906 GHz/V below 0.6 V and 1.78731 above, so swapping them would give 1.756
+        _, lines = self.slopes(RUNS)
+        self.assertEqual(lines[2], ["tt", "1", "1.08", "3.14", "1.79", "0.569"])
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(datasheet.DatasheetError) as caught:
+                self.slopes(self.runs_with(folder, "datasheet_vco_ratio_inverted.log"))
+        self.assertIn("slope_ratio 1.75631 is not slope_high over slope_low (0.5694)", str(caught.exception))
+
+    def test_missing_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = self.runs_with(folder, "datasheet_vco_no_ratio.log")
+            code, errors = generate(case("values"), os.path.join(folder, "datasheet.md"), runs=runs)
+            self.assertNotEqual(code, 0)
+            self.assertIn("tt_band_1_vdd_1.08/command.log: no slope_ratio in the log", errors)
+            self.assertFalse(os.path.exists(os.path.join(folder, "datasheet.md")))
+
+    def test_garbled_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = self.runs_with(folder, "datasheet_vco_garbled.log")
+            code, errors = generate(case("values"), os.path.join(folder, "datasheet.md"), runs=runs)
+            self.assertNotEqual(code, 0)
+            self.assertIn("slope_high_ghz_per_v '1.787.31' is not a number", errors)
+            self.assertFalse(os.path.exists(os.path.join(folder, "datasheet.md")))
+
+    def test_figure_not_finite_or_twice(self):
+        good = os.path.join(RUNS, "vco", "tt_band_0_vdd_1.08", "command.log")
+        with open(good) as handle:
+            text = handle.read()
+        for change, says in [("slope_ratio = nan", "'nan' is not finite"), ("slope_ratio =", "'' is not a number"),
+                             ("slope_ratio = 0.645181\nslope_ratio = 0.645181", "printed 2 times")]:
+            with self.subTest(change=change), tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "command.log")
+                with open(path, "w") as handle:
+                    handle.write(text.replace("slope_ratio = 0.645181", change))
+                with self.assertRaises(datasheet.DatasheetError) as caught:
+                    datasheet.log_figures(path, datasheet.SLOPES)
+                self.assertIn(says, str(caught.exception))
+
+    def test_missing_run_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            code, errors = generate(case("values"), os.path.join(folder, "datasheet.md"), runs=folder)
+        self.assertNotEqual(code, 0)
+        self.assertIn("cannot read", errors)
+        self.assertIn("tt_band_0_vdd_1.08", errors)
+
+    def test_case_without_value(self):
+        self.values["vctrl_target"] = [entry for entry in self.values["vctrl_target"]
+                                       if entry["text"] != "tt band=1 vdd=1.32"]
+        with self.assertRaises(datasheet.DatasheetError) as caught:
+            self.slopes(RUNS)
+        self.assertIn("no vctrl_target value at tt band=1 vdd=1.32", str(caught.exception))
+
+    def test_configuration_without_vco_rows(self):
+        self.config["spec"] = [spec for spec in self.config["spec"] if spec["name"] != "vctrl_target"]
+        with self.assertRaises(datasheet.DatasheetError) as caught:
+            self.slopes(RUNS)
+        self.assertIn("no row of the configuration runs the vco bench", str(caught.exception))
+
+
+class Project(unittest.TestCase):
+
+    def test_every_row_of_the_project_is_known(self):
+        config = datasheet.read_config(os.path.join(ROOT, "signoff", "pll.toml"), ROOT)
+        names = {spec["name"] for spec in config["spec"]}
+        self.assertEqual(names - datasheet.KNOWN, set())
+        self.assertIn("gain_margin", names)
+        self.assertIn("lock_vctrl", names)
 
 
 class Failures(unittest.TestCase):

@@ -65,6 +65,15 @@ unit = "deg"
 at = {vdd = [1.08, 1.32]}
 
 [[spec]]
+name = "vctrl_target"
+figure = "vco.vctrl_target_v"
+min = 0.40
+max = 0.80
+unit = "V"
+corners = ["tt"]
+at = {band = [0, 1], vdd = [1.08, 1.32]}
+
+[[spec]]
 name = "phase_noise"
 figure = "noise.phase_noise_dbc_hz"
 max = -85

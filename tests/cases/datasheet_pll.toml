@@ -29,6 +29,11 @@ name = "loop"
 deck = "tests/cases/datasheet_loop.sp"
 
 [[bench]]
+name = "vco"
+command = "python3 benches/merged.py benches/vco.sp"
+cell = ["vco", "vco_amp", "divider"]
+
+[[bench]]
 name = "pump"
 command = "python3 benches/pump.py"
 cell = ["pfd", "charge_pump"]
