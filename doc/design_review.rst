@@ -148,7 +148,7 @@ Smaller items from the same review:
 Review of the drawn core and the model
 --------------------------------------
 
-The drawn core, the model, the lock detector's benches and flow and the datasheet were reviewed by reading them and by their CI run, with scratch runs on the extracted cells where a finding needed one (an .ac of the V-to-I path, the ``vco`` bench on a resistance extraction, and the ``vco`` bench with eight mismatch samples). The rows below are those that concern the drawn VCO; DR-19, DR-21, DR-23 and DR-24 are taken up with the loop's phase margin, the VCO's phase noise and the datasheet.
+The drawn core, the model, the lock detector's benches and flow and the datasheet were reviewed by reading them and by their CI run, with scratch runs on the extracted cells where a finding needed one (an .ac of the V-to-I path, the ``vco`` bench on a resistance extraction, and the ``vco`` bench with eight mismatch samples). The rows below are those that concern the drawn VCO and the loop's phase margin. DR-21, DR-23 and DR-24 are taken up with the VCO's phase noise and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +160,12 @@ The drawn core, the model, the lock detector's benches and flow and the datashee
      - Repair
      - Covered by
      - Exists now
+   * - DR-19
+     - serious
+     - At ff_hot in band 0, locked at 0.50 V of vctrl, the model gave 54.2° of phase margin at 10.5 MHz, because it took the VCO as a static gain. On the extracted cells the path from vctrl through ``vco_amp``, the V-to-I device and the expanding mirror to pgate and ngate had a gain of 1.15 at −12 to −14° at the crossover and peaked at 1.48 near 27 MHz (1.68 near 37 MHz at tt). With that response in the loop gain the crossover moved to 12.3 MHz, the phase margin fell to 34° and the gain margin to 2.9 dB (54.9° and 6.9 dB at tt in band 0). The finding put the peak down to the Miller capacitor's feed-forward zero on sense, which DR-27 corrects. Sense does not peak. Drive, the gate of the V-to-I device and of its copy, does, because the copy mirrors the device's whole current, which includes the current that charges sense and the Miller branch. A Miller capacitor of a quarter of the area raised the peak.
+     - The ``model`` bench measures the V-to-I's response H(jω) with an .ac of the extracted VCO and amplifier at the lock vctrl and the run's corner. It combines the normalised transfers to the two leg gates, each weighted by the frequency's sensitivity to that gate, takes the phase margin from L(jω)·H(jω) and prints the gain margin. The real-number model runs vctrl through a filter fitted to H. The loop itself was redesigned as described under DR-27.
+     - ``phase_margin`` at every corner with the response in the model, and ``gain_margin`` (6 dB or more, a row of the project's own).
+     - yes
    * - DR-20
      - serious
      - Every vdd and vss path of the drawn VCO was 0.3 µm wide with single-cut via stacks, and the clk_out driver shared them. With wire resistance extracted, vctrl at target at ss_hot in band 1 was 0.963 V against 0.736 V with capacitance alone, and at tt the rails dropped 31 to 35 mV on average at the legs against 6 to 7 mV at the bias diodes.
@@ -183,4 +189,38 @@ The drawn core, the model, the lock detector's benches and flow and the datashee
      - At the lock frequency clk_out's duty cycle spread 41.6 to 53.5% over eight mismatch samples at ss_cold in band 1, and the serializer takes clk_out.
      - The same chain. Almost all of the spread came from buf1's slow edges, since the ring nodes themselves sat at 50.1 to 50.9%.
      - ``clk_duty`` (45 to 55%, ss_cold and ss_hot, 8 fixed-seed samples) and ``clk_duty_nominal`` (tt and ff_hot).
+     - yes
+
+Review of the VCO's rails and output chain
+------------------------------------------
+
+The VCO's supply rails and output chain were reviewed by reading the netlists, benches, layout script and notes, by their CI run in a fresh clone, and by scratch runs on the extracted VCO and amplifier at the eight lock points of that run (an .ac of vctrl to drive, sense, pgate and ngate, the same with the Miller capacitor at a quarter of its area, and the model bench's own loop gain multiplied by that response). The rows below are those on the loop's margins, vctrl at lock and the tuning curve. DR-29 and DR-31 are not taken up here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 26 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+     - Exists now
+   * - DR-27
+     - serious
+     - DR-19 was measured again on the VCO with its new rails and output chain. With the V-to-I's response in the model bench's own loop gain, ff_hot in band 0 had 30.7° of phase margin and 2.6 dB of gain margin where the bench reported 53.7°, ff_hot in band 1 had 40.6° and 4.0 dB, and tt in band 0 had 53.9° and 6.7 dB. The response peaked at 1.48 near 27 MHz at ff_hot (1.67 near 37 MHz at tt and 2.07 near 67 MHz at ss_cold), and the crossover without it spread 2.50 to 10.75 MHz over the corners (4.3×). Sense, the amplifier's closed-loop output, does not peak, so DR-19's cause was wrong. Drive, the gate of the V-to-I device and of its copy, peaks at 1.50 (ff_hot), 1.70 (tt) and 2.15 (ss_cold), because the copy mirrors the device's whole current, which includes the current that charges sense and the Miller branch as well as the resistor's. With the Miller capacitor at a quarter of its area the peak rose to 2.4, 3.3 and 4.6 at the same corners.
+     - The response is in the model as under DR-19. The pump current now follows the VCO's control current. A sink in the VCO's bias (``xmn_track``) copies the legs' unit current into the pump's PMOS diode, next to one fixed feed unit and a start-up boost of four units below about 0.4 V of vctrl. The amplifier's tail went from four to six units. The crossover now spreads 2.5 to 6.2 MHz over the corners (2.4×), against 2.5 to 10.8 MHz (4.3×) before.
+     - ``phase_margin`` at every corner with the response in the model, and ``gain_margin``.
+     - yes
+   * - DR-28
+     - moderate
+     - vctrl at the lock frequency over 8 fixed-seed mismatch samples in band 1 (``vco_output`` bench) spread 0.717 to 0.767 V at ss_hot and 0.694 to 0.739 V at ss_cold, against 0.734 and 0.712 V nominal. Wire resistance adds up to 11 mV (``vco_rc``), which puts the worst sample near 0.78 V. The locked row is nominal, and a part past 0.80 V leaves the pump outside the range in which its mismatch is checked. No row read the figure.
+     - A row of the project's own, ``lock_vctrl``, holds every sample at ss_cold and ss_hot in band 1 within 0.40 to 0.80 V. It shares the runs of ``fb_follows_top`` and ``clk_duty`` and costs no simulation.
+     - ``lock_vctrl``.
+     - yes
+   * - DR-30
+     - moderate
+     - The tuning curve's slope from 0.6 to 0.8 V over its slope from 0.4 to 0.6 V (``slope_ratio`` of the ``vco`` bench) was 0.53 (ss_cold, band 1, 1.08 V) to 0.83 (ss_cold, band 0, 1.32 V), and 0.53 to 0.65 in every case at 1.08 V, so the slope fell by up to half across the window. Starving mirrors sized for a linear curve are the design's distinguishing technique, and Kvco at lock spread 1.12 to 5.38 GHz/V (4.8×) over the corners, partly because the slow corners lock on the curve's flattened top. No row read the linearity and the datasheet did not give it.
+     - No change was made to the tuning curve. The datasheet gives both slopes and their ratio at every corner and supply end in both bands, read from the logs of the ``vco`` runs. No slope-ratio row was added, because the curve did not change.
+     - The datasheet's tuning-curve table and its tests in ``tests/test_datasheet.py``.
      - yes
