@@ -795,8 +795,113 @@ CI runs with the rails and the output chain
 
    Figures of the last run, extracted: settling 19 and 26 cycles at tt, 12 to 32 and 17 to 52 over the four corners; static phase offset +2.47 and +3.23 ps at tt, −0.39 to +5.14 ps and −1.76 to +3.23 ps over the corners; period deviation 0.042 to 0.106% and 0.063 to 0.155%; power 1.296 mW at tt in band 1; vctrl at target 0.460 to 0.732 V over the 16 cases; ``fb_follows_top`` 0.99981 to 1.00008 over the 16 samples (tops of 1.478 to 1.566 GHz), 1.00015 at tt and 1.00006 at ff_hot; ``clk_duty`` 48.44 to 50.98% over the 16 samples, 49.41% at tt and 49.75% at ff_hot; the lock point over the samples lay at 0.694 to 0.739 V at ss_cold and 0.717 to 0.767 V at ss_hot, about 0.78 V at worst with the 10 mV that wire resistance adds at ss_hot, inside the 0.80 V of vctrl at target, which no row runs with mismatch; model phase margin 53.7 to 62.6°, lock time 0.836 to 1.654 µs, agreement 10.5% and 7.7%; phase noise −83.7 dBc/Hz at tt and −77.6 at ff_hot (stretch, missed).
 
+Loop margin with the V-to-I's response
+   The model's phase margin treated the VCO as a static gain (DR-19, DR-27). The path from vctrl through ``vco_amp``, the V-to-I device, its copy and the expanding mirror to the legs' gates has a response of its own, H, which the ``model`` bench now measures at its own corner and band: an .ac of the extracted VCO and amplifier with the top level's loads, at the lock vctrl that the tuning table gives (``ac dec 40 10k 2g``), read at ``xvco.pgate`` and ``xvco.ngate`` and each normalised to its own low-frequency value. The two are combined as H = (wp Hp + wn Hn)/(wp + wn), where each weight is the gate's DC slope against vctrl times the frequency's sensitivity to that gate. That is the linearised change of frequency normalised to its DC value, the factor that multiplies Kvco in the loop gain, and it stays right if the two gates come to differ (today their normalised transfers agree within a few degrees below 10 MHz). The sensitivities come from three 6 ns transients at the lock vctrl, with nothing, 5 µA into pgate and 5 µA into ngate injected, solved as two equations. At ff_hot in band 0 they are −4.45 and +4.74 GHz/V, the weights 2.31 and 2.39 GHz/V, and their sum of 4.70 GHz/V stands against the tuning table's 4.78 GHz/V. The crossover, the phase margin and the gain margin come from L(jω)·H(jω), with H interpolated on log frequency. The real-number model runs vctrl through a rational filter fitted to H from a tenth of the crossover to three times it and reads its tuning table at the filtered value. The fit takes the lowest order of one zero and two poles, one zero and three poles, or two zeros and three poles that comes within 1%, because two poles missed by 17.6% at ff_hot, where the measured phase falls faster than two poles allow. The worst error in the fitted range is 0.03 to 0.82%. At the slow corners the range ends below H's peak, so the fitted filter peaks lower than the measured one (1.36 to 1.40 against 2.08 before the change); only the time-domain run sees that, since the printed margins use the measured H. The .ac and the three transients add 8 to 11 CPU-seconds to a model run. ``tests/test_model.py`` checks the combination with the gates moving in opposite directions, the margins against closed forms, the fit on known responses and its failures, and the filtered model in both simulators against the closed form of a step.
+
+   Before the loop was changed (the design at commit 5d514c0, ``signoff sim signoff/pll.toml model --corner C --at band=B``, extracted core):
+
+   .. list-table::
+      :header-rows: 1
+
+   The ``phase_margin`` row then failed at ff_hot in both bands, and the ``gain_margin`` row (6 dB, the project's own) at ff_hot and at tt in band 0. The crossover spread 2.50 to 10.75 MHz (4.3×), because Kvco at lock spread 1.12 to 5.38 GHz/V while Icp stayed at 20 to 29 µA, and at ff_hot the crossover lay where H had risen to 1.22 and lagged 19°. The lag itself sits in two places: ``drive`` lagged 5° at 10 MHz at ff_hot and the mirror chain from drive to pgate another 6° (schematic, scratch .ac), while H's rise comes from the copy mirroring the current that charges sense and the Miller branch. Cancelling that zero with a pole at the copy's gate (15 kΩ and 0.34 pF, a scratch copy of the schematic) left sense's own lag of 29° at 10 MHz in H, and the phase margin at ff_hot in band 0 fell to 24.7°. A larger Miller capacitor, a larger zero resistor and a compensation capacitor from drive to vdd were also tried on scratch copies; none gave 50° at a crossover of 11 MHz, so the crossover at ff_hot had to come down.
+
+Loop gain that follows the ring's current
+   Kvco at lock is high where the ring needs little current: the ring's frequency rises as about the 0.6 power of its current, so its slope in Hz per ampere at the target falls as the lock current rises, and the lock current spreads about 3× over the corners. The pump current now follows that current. A sink in the VCO bias (``xmn_track``, 0.6/1 µm at the expanding mirror's gate, an eighth of ``xmn_copy``) draws a copy of the legs' unit current from the pump's PMOS diode (``pbias``, a port of ``charge_pump`` now, on the ``track`` net of the top level), so Icp·Kvco is close to the ring's own α·f times the V-to-I's transconductance, and the filter's resistor cancels the rppd in that. The pump's fixed feed from ibias went from five units to one. With two units (a first cut) the crossover at ff_hot band 0 was 8.2 MHz with 6.2 dB of gain margin. One unit alone would leave the loop slow from a discharged filter, because below about 0.3 V of vctrl the V-to-I carries no current and the track sink only its floor. A start-up boost adds four feed units through a switch while vctrl lies below the threshold of a skewed inverter on the pump's output (0.6/2 µm PMOS, 1/1 µm NMOS), between 0.27 and 0.45 V over the corners, under every lock point (0.46 V and above). The band legs scale the tracking current as they scale the rest, and the boost, the sink and the new net are drawn in the pump and VCO cells. The amplifier's tail went from four to six units (12 µA), which keeps H within 1.07 and 5° of flat at the new crossovers; eight units lifted the phase margin further but took the amplifier's own margin to 47.6° (see the design failures).
+
+   After the change (``signoff sim signoff/pll.toml model --corner C --at band=B``, extracted core, at commit XXXX):
+
+      * - Corner, band
+        - Kvco (GHz/V)
+        - Icp (µA)
+        - Crossover static / with H (MHz)
+        - Phase margin static / with H (°)
+        - Gain margin (dB) at (MHz)
+        - H at the crossover
+        - H peak at (MHz)
+      * - tt, 0
+        - 3.23
+        - 27.3
+        - 7.58 / 8.42
+        - 58.7 / 53.9
+        - 6.7 at 21.5
+        - 1.118 at −3.3°
+        - 1.67 at 36
+      * - tt, 1
+        - 3.57
+        - 21.9
+        - 6.74 / 7.30
+        - 61.8 / 58.9
+        - 8.5 at 23.1
+        - 1.089 at −2.3°
+        - 1.67 at 38
+      * - ss_cold, 0
+        - 1.69
+        - 25.1
+        - 4.08 / 4.22
+        - 62.5 / 64.8
+        - 13.9 at 24.2
+        - 1.037 at +2.3°
+        - 2.08 at 67
+      * - ss_cold, 1
+        - 1.60
+        - 20.1
+        - 3.17 / 3.23
+        - 62.3 / 64.3
+        - 17.4 at 26.5
+        - 1.021 at +1.8°
+        - 2.09 at 75
+      * - ss_hot, 0
+        - 1.51
+        - 27.1
+        - 4.01 / 4.14
+        - 62.6 / 61.0
+        - 12.8 at 19.7
+        - 1.033 at −1.6°
+        - 1.46 at 36
+      * - ss_hot, 1
+        - 1.12
+        - 21.6
+        - 2.50 / 2.52
+        - 60.1 / 59.3
+        - 18.4 at 21.2
+        - 1.011 at −0.9°
+        - 1.43 at 40
+      * - ff_hot, 0
+        - 4.78
+        - 29.0
+        - 10.75 / 12.98
+        - 53.7 / 30.7
+        - 2.6 at 19.1
+        - 1.224 at −18.7°
+        - 1.48 at 27
+      * - ff_hot, 1
+        - 5.38
+        - 23.2
+        - 9.75 / 11.33
+        - 58.3 / 40.6
+        - 4.0 at 20.2
+        - 1.174 at −15.2°
+        - 1.47 at 27
+
+   The crossover now spreads 2.54 to 6.21 MHz (2.4×, against an aim of 2×). The phase margin with H is 57.8° or more, and the gain margin 8.3 dB or more: the aim of 10 dB is missed at ff_hot in both bands (8.3 and 9.3 dB), where the crossover is still highest. The model's lock time from enable is 0.99 to 2.29 µs (0.88 to 1.78 µs before), slowest at ss_hot in band 1, where the loop climbs from 0.3 to 0.73 V on the tracking current alone after the boost has ended.
+
 Design failures
 ---------------
+
+Phase margin of 30.7° with the V-to-I's response
+   With H in the model bench's loop gain, the design at commit 5d514c0 gave 30.7° and 2.6 dB at ff_hot in band 0 and 40.6° and 4.0 dB in band 1 (``signoff sim signoff/pll.toml model --corner ff_hot --at band=0``), against 53.7° and 58.3° with the VCO as a static gain. The cause was a crossover of 10.8 to 13 MHz at ff_hot, where H had risen to 1.22 and lagged 19° and the half-period delay took 16°, with the crossover spread 4.3× over the corners. The pump current now follows the ring's current, so the crossover spreads 2.5 to 6.2 MHz, and the amplifier has six tail units (57.8° and 8.3 dB at ff_hot in band 0, see above).
+
+Tracking pump's first cut: 6.2 dB and a slow start
+   With two fixed feed units and a 0.5 µm track sink, ff_hot in band 0 gave 55.1° and 6.2 dB with the six-unit amplifier (scratch runs of the model bench and of an .ac deck at each lock point), and the model's lock time rose to 2.56 µs at ss_cold in band 1, because the fixed units set both the current at lock at ff_hot and the slew from a discharged filter. One fixed unit with a start-up boost of three units and an inverter of 0.3/4 µm and 2/0.5 µm then gave 2.74 µs at ss_hot in band 1: the inverter switched at about 0.25 V there, so the loop climbed from 0.27 V on 5 to 10 µA. The inverter is now 0.6/2 µm and 1/1 µm, which switches at 0.27 to 0.45 V, and the boost has four units: 2.29 µs at ss_hot in band 1.
+
+Amplifier margin of 47.6° with eight tail units
+   Eight tail units with the Miller capacitor at 12 µm gave the flattest H at ff_hot (57.1° and 7.3 dB before the boost), but the amplifier's own loop kept only 47.6° at ss_cold and 1.32 V with vctrl at 0.80 V, and 48.3° at tt and 1.32 V with vctrl at 0.40 V (``signoff sim signoff/pll.toml vco_amp --corner C``), against the row's 60°. Eight units with the 15 µm capacitor gave 54.4°. Six units with the 15 µm capacitor give 64.2° or more at tt, ss_cold, ss_hot and ff_hot.
+
+A planted fault that the margin survived
+   The first fault on the amplifier's compensation wired the Miller capacitor's bottom plate to vdd. At ff_hot in band 0 it gave 50.4° and 11.7 dB (``signoff sim signoff/pll.toml model --corner ff_hot --at band=0`` on a scratch clone with the patch and ``make -B layout``), so the ``phase_margin`` row passed with it. In the scratch .ac with the loop gain computed from the model's figures, a capacitor of 30 µm, a zero resistor of 2 µm and a capacitor of 8 µm kept 53.7°, 58.9° and 56.2° there. The fault now puts the bottom plate on the amplifier's non-inverting input (``tests/faults/miller_on_input.patch``), which gives 44.5° there: H lags 15.3° at the crossover.
+
+Pump charge offset at 0.40 V
+   With the pump current following the ring's current, Icp at vctrl = 0.40 V is 9.8 µA in band 0 and 7.8 µA in band 1 at tt (``pump_charge`` now measures Icp at each level with the switch inputs forced, where it divided by a fixed 25 or 20 µA before), and the net charge a cycle there reads as +38.6 and +55.2 ps, against the stretch row's ±25 ps. At 0.60 and 0.80 V it is −1.8 to −10.7 ps. 0.40 V lies below every lock point (0.46 to 0.74 V), so the loop's static phase offset does not see it. The row stays in ``signoff/pending`` with its figures.
 
 Datasheet generator demanded a tt value
    The first CI run with the output rows stopped in ``make datasheet-check`` with "row fb_follows_top has no value at tt": the generator took a typical value from tt for every row, and ``fb_follows_top`` and ``clk_duty`` run only at the slow corners. A row whose ``corners`` leave tt out now prints "not run at tt" as its typical value, and a row that should run at tt and has no value there still fails (``tests/test_datasheet.py``).
