@@ -885,6 +885,9 @@ Loop gain that follows the ring's current
 
    The crossover now spreads 2.54 to 6.21 MHz (2.4×, against an aim of 2×). The phase margin with H is 57.8° or more, and the gain margin 8.3 dB or more: the aim of 10 dB is missed at ff_hot in both bands (8.3 and 9.3 dB), where the crossover is still highest. The model's lock time from enable is 0.99 to 2.29 µs (0.88 to 1.78 µs before), slowest at ss_hot in band 1, where the loop climbs from 0.3 to 0.73 V on the tracking current alone after the boost has ended.
 
+Loop from enable at ss_hot in band 1, extracted
+   ``signoff sim signoff/pll.toml startup --corner ss_hot --at band=1`` (the loop from enable with the filter discharged, 3 µs, extracted core with merged fingers, relative tolerance 1e-3, 8 ps largest step, on the circuit of commit 11144b8, before the 10 fF wire load on the track net) settled 2.563 µs after enable, and the lock detector rose 2.454 µs after it. vctrl ended at 0.732 V, in 380,630 points and 2324 CPU-seconds. The model gives 2.288 µs there (the run after the change above), 10.7% short of the transistors, the case where the model's lock time is longest. Both lie within the specification's 3.0 µs.
+
 Design failures
 ---------------
 

@@ -1,6 +1,6 @@
 # Achring
 
-Achring is a charge-pump clock multiplier IP on IHP SG13G2 for the transmit side of Gigabit Ethernet and 10G optical-module transceivers. It multiplies a 125 MHz or 156.25 MHz reference by 8, giving 1.0 GHz or 1.25 GHz into the serializer's 50 fF clock load, from 1.08 to 1.32 V and −40 to 85 °C. Its VCO is a current-starved ring whose starving mirrors are sized for a linear control-voltage-to-frequency curve. Its V-to-I device is driven by an amplifier of its own (`vco_amp`) that forces vctrl across a polysilicon resistor network against 0.28 vdd, so the control current carries no threshold and falls as the supply rises, which keeps vctrl at target between 0.46 and 0.74 V over process, supply, temperature and band. A band pin adds starving legs and scales the pump current so that the loop bandwidth is the same in both ranges. Each ring node drives one small inverter and a second one inside its stage, so the ring stays evenly loaded while clk_out and the divider's clock keep their swing and duty cycle up to the VCO's top in every mismatch sample. The VCO's supplies are drawn on Metal5 and TopMetal1 from one pin each, with the bias diodes and the starving legs on the same rail point, and are checked once with wire resistance extracted. The VCO, its amplifier, the charge pump and the pump buffer are drawn (`layout/core.py`) and simulated from their extracted netlists.
+Achring is a charge-pump clock multiplier IP on IHP SG13G2 for the transmit side of Gigabit Ethernet and 10G optical-module transceivers. It multiplies a 125 MHz or 156.25 MHz reference by 8, giving 1.0 GHz or 1.25 GHz into the serializer's 50 fF clock load, from 1.08 to 1.32 V and −40 to 85 °C. Its VCO is a current-starved ring whose starving mirrors are sized for a linear control-voltage-to-frequency curve. Its V-to-I device is driven by an amplifier of its own (`vco_amp`) that forces vctrl across a polysilicon resistor network against 0.28 vdd, so the control current carries no threshold and falls as the supply rises, which keeps vctrl at target between 0.46 and 0.74 V over process, supply, temperature and band. The pump current follows the ring's own current: a sink in the VCO bias copies the legs' unit current into the pump's diode, so Icp falls where the ring needs less current and Kvco is high, and the loop's crossover spreads 2.4× over the corners instead of 4.3×. One feed unit from ibias and a start-up boost below about 0.4 V of vctrl let the loop start from a discharged filter. A band pin adds starving legs and scales the pump current so that the loop bandwidth is the same in both ranges. Each ring node drives one small inverter and a second one inside its stage, so the ring stays evenly loaded while clk_out and the divider's clock keep their swing and duty cycle up to the VCO's top in every mismatch sample. The VCO's supplies are drawn on Metal5 and TopMetal1 from one pin each, with the bias diodes and the starving legs on the same rail point, and are checked once with wire resistance extracted. The VCO, its amplifier, the charge pump and the pump buffer are drawn (`layout/core.py`) and simulated from their extracted netlists.
 
 ```
 ref ──► PFD ──up/dn──► charge pump ──► loop filter ──vctrl──► vco_amp ► VCO ──► buffer ──► clk_out (50 fF)
@@ -8,6 +8,8 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
          │              pump buffer ◄──┴──────────┘ (follows vctrl)                          │
          └── fb ◄─────── TSPC ÷8 (Johnson) ◄──────────────────────────────────────── tap ◄──┘
                  early, late ──► lock_detect (SystemVerilog) ──► lock
+
+track: VCO bias ──► charge pump's diode (a copy of the legs' unit current)
 ```
 
 ## Results
