@@ -144,13 +144,15 @@ set appendwrite
 save clk_out
 
 * from vdd down; each run lasts six and a half periods of the frequency that the last two runs point to,
-* or of 0.6 of the last run's when the curve falls faster, with a largest step of a hundredth of that period
-* (10 to 40 ps). A run with fewer than five rising edges is repeated, long enough for the edges it saw.
+* or of 0.6 of the last run's when the curve falls faster, with a largest step of a fiftieth of that period
+* (20 to 80 ps). A run with fewer than five rising edges is repeated, long enough for the edges it saw.
+* The fiftieth keeps the lock vctrl within 1.2 mV, the phase margin within 0.07 deg and the gain margin
+* within 0.08 dB of a hundredth at tt and ff_hot in band 0.
 let points = vector({len(volts)})
 {assignments}
 let index = {last}
 let span = {0.4e-9 + 6.5 / target:.4e}
-let largest = 10e-12
+let largest = 20e-12
 let tries = 0
 let half = {settings['vdd'] / 2:.6f}
 let frequency = 0
@@ -187,12 +189,12 @@ while index >= 0
     end
     let previous = frequency
     let span = 0.4e-9 + 6.5/estimate
-    let largest = 0.01/estimate
-    if largest < 10e-12
-      let largest = 10e-12
+    let largest = 0.02/estimate
+    if largest < 20e-12
+      let largest = 20e-12
     end
-    if largest > 40e-12
-      let largest = 40e-12
+    if largest > 80e-12
+      let largest = 80e-12
     end
     let tries = 0
     let index = index - 1
