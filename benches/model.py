@@ -647,7 +647,9 @@ let index = 0
 let charge = 0
 let value = 0
 
-tran 1p {stop:.4e} 0 10p
+* a largest step of 20 ps keeps the pulse widths within 0.6 ps and the late cut and span within 2 ps
+* of a 10 ps run, and moves no margin, lock or settling figure at tt or ff_hot in band 0
+tran 1p {stop:.4e} 0 20p
 wrdata pfd.txt v(up) v(upb) v(dn) v(dnb)
 
 * charge into vctrl over the second cycle, fb lagging (positive) or leading ref
@@ -655,7 +657,7 @@ while index < {len(phases)}
   let value = phases[index]
   alterparam phase = $&value
   reset
-  tran 1p {stop:.4e} 0 10p
+  tran 1p {stop:.4e} 0 20p
   let charge = 0
   meas tran charge integ vctrl#branch from={window[0]:.4e} to={window[1]:.4e}
   echo "pfd_charge $&value $&charge"
