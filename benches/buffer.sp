@@ -6,8 +6,6 @@ pump buffer loop gain with the pump dummy node as its load
 
 .include $ROOT/circuits/charge_pump.spice
 .include $ROOT/circuits/pump_buffer.spice
-.include $ROOT/circuits/vco.spice
-.include $ROOT/circuits/vco_amp.spice
 
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1
@@ -31,12 +29,8 @@ vctrl vctrl 0 dc {vin}
 xpump up upb dn dnb band ibias nbias vctrl dummy track vdd vss charge_pump
 xbuffer vctrl minus dummy nbias vdd vss pump_buffer
 
-* the vco's bias at the same vctrl sinks the pump's tracking current, as the top level wires it
-xvco drive sense band vco_on nbias clk_vco tap_vco track vdd vss vco
-xamp vctrl sense drive nbias vdd vss vco_amp
-vvco_on vco_on 0 {vdd}
-cw_drive drive vss 4f
-cw_sense sense vss 4f
+* the vco's track current at the held vctrl (benches/pump_track.sp, run first)
+btrack track vss i = pwl(v(vctrl), 0.40, {track_0*1e-6}, 0.42, {track_1*1e-6}, 0.44, {track_2*1e-6}, 0.46, {track_3*1e-6}, 0.48, {track_4*1e-6}, 0.50, {track_5*1e-6}, 0.52, {track_6*1e-6}, 0.54, {track_7*1e-6}, 0.56, {track_8*1e-6}, 0.58, {track_9*1e-6}, 0.60, {track_10*1e-6}, 0.62, {track_11*1e-6}, 0.64, {track_12*1e-6}, 0.66, {track_13*1e-6}, 0.68, {track_14*1e-6}, 0.70, {track_15*1e-6}, 0.72, {track_16*1e-6}, 0.74, {track_17*1e-6}, 0.76, {track_18*1e-6}, 0.78, {track_19*1e-6}, 0.80, {track_20*1e-6})
 cw_track track vss 10f
 
 * probe in the feedback wire from the output back to the inverting input

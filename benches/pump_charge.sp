@@ -14,8 +14,6 @@ net pump charge a reference cycle with ref and fb in phase
 .include $ROOT/circuits/pump_buffer.spice
 .include $ROOT/circuits/loop_filter.spice
 .include $ROOT/circuits/divider.spice
-.include $ROOT/circuits/vco.spice
-.include $ROOT/circuits/vco_amp.spice
 
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1
@@ -46,12 +44,8 @@ xpfd ref fb enable up upb dn dnb vdd vss pfd
 xpump up upb dn dnb band ibias nbias vctrl dummy track vdd vss charge_pump
 xbuffer vctrl dummy dummy nbias vdd vss pump_buffer
 
-* the vco's bias at the held vctrl sinks the pump's tracking current, as the top level wires it
-* ring1 is held low, so that the ring stands still in the transients
-xvco drive sense band vco_on nbias clk_vco tap_vco track vdd vss vco
-xamp vctrl sense drive nbias vdd vss vco_amp
-vvco_on vco_on 0 {vdd}
-vring_hold xvco.ring1 0 0
+* the vco's track current at the held vctrl (benches/pump_track.sp, run first)
+btrack track vss i = pwl(v(vctrl), 0.40, {track_0*1e-6}, 0.42, {track_1*1e-6}, 0.44, {track_2*1e-6}, 0.46, {track_3*1e-6}, 0.48, {track_4*1e-6}, 0.50, {track_5*1e-6}, 0.52, {track_6*1e-6}, 0.54, {track_7*1e-6}, 0.56, {track_8*1e-6}, 0.58, {track_9*1e-6}, 0.60, {track_10*1e-6}, 0.62, {track_11*1e-6}, 0.64, {track_12*1e-6}, 0.66, {track_13*1e-6}, 0.68, {track_14*1e-6}, 0.70, {track_15*1e-6}, 0.72, {track_16*1e-6}, 0.74, {track_17*1e-6}, 0.76, {track_18*1e-6}, 0.78, {track_19*1e-6}, 0.80, {track_20*1e-6})
 
 * the switch inputs, forced through switches for the current runs and left free in the transients
 .model force sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -75,8 +69,6 @@ cw_dn dn vss 8f
 cw_dnb dnb vss 8f
 cw_dummy dummy vss 8f
 cw_nbias nbias vss 15f
-cw_drive drive vss 4f
-cw_sense sense vss 4f
 cw_track track vss 10f
 cw_tap tap vss 6f
 cw_fb fb vss 12f
