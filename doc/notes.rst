@@ -888,6 +888,55 @@ Loop gain that follows the ring's current
 Loop from enable at ss_hot in band 1, extracted
    ``signoff sim signoff/pll.toml startup --corner ss_hot --at band=1`` (the loop from enable with the filter discharged, 3 µs, extracted core with merged fingers, relative tolerance 1e-3, 8 ps largest step, on the circuit of commit 11144b8, before the 10 fF wire load on the track net) settled 2.563 µs after enable, and the lock detector rose 2.454 µs after it. vctrl ended at 0.732 V, in 380,630 points and 2324 CPU-seconds. The model gives 2.288 µs there (the run after the change above), 10.7% short of the transistors, the case where the model's lock time is longest. Both lie within the specification's 3.0 µs.
 
+Pump benches with the VCO's track current
+   The pump's current now depends on the VCO's bias, so every bench of the pump takes the track current as the top level gives it. The ``model`` bench's pump tables sweep vctrl with the VCO and its amplifier in the deck (a DC sweep, with the ring at its metastable point). The ``pump``, ``buffer`` and ``pump_charge`` benches run ``benches/pump_track.sp`` first through ``benches/merged.py --values-from``: the VCO and its amplifier with ring1 held low and the track sink's drain held at vdd/2, swept over the pump benches' 0.40 to 0.80 V in 20 mV steps, each current printed as a figure and handed on as a parameter. The pump's deck then sinks that current from ``pbias`` through a B-source tabulated over vctrl, exact at every level that the benches hold (``tests/test_merged.py``). A mismatch sample runs both decks on the same sample. With the whole VCO in the pump's deck instead (ring held), the ``pump`` bench took 531 CPU-seconds for tt's 80 cases (6.6 s a case, against 3.1 s for the pump alone before the change), and ``pump_charge`` 324 CPU-seconds for tt's two bands (about 180 before); with the first deck they take 4.4 s a case and 81 CPU-seconds for one band.
+
+   The two ways agree closely. Worst pump mismatch over the 20 samples, the whole VCO in the deck (``signoff sim signoff/pll.toml pump --corner C`` on a scratch copy of the deck, extracted): 3.53% at tt, 2.43% at ss_cold, 4.30% at ss_hot and 4.46% at ff_hot (band 0, 1.08 V, sample 3), against 2.73% at worst before the change, the rise coming from the lower current at 0.40 V. With the first deck, tt in band 0 at 1.08 V gave 3.57% against 3.50% in sample 11 (the samples' draws differ, because the netlists differ), and the other corners are in the CI run below. ``pump_charge`` at tt in band 1: Icp 7.62, 16.56 and 29.03 µA at 0.40, 0.60 and 0.80 V against 7.83, 16.93 and 29.40 µA with the whole VCO, and offsets of +57.6, +1.5 and −10.0 ps against +55.2, +1.2 and −9.8 ps. The table's current is 1.3 to 2.7% low because the sink's drain sits at vdd/2 rather than at the pump's pbias, so that the offsets at 0.40 V read 2.4 ps larger, not smaller.
+
+Halving studies for CPU
+   Each change below was kept only where every printed figure moved by less than a tenth of its margin to its limit (the margins of the rows that read it), against the bench as it stood, one thread a run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Cases run
+        - Largest move, against the tenth of its margin
+        - CPU
+        - Kept
+      * - ``loop``: largest step 8 to 16 ps (the design before the tracking pump)
+        - tt band 1, ff_hot band 0
+        - period deviation +0.026% at tt (0.141% allowed), settling +2 cycles at ff_hot (5.8), phase offset −1.1 ps at ff_hot (4.5 ps)
+        - bench 650 to 426 and 693 to 591 CPU-s
+        - yes
+      * - ``loop``: 24 ps
+        - the same
+        - period deviation +0.221% at ff_hot band 0 (0.146% allowed)
+        - 329 and 466 CPU-s
+        - no
+      * - ``vco``: reltol 1e-4 to 1e-3
+        - tt, ss_hot and ff_hot, both bands (tt at both supplies)
+        - vctrl at target +0.65 mV at ss_hot band 1 (6.7 mV allowed), top frequency 1.0%, slope ratio 0.73%
+        - about 71 to 53 CPU-s a case
+        - yes
+      * - ``vco``: largest step 10 to 20 ps, alone
+        - the same
+        - vctrl at target +2.2 mV at ss_hot band 1
+        - 5 to 9% less
+        - no, because with the tolerance above it moved +8.7 mV
+      * - ``pump_charge``: largest step 2 to 4 ps
+        - tt and ff_hot, both bands
+        - offset at 0.40 V −1.96 ps at ff_hot band 0 (0.67 ps allowed)
+        - 324 to 223 CPU-s at tt
+        - no
+      * - ``model``: tuning runs at a fiftieth of the period (20 to 80 ps), pfd runs at 20 ps
+        - tt and ff_hot, band 0
+        - phase margin +0.07°, gain margin +0.08 dB, lock time −0.024 µs, settling unchanged
+        - 90.6 to 80.3 CPU-s at tt
+        - yes
+
+   The loop's preset search kept 8 ps, so at 16 ps a loop run starts about 12 ps from phase, where it started within 1 ps before: the ring in the 16 ps run runs 0.3% slow for its first periods, and the loop takes that up with 1.3 mV of vctrl at tt. No row reads the initial phase error, and settling moved by 1 to 2 cycles.
+
 Design failures
 ---------------
 
