@@ -54,6 +54,33 @@ class BuildDeck(unittest.TestCase):
             merged.build_deck("", self.header, "h", self.netlist, "n", "/project")
 
 
+class FirstDeck(unittest.TestCase):
+    def test_figures_are_read_and_the_rest_ignored(self):
+        text = "Circuit: vco track\nNo. of Data Rows : 21\ntrack_0 = 1.95127\ntrack_20 = 1.2e+01\nDone\n"
+        self.assertEqual(merged.printed_values(text), {"track_0": 1.95127, "track_20": 12.0})
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(merged.BenchError):
+            merged.printed_values("track_0 = 1.9x5\n")
+
+    def test_figure_printed_twice_fails(self):
+        with self.assertRaises(merged.BenchError):
+            merged.printed_values("track_0 = 1.0\ntrack_0 = 2.0\n")
+
+    def test_no_figure_fails(self):
+        with self.assertRaises(merged.BenchError):
+            merged.printed_values("Circuit: vco track\nDone\n")
+
+    def test_values_follow_the_runs_own(self):
+        deck = read("plain_deck.sp")
+        header = read("plain_header.spice")
+        lines = merged.build_deck(deck, header, "h", ".subckt vco a b\n.ends vco\n", "n", "/project",
+                                  {"track_0": 1.5, "track_1": 2.25}).splitlines()
+        self.assertLess(lines.index(".param band=1"), lines.index(".param track_0=1.5"))
+        self.assertLess(lines.index(".param track_0=1.5"), lines.index(".param track_1=2.25"))
+        self.assertEqual(lines[-1], ".end")
+
+
 if __name__ == "__main__":
     result = unittest.main(exit=False, verbosity=1).result
     print(f"merged-deck tests: {result.testsRun - len(result.failures) - len(result.errors)} passed, "
