@@ -20,7 +20,8 @@ PRESET_FRACTION = 0.98
 # its amplifier have settled to within 2e-4 of the frequency over 6 to 16 ns
 PRESET_STOP = 11e-9
 PRESET_WINDOW = 4e-9
-PRESET_STEP = 8e-12
+# the loop run's own largest step, so that the ring keeps its phase from the preset into the run
+PRESET_STEP = 16e-12
 
 # a failed operating point falls back to a transient one and leaves latches undefined,
 # an .ic on a missing node is only a warning, and a lock detector that Icarus could not

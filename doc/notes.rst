@@ -935,7 +935,13 @@ Halving studies for CPU
         - 90.6 to 80.3 CPU-s at tt
         - yes
 
-   The loop's preset search kept 8 ps, so at 16 ps a loop run starts about 12 ps from phase, where it started within 1 ps before: the ring in the 16 ps run runs 0.3% slow for its first periods, and the loop takes that up with 1.3 mV of vctrl at tt. No row reads the initial phase error, and settling moved by 1 to 2 cycles.
+      * - ``loop``: preset search 8 to 16 ps, the loop run at 16 ps (the tracking pump)
+        - tt band 1, ff_hot band 0
+        - settling −2 cycles at tt (3.5 allowed), phase offset −0.26 ps (4.9 ps), period deviation +0.0016% (0.14%), vctrl at the end unchanged
+        - within the load's scatter in the loop run, about half in the six presets
+        - yes
+
+   With the preset search at 8 ps and the loop run at 16 ps, a run started about 12 ps from phase, where it had started within 1 ps before: the ring of the 16 ps run ran 0.3% slow for its first periods, and the loop took that up with 1.3 mV of vctrl. With both at 16 ps the initial phase error is 1.3 ps at tt and −0.5 ps at ff_hot again, and the peak phase error after the preset, which no row reads, fell from 595 to 493 ps at tt in band 1 and from 488 to 413 ps at ff_hot in band 0 (scratch clones at commit 0a1b2c3, ``signoff sim signoff/pll.toml loop``).
 
 Design failures
 ---------------
