@@ -941,7 +941,7 @@ Halving studies for CPU
         - within the load's scatter in the loop run, about half in the six presets
         - yes
 
-   With the preset search at 8 ps and the loop run at 16 ps, a run started about 12 ps from phase, where it had started within 1 ps before: the ring of the 16 ps run ran 0.3% slow for its first periods, and the loop took that up with 1.3 mV of vctrl. With both at 16 ps the initial phase error is 1.3 ps at tt and −0.5 ps at ff_hot again, and the peak phase error after the preset, which no row reads, fell from 595 to 493 ps at tt in band 1 and from 488 to 413 ps at ff_hot in band 0 (scratch clones at commit 0a1b2c3, ``signoff sim signoff/pll.toml loop``).
+   With the preset search at 8 ps and the loop run at 16 ps, a run started about 12 ps from phase, where it had started within 1 ps before: the ring of the 16 ps run ran 0.3% slow for its first periods, and the loop took that up with 1.3 mV of vctrl. With both at 16 ps the initial phase error is 1.3 ps at tt and −0.5 ps at ff_hot again, and the peak phase error after the preset, which no row reads, fell from 595 to 493 ps at tt in band 1 and from 488 to 413 ps at ff_hot in band 0 (scratch clones at commit 37d12d7, ``signoff sim signoff/pll.toml loop``).
 
 Design failures
 ---------------
