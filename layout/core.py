@@ -492,7 +492,7 @@ def vco_amp(canvas):
     c = canvas
     wide = 10.0
 
-    # tail, eight units from nbias
+    # tail, six units from nbias
     tails = [nmos(c, wide, 8.0, "nbias", ["vss", "tail"]) for _ in range(6)]
     tails = [dummy(c, NMOS, wide, 8.0, "vss")] + tails + [dummy(c, NMOS, wide, 8.0, "vss")]
 
