@@ -35,7 +35,7 @@ cload clk_out vss 50f
 * starving mirror at that vctrl
 vctrl_stage vctrl_stage 0 dc 0.5
 xamp_stage vctrl_stage sense_stage drive_stage nbias vdd vss vco_amp
-xbias drive_stage sense_stage band enable enable_b nbias pgate ngate pband nband vdd vss vco_bias
+xbias drive_stage sense_stage band enable enable_b nbias pgate ngate pband nband vdd vdd vss vco_bias
 
 * stage under test, input at mid-rail, output held by a source
 vin in 0 dc {vdd/2} ac 1
