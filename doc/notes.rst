@@ -808,7 +808,7 @@ Loop margin with the V-to-I's response
 Loop gain that follows the ring's current
    Kvco at lock is high where the ring needs little current: the ring's frequency rises as about the 0.6 power of its current, so its slope in Hz per ampere at the target falls as the lock current rises, and the lock current spreads about 3× over the corners. The pump current now follows that current. A sink in the VCO bias (``xmn_track``, 0.6/1 µm at the expanding mirror's gate, an eighth of ``xmn_copy``) draws a copy of the legs' unit current from the pump's PMOS diode (``pbias``, a port of ``charge_pump`` now, on the ``track`` net of the top level), so Icp·Kvco is close to the ring's own α·f times the V-to-I's transconductance, and the filter's resistor cancels the rppd in that. The pump's fixed feed from ibias went from five units to one. With two units (a first cut) the crossover at ff_hot band 0 was 8.2 MHz with 6.2 dB of gain margin. One unit alone would leave the loop slow from a discharged filter, because below about 0.3 V of vctrl the V-to-I carries no current and the track sink only its floor. A start-up boost adds four feed units through a switch while vctrl lies below the threshold of a skewed inverter on the pump's output (0.6/2 µm PMOS, 1/1 µm NMOS), between 0.27 and 0.45 V over the corners, under every lock point (0.46 V and above). The band legs scale the tracking current as they scale the rest, and the boost, the sink and the new net are drawn in the pump and VCO cells. The amplifier's tail went from four to six units (12 µA), which keeps H within 1.07 and 5° of flat at the new crossovers; eight units lifted the phase margin further but took the amplifier's own margin to 47.6° (see the design failures).
 
-   After the change (``signoff sim signoff/pll.toml model --corner C --at band=B``, extracted core, at commit XXXX):
+   After the change (``signoff sim signoff/pll.toml model --corner C --at band=B``, extracted core, at commit e34d1f4):
 
       * - Corner, band
         - Kvco (GHz/V)
@@ -883,7 +883,7 @@ Loop gain that follows the ring's current
         - 1.174 at −15.2°
         - 1.47 at 27
 
-   The crossover now spreads 2.54 to 6.21 MHz (2.4×, against an aim of 2×). The phase margin with H is 57.8° or more, and the gain margin 8.3 dB or more: the aim of 10 dB is missed at ff_hot in both bands (8.3 and 9.3 dB), where the crossover is still highest. The model's lock time from enable is 0.99 to 2.29 µs (0.88 to 1.78 µs before), slowest at ss_hot in band 1, where the loop climbs from 0.3 to 0.73 V on the tracking current alone after the boost has ended.
+   The crossover now spreads 2.54 to 6.21 MHz (2.4×, against an aim of 2×). The phase margin with H is 57.8° or more, and the gain margin 8.3 dB or more: the aim of 10 dB is missed at ff_hot in both bands (8.3 and 9.3 dB), where the crossover is still highest. The model's lock time from enable is 0.99 to 2.29 µs (0.88 to 1.78 µs before; 0.98 to 2.41 µs in the CI run below, after the model bench's own steps were set by the halving study), slowest at ss_hot in band 1, where the loop climbs from 0.3 to 0.73 V on the tracking current alone after the boost has ended.
 
 Loop from enable at ss_hot in band 1, extracted
    ``signoff sim signoff/pll.toml startup --corner ss_hot --at band=1`` (the loop from enable with the filter discharged, 3 µs, extracted core with merged fingers, relative tolerance 1e-3, 8 ps largest step, on the circuit of commit 11144b8, before the 10 fF wire load on the track net) settled 2.563 µs after enable, and the lock detector rose 2.454 µs after it. vctrl ended at 0.732 V, in 380,630 points and 2324 CPU-seconds. The model gives 2.288 µs there (the run after the change above), 10.7% short of the transistors, the case where the model's lock time is longest. Both lie within the specification's 3.0 µs.
@@ -892,6 +892,58 @@ Pump benches with the VCO's track current
    The pump's current now depends on the VCO's bias, so every bench of the pump takes the track current as the top level gives it. The ``model`` bench's pump tables sweep vctrl with the VCO and its amplifier in the deck (a DC sweep, with the ring at its metastable point). The ``pump``, ``buffer`` and ``pump_charge`` benches run ``benches/pump_track.sp`` first through ``benches/merged.py --values-from``: the VCO and its amplifier with ring1 held low and the track sink's drain held at vdd/2, swept over the pump benches' 0.40 to 0.80 V in 20 mV steps, each current printed as a figure and handed on as a parameter. The pump's deck then sinks that current from ``pbias`` through a B-source tabulated over vctrl, exact at every level that the benches hold (``tests/test_merged.py``). A mismatch sample runs both decks on the same sample. With the whole VCO in the pump's deck instead (ring held), the ``pump`` bench took 531 CPU-seconds for tt's 80 cases (6.6 s a case, against 3.1 s for the pump alone before the change), and ``pump_charge`` 324 CPU-seconds for tt's two bands (about 180 before); with the first deck they take 4.4 s a case and 81 CPU-seconds for one band.
 
    The two ways agree closely. Worst pump mismatch over the 20 samples, the whole VCO in the deck (``signoff sim signoff/pll.toml pump --corner C`` on a scratch copy of the deck, extracted): 3.53% at tt, 2.43% at ss_cold, 4.30% at ss_hot and 4.46% at ff_hot (band 0, 1.08 V, sample 3), against 2.73% at worst before the change, the rise coming from the lower current at 0.40 V. With the first deck, tt in band 0 at 1.08 V gave 3.57% against 3.50% in sample 11 (the samples' draws differ, because the netlists differ), and the other corners are in the CI run below. ``pump_charge`` at tt in band 1: Icp 7.62, 16.56 and 29.03 µA at 0.40, 0.60 and 0.80 V against 7.83, 16.93 and 29.40 µA with the whole VCO, and offsets of +57.6, +1.5 and −10.0 ps against +55.2, +1.2 and −9.8 ps. The table's current is 1.3 to 2.7% low because the sink's drain sits at vdd/2 rather than at the pump's pbias, so that the offsets at 0.40 V read 2.4 ps larger, not smaller.
+
+Model against the transistors at every corner
+   Settling and the peak phase error after the preset, from the model (with the V-to-I's response) and from the transistor loop (extracted core), both from the CI run below. The agreement rows are at tt (11.5% and 9.1% for settling, against 20%). Elsewhere the model settles 0 to 4 cycles later than the transistors, and its peak phase error lies within 8% of theirs, except at ss_cold in band 1, where it is 11% lower.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Model settling
+        - Transistor settling
+        - Model peak phase error
+        - Transistor peak phase error
+      * - tt, 0
+        - 29
+        - 26
+        - 477 ps
+        - 464 ps
+      * - tt, 1
+        - 36
+        - 33
+        - 494 ps
+        - 493 ps
+      * - ss_cold, 0
+        - 35
+        - 31
+        - 546 ps
+        - 529 ps
+      * - ss_cold, 1
+        - 46
+        - 46
+        - 616 ps
+        - 692 ps
+      * - ss_hot, 0
+        - 39
+        - 35
+        - 684 ps
+        - 641 ps
+      * - ss_hot, 1
+        - 56
+        - 52
+        - 903 ps
+        - 836 ps
+      * - ff_hot, 0
+        - 23
+        - 21
+        - 407 ps
+        - 413 ps
+      * - ff_hot, 1
+        - 29
+        - 27
+        - 436 ps
+        - 429 ps
 
 Halving studies for CPU
    Each change below was kept only where every printed figure moved by less than a tenth of its margin to its limit (the margins of the rows that read it), against the bench as it stood, one thread a run.
