@@ -886,7 +886,7 @@ Loop gain that follows the ring's current
    The crossover now spreads 2.54 to 6.21 MHz (2.4×, against an aim of 2×). The phase margin with H is 57.8° or more, and the gain margin 8.3 dB or more: the aim of 10 dB is missed at ff_hot in both bands (8.3 and 9.3 dB), where the crossover is still highest. The model's lock time from enable is 0.99 to 2.29 µs (0.88 to 1.78 µs before; 0.98 to 2.41 µs in the CI run below, after the model bench's own steps were set by the halving study), slowest at ss_hot in band 1, where the loop climbs from 0.3 to 0.73 V on the tracking current alone after the boost has ended.
 
 Loop from enable at ss_hot in band 1, extracted
-   ``signoff sim signoff/pll.toml startup --corner ss_hot --at band=1`` (the loop from enable with the filter discharged, 3 µs, extracted core with merged fingers, relative tolerance 1e-3, 8 ps largest step, on the circuit of commit 11144b8, before the 10 fF wire load on the track net) settled 2.563 µs after enable, and the lock detector rose 2.454 µs after it. vctrl ended at 0.732 V, in 380,630 points and 2324 CPU-seconds. The model gives 2.288 µs there (the run after the change above), 10.7% short of the transistors, the case where the model's lock time is longest. Both lie within the specification's 3.0 µs.
+   ``signoff sim signoff/pll.toml startup --corner ss_hot --at band=1`` (the loop from enable with the filter discharged, 3 µs, extracted core with merged fingers, relative tolerance 1e-3, 8 ps largest step, on the circuit of commit 11144b8, before the 10 fF wire load on the track net) settled 2.563 µs after enable, and the lock detector rose 2.454 µs after it. vctrl ended at 0.732 V, in 380,630 points and 2324 CPU-seconds. The model gives 2.410 µs there in the CI run below, 6.0% short of the transistors, the case where the model's lock time is longest. Both lie within the specification's 3.0 µs.
 
 Pump benches with the VCO's track current
    The pump's current now depends on the VCO's bias, so every bench of the pump takes the track current as the top level gives it. The ``model`` bench's pump tables sweep vctrl with the VCO and its amplifier in the deck (a DC sweep, with the ring at its metastable point). The ``pump``, ``buffer`` and ``pump_charge`` benches run ``benches/pump_track.sp`` first through ``benches/merged.py --values-from``: the VCO and its amplifier with ring1 held low and the track sink's drain held at vdd/2, swept over the pump benches' 0.40 to 0.80 V in 20 mV steps, each current printed as a figure and handed on as a parameter. The pump's deck then sinks that current from ``pbias`` through a B-source tabulated over vctrl, exact at every level that the benches hold (``tests/test_merged.py``). A mismatch sample runs both decks on the same sample. With the whole VCO in the pump's deck instead (ring held), the ``pump`` bench took 531 CPU-seconds for tt's 80 cases (6.6 s a case, against 3.1 s for the pump alone before the change), and ``pump_charge`` 324 CPU-seconds for tt's two bands (about 180 before); with the first deck they take 4.4 s a case and 81 CPU-seconds for one band.
@@ -1008,7 +1008,7 @@ Amplifier margin of 47.6° with eight tail units
    Eight tail units with the Miller capacitor at 12 µm gave the flattest H at ff_hot (57.1° and 7.3 dB before the boost), but the amplifier's own loop kept only 47.6° at ss_cold and 1.32 V with vctrl at 0.80 V, and 48.3° at tt and 1.32 V with vctrl at 0.40 V (``signoff sim signoff/pll.toml vco_amp --corner C``), against the row's 60°. Eight units with the 15 µm capacitor gave 54.4°. Six units with the 15 µm capacitor give 64.2° or more at tt, ss_cold, ss_hot and ff_hot.
 
 A planted fault that the margin survived
-   The first fault on the amplifier's compensation wired the Miller capacitor's bottom plate to vdd. At ff_hot in band 0 it gave 50.4° and 11.7 dB (``signoff sim signoff/pll.toml model --corner ff_hot --at band=0`` on a scratch clone with the patch and ``make -B layout``), so the ``phase_margin`` row passed with it. In the scratch .ac with the loop gain computed from the model's figures, a capacitor of 30 µm, a zero resistor of 2 µm and a capacitor of 8 µm kept 53.7°, 58.9° and 56.2° there. The second put the bottom plate on the amplifier's non-inverting input, which gave 44.5° there, with H 15.3° behind at the crossover. In the first whole CI run (fresh clone at commit 20748fe) that fault was not caught: at the other six cases the amplifier's response under the patch took unstable poles in every fitted form ("no rational form fits the V-to-I response within 1% over 0.47 to 14 MHz: 1 zeros and 2 poles 0.12% unstable"), so the model bench stopped there and signoff could not call the row failed. The third drew the amplifier's tail with two of its six units, a slower amplifier: 43.0° at ff_hot in band 0, 53.0° at tt in band 0 and 60.8° at ss_cold in band 1 on a scratch clone. In the second whole CI run (commit 804d9d9) it too was not caught, because at ff_hot in band 1 the operating point of the response deck failed under the patch (gmin and source stepping failed and the node voltages went to NaN, with the rppd of the amplifier's zero warning of voltages past its vmax on the way). Neither a start of the ring nodes at mid-rail (.nodeset), 1 GΩ shunts, more iterations nor another integration method found it, and holding ring1 low would have moved the measured response itself (at ff_hot in band 1, 1.2° of lag at 6 MHz where the running ring's metastable point gives 4.6°), so the bench kept its method. The fault now puts a 1 pF decoupling capacitor, meant for the amplifier's supply, between its output (drive) and vdd (``tests/faults/decap_on_drive.patch``). On a scratch clone with the patch and ``make -B layout`` every one of the eight model runs gave its figures, and the phase margin fell to 44.5° and 45.6° at ff_hot in bands 0 and 1 (55.8 to 64.0° elsewhere), so ``phase_margin`` fails there.
+   The first fault on the amplifier's compensation wired the Miller capacitor's bottom plate to vdd. At ff_hot in band 0 it gave 50.4° and 11.7 dB (``signoff sim signoff/pll.toml model --corner ff_hot --at band=0`` on a scratch clone with the patch and ``make -B layout``), so the ``phase_margin`` row passed with it. In the scratch .ac with the loop gain computed from the model's figures, a capacitor of 30 µm, a zero resistor of 2 µm and a capacitor of 8 µm kept 53.7°, 58.9° and 56.2° there. The second put the bottom plate on the amplifier's non-inverting input, which gave 44.5° there, with H 15.3° behind at the crossover. In the first whole CI run (fresh clone at commit 20748fe) that fault was not caught: at the other six cases the amplifier's response under the patch took unstable poles in every fitted form ("no rational form fits the V-to-I response within 1% over 0.47 to 14 MHz: 1 zeros and 2 poles 0.12% unstable"), so the model bench stopped there and signoff could not call the row failed. The third drew the amplifier's tail with two of its six units, a slower amplifier: 43.0° at ff_hot in band 0, 53.0° at tt in band 0 and 60.8° at ss_cold in band 1 on a scratch clone. In the second whole CI run (commit 804d9d9) it too was not caught, because at ff_hot in band 1 the operating point of the response deck failed under the patch (gmin and source stepping failed and the node voltages went to NaN, with the rppd of the amplifier's zero warning of voltages past its vmax on the way). Neither a start of the ring nodes at mid-rail (.nodeset), 1 GΩ shunts, more iterations nor another integration method found it, and holding ring1 low would have moved the measured response itself (at ff_hot in band 1, 1.2° of lag at 6 MHz where the ring at its metastable point gives 4.6°), so the bench kept its method. The fault now puts a 1 pF decoupling capacitor, meant for the amplifier's supply, between its output (drive) and vdd (``tests/faults/decap_on_drive.patch``). On a scratch clone with the patch and ``make -B layout`` every one of the eight model runs gave its figures, and the phase margin fell to 44.5° and 45.6° at ff_hot in bands 0 and 1 (55.8 to 64.0° elsewhere), so ``phase_margin`` fails there.
 
 Noise bench lost its figure
    The same CI run gave no phase-noise figure at any corner: ``benches/noise.sp`` instantiates ``vco_bias`` on its own, and its port list still lacked ``track`` ("Too few parameters for subcircuit type vco_bias"). signoff printed the stretch row as not measured in a note and went on. The instance now has the port tied to vdd, and ``signoff sim signoff/pll.toml noise --corner tt,ff_hot`` gives −83.7 and −77.6 dBc/Hz as before.
