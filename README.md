@@ -49,7 +49,7 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | Unknown outputs after reset, Icarus | none in 5711 checks | | none | RTL, CI run, `logic` |
 | Lock detector routed, slow and fast corners, 5% derate | setup slack 3.82 ns, hold slack 0.122 ns, no routing violation | | 0 ns, no violation | routed lock detector, CI run, `flow` |
 
-The phase and gain margins include the V-to-I's own response: the `model` bench measures it with an .ac of the extracted VCO and amplifier at the lock vctrl and the run's corner, and the real-number model runs vctrl through a filter fitted to it. The last CI run took CI_WALL minutes of wall time and CI_CPU CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pll.toml`, `signoff/pump_buffer.toml`, `signoff/vco.toml` and `signoff/vco_rc.toml` all end in SIGNOFF PASS, with every planted fault caught (C1 at a tenth and the amplifier's tail at two units by `phase_margin`, the lock detector's fb-activity condition dropped by `logic_failures`, the second inverter of every VCO stage returned to its starved source by `clk_duty_nominal`, and the pump's cascode bias and missing ties by `pump_mismatch`, DRC and the rules script). The gain margin misses its aim of 10 dB at ff_hot. The phase noise stretch row is missed at tt and ff_hot, and the project's stretch row `pump_charge_offset` at 0.40 V of vctrl at every corner (below every lock point, where the tracking pump's current is lowest) and at one crossing outside the corners; all are listed in `signoff/pending`. The design notes (`doc/notes.rst`) record the runs and the design failures.
+The phase and gain margins include the V-to-I's own response: the `model` bench measures it with an .ac of the extracted VCO and amplifier at the lock vctrl and the run's corner, and the real-number model runs vctrl through a filter fitted to it. The last CI run took CI_WALL minutes of wall time and CI_CPU CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pll.toml`, `signoff/pump_buffer.toml`, `signoff/vco.toml` and `signoff/vco_rc.toml` all end in SIGNOFF PASS, with every planted fault caught (C1 at a tenth and a decoupling capacitor on the amplifier's output by `phase_margin`, the lock detector's fb-activity condition dropped by `logic_failures`, the second inverter of every VCO stage returned to its starved source by `clk_duty_nominal`, and the pump's cascode bias and missing ties by `pump_mismatch`, DRC and the rules script). The gain margin misses its aim of 10 dB at ff_hot. The phase noise stretch row is missed at tt and ff_hot, and the project's stretch row `pump_charge_offset` at 0.40 V of vctrl at every corner (below every lock point, where the tracking pump's current is lowest) and at one crossing outside the corners; all are listed in `signoff/pending`. The design notes (`doc/notes.rst`) record the runs and the design failures.
 
 ## Ports
 
