@@ -14,7 +14,7 @@ track: VCO bias ──► charge pump's diode (a copy of the legs' unit current)
 
 ## Results
 
-The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles, with the lock detector in d_cosim fed from the loop run's waveforms. The model figures come from the real-number model (`model/pll_model.sv`), whose parameters the `model` bench takes from block simulations of the extracted cells at the same corner. Unless a row says otherwise, each figure comes from the last CI run (`.ci/run` in a fresh clone at commit CI_COMMIT, `signoff run` on every configuration). The datasheet (`doc/datasheet.md`) is generated from the same run.
+The VCO, its amplifier, the charge pump and the pump buffer are drawn; every figure below says whether it comes from the extracted layout (those cells' transistors with their extracted capacitance, the PFD, filter and divider as schematic, the top level's wire loads) or from the schematic, and names its run. The loop figures are from the whole loop on transistors, from a preset 2% below target, over 100 reference cycles, with the lock detector in d_cosim fed from the loop run's waveforms. The model figures come from the real-number model (`model/pll_model.sv`), whose parameters the `model` bench takes from block simulations of the extracted cells at the same corner. Unless a row says otherwise, each figure comes from the last CI run (`.ci/run` in a fresh clone at commit 78fadb0, `signoff run` on every configuration). The datasheet (`doc/datasheet.md`) is generated from the same run.
 
 | Figure | Band 0 (1.0 GHz) | Band 1 (1.25 GHz) | Limit | Source and run |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | Supply power in lock, tt | | 1.29 mW | 2.0 mW (band 1) | extracted, CI run, `loop` |
 | vctrl at target, 16 cases | 0.460 to 0.734 V over corners, supplies and bands (tt: 0.538 / 0.528 V at 1.08 / 1.32 V in band 0, 0.574 / 0.546 V in band 1) | | 0.40 to 0.80 V | extracted, CI run, `vco` |
 | Tuning curve's slope from 0.6 to 0.8 V over that from 0.4 to 0.6 V, 16 cases | 0.53 to 0.83 (table in the datasheet) | | no row | extracted, CI run, `vco` |
-| vctrl at target with wire resistance, each corner's own supply | | VCO_RC | 0.40 to 0.80 V (project's row) | extracted with resistance, CI run, `signoff/vco_rc.toml` |
+| vctrl at target with wire resistance, each corner's own supply | | 0.550 (tt), 0.722 (ss_cold), 0.743 (ss_hot), 0.504 V (ff_hot), within 10.6 mV of capacitance alone | 0.40 to 0.80 V (project's row) | extracted with resistance, CI run, `signoff/vco_rc.toml` |
 | vctrl at the lock frequency over 8 fixed-seed samples at ss_cold and ss_hot (project's row) | | 0.676 to 0.767 V | 0.40 to 0.80 V | extracted, CI run, `vco_output` |
 | Divider at the VCO's top, 8 fb / clk_out at vctrl = vdd | | 0.9998 to 1.0001 over 8 fixed-seed samples at ss_cold and ss_hot, 1.0003 (tt), 1.0001 (ff_hot) | 0.99 to 1.01 (project's row) | extracted, CI run, `vco_output` |
 | clk_out duty cycle at the lock frequency | | 47.4 to 51.8% over 8 fixed-seed samples at ss_cold and ss_hot, 49.4% (tt), 49.7% (ff_hot) | 45 to 55% (project's row) | extracted, CI run, `vco_output` |
@@ -49,7 +49,7 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 | Unknown outputs after reset, Icarus | none in 5711 checks | | none | RTL, CI run, `logic` |
 | Lock detector routed, slow and fast corners, 5% derate | setup slack 3.82 ns, hold slack 0.122 ns, no routing violation | | 0 ns, no violation | routed lock detector, CI run, `flow` |
 
-The phase and gain margins include the V-to-I's own response: the `model` bench measures it with an .ac of the extracted VCO and amplifier at the lock vctrl and the run's corner, and the real-number model runs vctrl through a filter fitted to it. The last CI run took CI_WALL minutes of wall time and CI_CPU CPU-minutes on 8 cores and ended with exit code 0: `signoff/charge_pump.toml`, `signoff/pll.toml`, `signoff/pump_buffer.toml`, `signoff/vco.toml` and `signoff/vco_rc.toml` all end in SIGNOFF PASS, with every planted fault caught (C1 at a tenth and a decoupling capacitor on the amplifier's output by `phase_margin`, the lock detector's fb-activity condition dropped by `logic_failures`, the second inverter of every VCO stage returned to its starved source by `clk_duty_nominal`, and the pump's cascode bias and missing ties by `pump_mismatch`, DRC and the rules script). The gain margin misses its aim of 10 dB at ff_hot. The phase noise stretch row is missed at tt and ff_hot, and the project's stretch row `pump_charge_offset` at 0.40 V of vctrl at every corner (below every lock point, where the tracking pump's current is lowest) and at one crossing outside the corners; all are listed in `signoff/pending`. The design notes (`doc/notes.rst`) record the runs and the design failures.
+The phase and gain margins include the V-to-I's own response: the `model` bench measures it with an .ac of the extracted VCO and amplifier at the lock vctrl and the run's corner, and the real-number model runs vctrl through a filter fitted to it. The last CI run took 34.0 minutes of wall time and 223.3 CPU-minutes on 8 cores and ended with exit code 0, over the 200 CPU-minutes that CI must keep to (the run before it did the same work in 30 to 50% less CPU a run, see the notes): `signoff/charge_pump.toml`, `signoff/pll.toml`, `signoff/pump_buffer.toml`, `signoff/vco.toml` and `signoff/vco_rc.toml` all end in SIGNOFF PASS, with every planted fault caught (C1 at a tenth and a decoupling capacitor on the amplifier's output by `phase_margin`, the lock detector's fb-activity condition dropped by `logic_failures`, the second inverter of every VCO stage returned to its starved source by `clk_duty_nominal`, and the pump's cascode bias and missing ties by `pump_mismatch`, DRC and the rules script). The gain margin misses its aim of 10 dB at ff_hot. The phase noise stretch row is missed at tt and ff_hot, and the project's stretch row `pump_charge_offset` at 0.40 V of vctrl at every corner (below every lock point, where the tracking pump's current is lowest) and at one crossing outside the corners; all are listed in `signoff/pending`. The design notes (`doc/notes.rst`) record the runs and the design failures.
 
 ## Ports
 
