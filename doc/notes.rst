@@ -995,6 +995,137 @@ Halving studies for CPU
 
    With the preset search at 8 ps and the loop run at 16 ps, a run started about 12 ps from phase, where it had started within 1 ps before: the ring of the 16 ps run ran 0.3% slow for its first periods, and the loop took that up with 1.3 mV of vctrl. With both at 16 ps the initial phase error is 1.3 ps at tt and −0.5 ps at ff_hot again, and the peak phase error after the preset, which no row reads, fell from 595 to 493 ps at tt in band 1 and from 488 to 413 ps at ff_hot in band 0 (scratch clones at commit 37d12d7, ``signoff sim signoff/pll.toml loop``).
 
+CI runs with the tracking pump
+   Three whole ``.ci/run`` runs in fresh clones with ../shared beside them and an empty HOME, each alone on the 8 cores, CPU taken per process by a wrapper around every program that the runs start (ngspice, klayout, magic, netgen, verilator, make, python3 and the rest; its sum matched ``/usr/bin/time`` of the whole run within 0.1 CPU-second).
+
+   - At commit 20748fe: exit code 2 after 22.1 minutes of wall time and 144.0 CPU-minutes. ``signoff/charge_pump.toml`` passed, and ``signoff/pll.toml`` met every row but failed its faults (the Miller capacitor on the amplifier's input, see the design failures), so the other three configurations did not run.
+   - At commit 804d9d9: exit code 2 after 26.1 minutes and 170.8 CPU-minutes, for ``signoff/charge_pump.toml`` (SIGNOFF PASS) and ``signoff/pll.toml`` (every row met, the two-unit tail fault not caught).
+   - At commit 78fadb0 (the last CI run): exit code 0, 34.0 minutes of wall time and 223.3 CPU-minutes. All five configurations end in SIGNOFF PASS, with every planted fault caught: ``c1_tenth`` and ``decap_on_drive`` by ``phase_margin``, ``fb_activity_dropped`` by ``logic_failures``, ``stage_buffer_on_nsrc`` by ``clk_duty_nominal``, and the pump's ``cascode_bias_swapped``, ``mirror_ties_left_out`` and ``mirror_ties_left_out_rules`` by ``pump_mismatch``, DRC and the rules script. Every value of ``spec/values.csv`` equals that of the run before where both ran. The commits after it change only the README, the notes, the datasheet and its generator's introduction.
+
+   The last run's 223.3 CPU-minutes are over the 200 that CI must keep to and over this work's aim of 175. The run before did the same work in less CPU: each loop run took the same 53,857 points at tt in band 0 in all three runs, in 398, 433 and 600 CPU-seconds, and every bench took 20 to 70% more in the last run, with no other process of this session on the machine, so the machine ran slower during it. At the pace of the run before, the whole run comes to about 181 CPU-minutes (its 170.8 for charge_pump and pll, and about 10 for pump_buffer, vco and vco_rc at that pace), still over the 175 aimed at. The CPU by bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration
+        - Bench or check
+        - CPU-minutes, last run (78fadb0)
+        - CPU-minutes, run before (804d9d9)
+      * - pll
+        - loop
+        - 79.12
+        - 54.56
+      * - pll
+        - pump
+        - 32.47
+        - 28.27
+      * - pll
+        - vco
+        - 21.18
+        - 15.58
+      * - pll
+        - pump_charge
+        - 17.71
+        - 14.67
+      * - pll
+        - model
+        - 15.03
+        - 12.75
+      * - pll
+        - fault decap_on_drive
+        - 11.85
+        - 11.97 (its fault then: the two-unit tail)
+      * - pll
+        - fault c1_tenth
+        - 11.69
+        - 11.59
+      * - pll
+        - vco_output
+        - 9.71
+        - 10.82
+      * - vco
+        - vco
+        - 7.74
+        - not run (the run stopped after pll)
+      * - vco_rc
+        - vco
+        - 3.36
+        - not run (the run stopped after pll)
+      * - pll
+        - noise
+        - 2.79
+        - 3.00 (no figure, see the design failures)
+      * - make test
+        - tests, builds, fault copies
+        - 2.60
+        - 1.85
+      * - pll
+        - fault stage_buffer_on_nsrc
+        - 1.09
+        - 0.95
+      * - pll
+        - flow
+        - 1.07
+        - 1.07
+      * - charge_pump
+        - fault cascode_bias_swapped
+        - 0.87
+        - 0.54
+      * - charge_pump
+        - pump
+        - 0.85
+        - 0.56
+      * - pll
+        - vco_amp
+        - 0.54
+        - 0.44
+      * - pll
+        - fault fb_activity_dropped
+        - 0.52
+        - 0.62
+      * - pll
+        - logic
+        - 0.51
+        - 0.67
+      * - pump_buffer
+        - buffer
+        - 0.42
+        - not run (the run stopped after pll)
+      * - vco_rc
+        - DRC, LVS, extraction
+        - 0.39
+        - not run (the run stopped after pll)
+      * - vco
+        - DRC, LVS, extraction
+        - 0.38
+        - not run (the run stopped after pll)
+      * - charge_pump
+        - DRC, LVS, extraction
+        - 0.36
+        - 0.23
+      * - charge_pump
+        - fault mirror_ties_left_out
+        - 0.34
+        - 0.21
+      * - pump_buffer
+        - DRC, LVS, extraction
+        - 0.34
+        - not run (the run stopped after pll)
+      * - pll
+        - buffer
+        - 0.30
+        - 0.40
+      * - pll
+        - DRC, LVS, extraction
+        - 0.06
+        - 0.03
+      * - all
+        -
+        - 223.3
+        - 170.8 (charge_pump and pll only)
+
+   Against the run at 5d514c0 (182.4 to 185.2 CPU-minutes), the halving studies saved about 26 CPU-minutes in the loop and 10 in the ``vco`` bench, and this work added the V-to-I's response to every model run (8 to 11 CPU-seconds each), the new fault's eight model runs (about 12 CPU-minutes), the VCO's track current in the pump benches (about 8 CPU-minutes in ``pump`` and 3 in ``pump_charge``), and a phase-noise bench that runs again (3 CPU-minutes).
+
 Design failures
 ---------------
 
