@@ -1000,7 +1000,7 @@ CI runs with the tracking pump
 
    - At commit 20748fe: exit code 2 after 22.1 minutes of wall time and 144.0 CPU-minutes. ``signoff/charge_pump.toml`` passed, and ``signoff/pll.toml`` met every row but failed its faults (the Miller capacitor on the amplifier's input, see the design failures), so the other three configurations did not run.
    - At commit 804d9d9: exit code 2 after 26.1 minutes and 170.8 CPU-minutes, for ``signoff/charge_pump.toml`` (SIGNOFF PASS) and ``signoff/pll.toml`` (every row met, the two-unit tail fault not caught).
-   - At commit 78fadb0 (the last CI run): exit code 0, 34.0 minutes of wall time and 223.3 CPU-minutes. All five configurations end in SIGNOFF PASS, with every planted fault caught: ``c1_tenth`` and ``decap_on_drive`` by ``phase_margin``, ``fb_activity_dropped`` by ``logic_failures``, ``stage_buffer_on_nsrc`` by ``clk_duty_nominal``, and the pump's ``cascode_bias_swapped``, ``mirror_ties_left_out`` and ``mirror_ties_left_out_rules`` by ``pump_mismatch``, DRC and the rules script. Every value of ``spec/values.csv`` equals that of the run before where both ran. The commits after it change only the README, the notes, the datasheet and its generator's introduction.
+   - At commit 78fadb0 (the last CI run): exit code 0, 34.0 minutes of wall time and 223.3 CPU-minutes. All five configurations end in SIGNOFF PASS, with every planted fault caught: ``c1_tenth`` and ``decap_on_drive`` by ``phase_margin``, ``fb_activity_dropped`` by ``logic_failures``, ``stage_buffer_on_nsrc`` by ``clk_duty_nominal``, and the pump's ``cascode_bias_swapped``, ``mirror_ties_left_out`` and ``mirror_ties_left_out_rules`` by ``pump_mismatch``, DRC and the rules script. Every value of ``spec/values.csv`` equals that of the run before where both ran. The commits after it change only the README, the notes, the datasheet and the figures in ``signoff/pending``.
 
    The last run's 223.3 CPU-minutes are over the 200 that CI must keep to and over this work's aim of 175. The run before did the same work in less CPU: each loop run took the same 53,857 points at tt in band 0 in all three runs, in 398, 433 and 600 CPU-seconds, and most benches took 15 to 45% more in the last run (``vco_output`` 10% less), with no other process of this session on the machine, so the machine ran slower during it. At the pace of the run before, the whole run comes to about 181 CPU-minutes (its 170.8 for charge_pump and pll, and about 10 for pump_buffer, vco and vco_rc at that pace), still over the 175 aimed at. The CPU by bench:
 
