@@ -37,6 +37,7 @@ measure-test:
 	$(PYTHON) tests/test_netlist.py
 	$(PYTHON) tests/test_merged.py
 	$(PYTHON) tests/test_vco_output.py
+	$(PYTHON) tests/test_vco_amp.py
 
 rules-test:
 	$(PYTHON) tests/test_rules.py

@@ -27,58 +27,15 @@ venable enable 0 {vdd}
 vctrl vctrl 0 dc {vin}
 
 xvco drive sense band enable nbias clk_out tap vdd vdd vss vco
-xamp vctrl minus drive nbias vdd vss vco_amp
+xamp vctrl sense gate drive nbias vdd vss vco_amp_split
 cload clk_out vss 50f
 cw_vctrl vctrl vss 20f
 cw_drive drive vss 4f
 cw_sense sense vss 4f
 
-* probe in the feedback wire from sense back to the inverting input
-vprobe minus sense dc 0 ac 1
-
-.control
-set num_threads=1
-save minus sense
-
-let levels = vector(3)
-let levels[0] = 0.4
-let levels[1] = 0.6
-let levels[2] = 0.8
-let margins = vector(3)
-let unities = vector(3)
-let index = 0
-while index < 3
-  let level = levels[index]
-  alterparam vin = $&level
-  reset
-  ac dec 40 1k 10g
-  let loop = -v(sense) / v(minus)
-  let loop_db = db(loop)
-  let loop_deg = cph(loop) * 180 / pi
-  let unity = 0
-  meas ac unity when loop_db=0 fall=1
-  if unity > 0
-    meas ac crossing_deg find loop_deg at=$&unity
-    let margins[index] = 180 + crossing_deg
-    let unities[index] = unity/1e6
-  else
-    let margins[index] = 0
-  end
-  let index = index + 1
-end
-
-let phase_margin_deg = vecmin(margins)
-let margin_low = margins[0]
-let margin_mid = margins[1]
-let margin_high = margins[2]
-let unity_low = unities[0]
-let unity_high = unities[2]
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "margin_at_0v40_deg = $&margin_low"
-echo "margin_at_0v60_deg = $&margin_mid"
-echo "margin_at_0v80_deg = $&margin_high"
-echo "unity_at_0v40_mhz = $&unity_low"
-echo "unity_at_0v80_mhz = $&unity_high"
-.endc
+* the loop broken at the gates of the inverting input pair, which the main loop and the
+* Miller loop share; benches/vco_amp.py drives vinj and iinj in turn
+vinj gate sense dc 0 ac 0
+iinj 0 sense dc 0 ac 0
 
 .end

@@ -22,7 +22,7 @@ xmn_fold fold fold vss vss sg13_lv_nmos w=2u l=1u
 xmn_fold_copy out fold vss vss sg13_lv_nmos w=2u l=1u
 
 * miller compensation across the V-to-I device it drives, whose drain is minus
-xrz out zero vss rppd w=0.5u l=29u b=0    ; 15k, above 1/gm of the V-to-I device at its least current, so the zero stays in the left half plane
-xcc zero minus cap_cmim w=15u l=15u    ; about 0.34 pF, 64 deg or more at every corner with the extracted vco bias as load
+xrz out zero vss rppd w=0.5u l=31.5u b=0    ; 16k, a larger one loses margin at ss_cold with vctrl at 0.80 V, where the V-to-I device's gm is highest
+xcc zero minus cap_cmim w=24u l=24u    ; about 0.86 pF, holds 60 deg at vctrl = 0.40 V and 1.32 V, where the V-to-I device carries least current
 
 .ends vco_amp

@@ -510,9 +510,9 @@ def vco_amp(canvas):
              pmos(c, 6.0, 1.0, "side_b", ["vdd", "fold"]), pmos(c, 6.0, 1.0, "side_b", ["side_b", "vdd"]),
              dummy(c, PMOS, 6.0, 1.0, "vdd")]
     loads = prow(c, loads)
-    loads.units.append(rppd(c, 0.5, 29.0, "out", "zero"))
+    loads.units.append(rppd(c, 0.5, 31.5, "out", "zero"))
 
-    rows = [nrow(c, tails), nrow(c, pair), loads, passive_row([cmim(c, 15.0, 15.0, "zero", "minus")])]
+    rows = [nrow(c, tails), nrow(c, pair), loads, passive_row([cmim(c, 24.0, 24.0, "zero", "minus")])]
     assemble(c, rows, ["in", "minus", "out", "nbias", "vdd", "vss"])
 
 
