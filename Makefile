@@ -99,6 +99,7 @@ plots: build layout
 	$(PYTHON) doc/plots.py lock $(PLOTS)/loop doc/lock_transient.png
 	$(PYTHON) doc/plots.py tuning $(PLOTS)/model doc/vco_tuning.png
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) doc/plots.py core build/gds doc/drawn_core.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plots.py cell build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 .PHONY: flow logic readout-test
 

@@ -224,3 +224,23 @@ The VCO's supply rails and output chain were reviewed by reading the netlists, b
      - No change was made to the tuning curve. The datasheet gives both slopes and their ratio at every corner and supply end in both bands, read from the logs of the ``vco`` runs. No slope-ratio row was added, because the curve did not change.
      - The datasheet's tuning-curve table and its tests in ``tests/test_datasheet.py``.
      - yes
+
+The VCO amplifier's bench
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 26 20 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+     - Exists now
+   * - DR-32
+     - serious
+     - The bench injected at minus, where the Miller capacitor lands, and read 64.2° where the loop had 46.0° (tt, 1.32 V).
+     - Broken at the input pair's gates by double injection. Compensation 16 kΩ and 0.86 pF.
+     - ``vco_amp_stability``
+     - yes

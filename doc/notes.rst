@@ -1126,8 +1126,73 @@ CI runs with the tracking pump
 
    Against the run at 5d514c0 (182.4 to 185.2 CPU-minutes), the halving studies saved about 25 CPU-minutes in the loop and 7 in the ``vco`` bench at the earlier pace, and this work added the V-to-I's response to every model run (8 to 11 CPU-seconds each), the new fault's eight model runs (about 12 CPU-minutes), the VCO's track current in the pump benches (about 12 CPU-minutes in ``pump`` and 3 in ``pump_charge``), and a phase-noise bench that runs again (3 CPU-minutes).
 
+VCO amplifier loop by double injection
+   The ``vco_amp`` bench breaks the amplifier's loop at the gates of its inverting input pair, the one point that the main loop (through the V-to-I device and sense) and the Miller loop (through the capacitor on minus) share. ``benches/vco_amp.py`` runs ``benches/vco_amp.sp`` on ``vco_amp_split``, a copy of the run's extracted ``vco_amp`` whose two ``xmi1`` fingers take their gates from a port of their own, with a voltage run (``vinj``) and a current run (``iinj``) at each level of vctrl, combined as T = (Tv·Ti − 1)/(Tv + Ti + 2). The extracted wire capacitance of minus stays on the amplifier's side of the break. On the design of the CI run at 78fadb0, ``signoff sim signoff/pll.toml vco_amp --corner C`` (extracted) gave, worst of 0.40, 0.60 and 0.80 V: tt 58.9° (1.08 V) and 46.0° at 16.0 MHz (1.32 V), ss_cold 63.3° and 47.4°, ss_hot 63.5° and 50.9°, ff_hot 56.8° and 49.3°, every case at 1.32 V at vctrl = 0.40 V, where the V-to-I device carries least current. A voltage injection alone at the same gates gave 47.5° at tt and 1.32 V.
+
+VCO amplifier compensation, first attempt
+   Scratch sweeps of the extracted cell through the mended bench (every corner and supply end, Miller capacitor 12 to 24 µm square, zero resistor 10 to 30 kΩ, four to six tail units) showed that a larger capacitor lifts the margin at 0.40 V and a larger resistor helps at 0.40 V but costs margin at ss_cold with vctrl at 0.80 V, where the V-to-I device's gm is highest (62.2°, 58.5° and 54.9° at 16.3, 16.8 and 17.3 kΩ with a 22.5 µm capacitor). Four tail units reached 62.9°, but the model bench's V-to-I response deck then failed its operating point at ff_hot in band 1, as the two-unit tail fault did. The resistor went from 29 to 31.5 µm (15 to 16 kΩ) and the capacitor from 15 to 24 µm square (0.34 to about 0.86 pF), in the schematic and in ``layout/core.py``; DRC and LVS pass, and the cell grew from 7,520 to 8,543 µm².
+
+   On the drawn and extracted cell at commit 179eb98 (``signoff sim signoff/pll.toml vco_amp --corner C``): tt 85.5° and 63.7° at 7.8 MHz (1.08 and 1.32 V), ss_cold 71.9° and 62.4° (both at 0.80 V), ss_hot 85.6° and 65.1°, ff_hot 79.9° and 64.1°. At the crossings (``signoff sim benches/crossings.toml vco_amp``, both supply ends) the least is 62.2° at ff, −40 °C, 1.32 V, against 39.4° before. The loop, before (the CI run at 78fadb0, and a scratch model run of that design at every corner, which gave the same figures) and after (``signoff sim signoff/pll.toml model`` and ``loop`` at each corner in both bands at commit 179eb98, extracted):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Phase margin (°)
+        - Gain margin (dB)
+        - Model settling (cycles)
+        - Transistor settling (cycles)
+      * - tt, 0
+        - 63.4 → 65.6
+        - 11.29 → 10.67
+        - 29 → 30
+        - 26 → 27
+      * - tt, 1
+        - 64.7 → 67.4
+        - 12.32 → 11.88
+        - 36 → 38
+        - 33 → 34
+      * - ss_cold, 0
+        - 66.5 → 70.7
+        - 15.15 → 14.38
+        - 35 → 37
+        - 31 → 32
+      * - ss_cold, 1
+        - 67.0 → 71.3
+        - 16.69 → 16.08
+        - 46 → 48
+        - 46 → 48
+      * - ss_hot, 0
+        - 63.4 → 65.9
+        - 15.01 → 14.78
+        - 39 → 40
+        - 35 → 36
+      * - ss_hot, 1
+        - 60.9 → 63.2
+        - 18.83 → 18.83
+        - 56 → 57
+        - 52 → 52
+      * - ff_hot, 0
+        - 57.9 → 57.2
+        - 8.40 → 7.93
+        - 23 → 23
+        - 21 → 22
+      * - ff_hot, 1
+        - 57.6 → 57.1
+        - 9.00 → 8.26
+        - 29 → 30
+        - 27 → 27
+
+   Every change is within a tenth of its figure. The gain margin falls most at ff_hot in band 1 (8.2%), which widens the miss of the 10 dB aim there. The model's lock time from enable moves from 0.980 to 2.410 µs to 0.988 to 2.301 µs, the static phase offsets span −2.8 to −1.4 ps in band 0 and −9.3 to +6.4 ps in band 1 (−2.8 to −1.3 and −9.2 to +5.5 ps in the CI run), and supply power at tt in band 1 is 1.29 mW. The phase-noise estimate is unchanged (``noise`` at tt and ff_hot: −83.7 and −77.6 dBc/Hz), and vctrl at target at tt is the CI run's to the millivolt. With the fault ``decap_on_drive`` (regenerated against the new sizes) the model's phase margin at ff_hot falls to 40.1° and 41.6° (55.4 to 67.6° elsewhere), and every one of the eight runs gives its figures.
+
+VCO amplifier in the top level's wiring
+   The bench holds vctrl with a source, ties the VCO's track port to vdd and leaves the pump, buffer, filter and the top level's wire loads out. Once, in a scratch deck of the whole top level (``circuits/pll.spice`` with the split cell, vctrl held at its level through 1 kH, ref held low) at commit 179eb98, extracted, band 1: 65.0° at tt and 1.32 V (bench 63.7°), 78.0° at 1.20 V, 69.1° at ss_cold and 1.32 V (62.4°), 66.3° at ss_hot (65.1°), 65.5° at ff_hot (64.1°, with 1 GΩ shunts for its operating point) and 63.2° at ff, −40 °C, 1.32 V (62.2° at that crossing). Band 0 gives the same within 0.1°. The bench reads 1.0 to 6.7° below the top level, so it stays the row's bench.
+
 Design failures
 ---------------
+
+VCO amplifier margin read where its Miller capacitor lands
+   The ``vco_amp`` bench reported 64.2° (tt, 1.32 V, vctrl 0.40 V) on the design of the CI run at 78fadb0, where the amplifier's loop has 46.0°. It broke the loop with one voltage source between sense and minus, and a voltage injection alone gives the loop gain only where the load side is a high impedance. The Miller network lands on minus, so the load side carried the compensation branch back to out. Every figure of this amplifier's margin in these notes before the double injection, including those of the two failures below on its tail and zero, was read that way. The bench now breaks the loop at the input pair's gates by double injection, and the compensation was enlarged (see the runs above).
 
 Phase margin of 30.7° with the V-to-I's response
    With H in the model bench's loop gain, the design at commit 5d514c0 gave 30.7° and 2.6 dB at ff_hot in band 0 and 40.6° and 4.0 dB in band 1 (``signoff sim signoff/pll.toml model --corner ff_hot --at band=0``), against 53.7° and 58.3° with the VCO as a static gain. The cause was a crossover of 10.8 to 13 MHz at ff_hot, where H had risen to 1.22 and lagged 19° and the half-period delay took 16°, with the crossover spread 4.3× over the corners. The pump current now follows the ring's current, so the crossover spreads 2.5 to 6.2 MHz, and the amplifier has six tail units (57.8° and 8.3 dB at ff_hot in band 0, see above).

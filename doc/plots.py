@@ -1,4 +1,4 @@
-"""Plots for the datasheet: VCO tuning, a lock transient and the drawn core."""
+"""Plots for the datasheet: VCO tuning, a lock transient, the drawn core and a picture of each drawn cell."""
 
 import argparse
 import glob
@@ -15,6 +15,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 BANDS = {0: 1.0e9, 1: 1.25e9}
 DRAWN = ["vco", "vco_amp", "charge_pump", "pump_buffer"]
 TABLES = ("tuning", "up", "down")
+# the metals' text datatype, where layout/core.py labels the ports
+LABEL_DATATYPE = 25
 
 
 class PlotError(Exception):
@@ -182,6 +184,35 @@ def render_core(gds_folder, png):
     print(json.dumps(places))
 
 
+def render_cell(gds, png):
+    """One drawn cell, whole, in a square KLayout view, with the port labels and none of the PCells' own texts."""
+    import klayout.db as db
+    import klayout.lay as lay
+
+    layout = db.Layout()
+    layout.read(gds)
+    if len(layout.top_cells()) != 1:
+        raise PlotError(f"{gds} has {len(layout.top_cells())} top cells")
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == LABEL_DATATYPE:
+            continue
+        for cell in layout.each_cell():
+            texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
+
+    with tempfile.TemporaryDirectory() as folder:
+        bare = os.path.join(folder, "cell.gds")
+        layout.write(bare)
+        view = lay.LayoutView()
+        view.load_layout(bare, True)
+        view.max_hier()
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        view.zoom_fit()
+        view.save_image(png, 600, 600)
+
+
 def plot_core(gds_folder, png, run):
     plt = pyplot()
 
@@ -232,14 +263,19 @@ def main():
         command = commands.add_parser(name)
         command.add_argument(source)
         command.add_argument("png")
-    render = commands.add_parser("render-core")
-    render.add_argument("gds")
-    render.add_argument("png")
+    for name in ("render-core", "cell"):
+        render = commands.add_parser(name)
+        render.add_argument("gds")
+        render.add_argument("png")
     arguments = parser.parse_args()
 
     try:
         if arguments.command == "render-core":
             render_core(arguments.gds, arguments.png)
+            return 0
+        if arguments.command == "cell":
+            render_cell(arguments.gds, arguments.png)
+            print(f"plots: wrote {arguments.png}")
             return 0
         run = revision()
         if arguments.command == "tuning":
