@@ -13,6 +13,10 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loop  # noqa: E402
+
 ANALOG = ("charge_pump", "pump_buffer", "vco", "vco_amp")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -78,6 +82,10 @@ PLOTS = [
 ]
 SLOPES = ("slope_low_ghz_per_v", "slope_high_ghz_per_v", "slope_ratio")
 UNITS = {"us": "µs", "deg": "°", "reference cycles": "ref. cycles"}
+# the ref drive of the loop bench, which the static phase offset depends on
+REF_EDGE_PS = f"{loop.REF_EDGE * 1e12:.0f}"
+REF_OHMS = f"{loop.REF_SOURCE_OHMS:g}"
+DRIVEN_ROWS = ("phase_offset",)
 KNOWN = {row for _, rows in SECTIONS for row, _ in rows}
 AGREEMENT = re.compile(r"^\s*abs\(\s*spec\.(\w+)\s*/\s*spec\.(\w+)\s*-\s*1\s*\)\s*\*\s*100\s*$")
 WHERE = re.compile(r"^(\w+)((?: \w+=[^ =]+)*)(?: sample (\d+))?$")
@@ -384,6 +392,8 @@ def spec_lines(config, values, pending, root):
                          typical_text(summary["typical"]), worst_text(summary["worst"])]
             else:
                 cells = [conditions_text(spec_entries(spec, corner_order), corner_order), "none", "none", "none"]
+            if row in DRIVEN_ROWS:
+                cells[0] += f", ref with {REF_EDGE_PS} ps edges (0 to 100%) from {REF_OHMS} Ω"
             unit = spec.get("unit", "")
             source = label if label == bench else f"{label} (`{bench}`)"
             lines.append({
@@ -562,6 +572,17 @@ def plot_links(out):
     return links
 
 
+def reference_text(config):
+    """The ref port's description, with the drive that the static phase offset holds with."""
+    offsets = [spec for spec in config["spec"] if spec["name"] == "phase_offset"]
+    if len(offsets) != 1 or "max" not in offsets[0]:
+        raise DatasheetError("the configuration has no phase_offset row with a maximum")
+    limit = plain(offsets[0]["max"])
+    return (f"reference clock, CMOS levels, with edges of {REF_EDGE_PS} ps or less (0 to 100%) from {REF_OHMS} Ω or "
+            f"less, as in the `loop` bench. A slower edge moves the static phase offset, which fails the "
+            f"specification's {limit} ps at ss_cold with 300 ps edges")
+
+
 def render(config, sections, goals, areas, wiring, slopes, run, command, links):
     corners = config["corner"]
     supplies = [corner["vdd"] for corner in corners]
@@ -585,7 +606,7 @@ ref ──► PFD ──up/dn──► charge pump ──► loop filter ──v
 
 {table(["Port", "Direction", "Description"], [
     ["vdd, vss", "supply", f"{min(supplies):.2f} to {max(supplies):.2f} V"],
-    ["ref", "input", "reference clock, CMOS levels"],
+    ["ref", "input", reference_text(config)],
     ["band", "input", "0 for 1.0 GHz, 1 for 1.25 GHz, changed only while enable is low"],
     ["enable", "input", "1 runs the loop, 0 stops the VCO, discharges the filter and resets the PFD and divider"],
     ["ibias", "input", "10 µA into the pin, ±10%"],

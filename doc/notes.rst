@@ -1188,6 +1188,9 @@ VCO amplifier compensation, first attempt
 VCO amplifier in the top level's wiring
    The bench holds vctrl with a source, ties the VCO's track port to vdd and leaves the pump, buffer, filter and the top level's wire loads out. Once, in a scratch deck of the whole top level (``circuits/pll.spice`` with the split cell, vctrl held at its level through 1 kH, ref held low) at commit 179eb98, extracted, band 1: 65.0° at tt and 1.32 V (bench 63.7°), 78.0° at 1.20 V, 69.1° at ss_cold and 1.32 V (62.4°), 66.3° at ss_hot (65.1°), 65.5° at ff_hot (64.1°, with 1 GΩ shunts for its operating point) and 63.2° at ff, −40 °C, 1.32 V (62.2° at that crossing). Band 0 gives the same within 0.1°. The bench reads 1.0 to 6.7° below the top level, so it stays the row's bench.
 
+Reference edge and the static phase offset
+   The PFD clocks on its own input inverter, whose delay grows with the edge time of ref, while fb reaches the PFD on the divider's tapered edge, and the loop aligns the inner edges. The ``loop`` bench drives ref from a pulse of 80 ps edges (0 to 100%) through 200 Ω. Once, on a scratch copy of the bench with 300 ps edges through 50 Ω (``signoff sim signoff/pll.toml loop --corner ss_cold --at band=1``, extracted, at commit a4d6757), the loop settled in 57 reference cycles and held a static phase offset of +65.0 ps, against the specification's 50 ps and +6.4 ps with the bench's own drive. The README and the datasheet give the drive with the ref port and with the offset rows.
+
 Design failures
 ---------------
 

@@ -154,7 +154,13 @@ class Output(unittest.TestCase):
         self.assertIn("test run", text)
         self.assertIn("| Settling from a preset 2% below target | every corner, bands 0 and 1 | 12 | "
                       "20 (band 0), 30 (band 1) | 60 (ss_cold, band 1) | ≤ 70 |", text)
-        self.assertIn("| Static phase offset, t(fb) − t(ref) | every corner, bands 0 and 1 | −30 |", text)
+        self.assertIn("| Static phase offset, t(fb) − t(ref) | every corner, bands 0 and 1, ref with 80 ps edges "
+                      "(0 to 100%) from 200 Ω | −30 |", text)
+        self.assertIn("| ref | input | reference clock, CMOS levels, with edges of 80 ps or less (0 to 100%) from "
+                      "200 Ω or less, as in the `loop` bench.", text)
+        self.assertIn("fails the specification's 50 ps at ss_cold with 300 ps edges |", text)
+        # the drive goes on the offset row alone
+        self.assertNotIn("from 200 Ω | 12 |", text)
         self.assertIn("| Loop phase margin, with the V-to-I's response |", text)
         self.assertIn("| tt | 1 | 1.08 | 3.14 | 1.79 | 0.569 |", text)
         # 23 against 20 cycles
@@ -162,6 +168,22 @@ class Output(unittest.TestCase):
         self.assertIn("| drawn core | 45,000 |", text)
         self.assertIn("| ss_cold | 0.7100 | 0.7214 | +11.4 |", text)
         self.assertIn("| ff_hot | 0.5030 | 0.5027 | −0.3 |", text)
+
+
+class Reference(unittest.TestCase):
+
+    def test_drive_follows_the_loop_bench(self):
+        self.assertEqual(datasheet.REF_EDGE_PS, f"{datasheet.loop.REF_EDGE * 1e12:.0f}")
+        self.assertEqual(datasheet.REF_OHMS, f"{datasheet.loop.REF_SOURCE_OHMS:g}")
+
+    def test_limit_from_the_configuration(self):
+        text = datasheet.reference_text({"spec": [{"name": "phase_offset", "min": -40, "max": 40}]})
+        self.assertIn("specification's 40 ps", text)
+
+    def test_missing_offset_row_fails(self):
+        for specs in ([], [{"name": "phase_offset", "min": -50}]):
+            with self.subTest(specs=specs), self.assertRaises(datasheet.DatasheetError):
+                datasheet.reference_text({"spec": specs})
 
 
 class Wiring(unittest.TestCase):

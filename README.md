@@ -20,9 +20,9 @@ The VCO, its amplifier, the charge pump and the pump buffer are drawn; every fig
 |---|---|---|---|---|
 | Settling from the preset, tt | 26 cycles | 33 cycles | 70 cycles | extracted, CI run, `loop` |
 | Settling, all four corners | 21 to 35 cycles | 27 to 52 cycles | 70 cycles | extracted, CI run, `loop` |
-| Static phase offset, tt | −2.5 ps | −1.1 ps | ±50 ps | extracted, CI run, `loop` |
-| Static phase offset, all four corners | −2.8 to −1.3 ps | −9.2 to +5.5 ps | ±50 ps | extracted, CI run, `loop` |
-| Static phase offset over 8 mismatch samples, tt | | −12.0 to +4.9 ps (mean −1.8 ps) | ±50 ps | extracted, `make loop-mismatch` at commit 5a54f24 (before the VCO's rails, output chain and the tracking pump), relative tolerance 1e-4 |
+| Static phase offset, tt, ref with 80 ps edges (0 to 100%) from 200 Ω | −2.5 ps | −1.1 ps | ±50 ps | extracted, CI run, `loop` |
+| Static phase offset, all four corners, ref as above | −2.8 to −1.3 ps | −9.2 to +5.5 ps | ±50 ps | extracted, CI run, `loop` |
+| Static phase offset over 8 mismatch samples, tt, ref as above | | −12.0 to +4.9 ps (mean −1.8 ps) | ±50 ps | extracted, `make loop-mismatch` at commit 5a54f24 (before the VCO's rails, output chain and the tracking pump), relative tolerance 1e-4 |
 | Period deviation in lock | 0.055 to 0.123% | 0.109 to 0.258% | 1.5% | extracted, CI run, `loop` |
 | Model settling from the same preset, tt | 29 cycles (11.5% from the transistors) | 36 cycles (9.1%) | 70 cycles, agreement 20% | model, CI run, `model` |
 | Lock time from enable with the filter discharged, all four corners | 0.980 to 1.812 µs (tt 1.308 µs) | 1.174 to 2.410 µs (tt 1.565 µs) | 3.0 µs | model, CI run, `model` |
@@ -56,7 +56,7 @@ The phase and gain margins include the V-to-I's own response: the `model` bench 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ref | input | reference clock, CMOS levels |
+| ref | input | reference clock, CMOS levels, with edges of 80 ps or less (0 to 100%) from 200 Ω or less, as in the `loop` bench. A slower edge moves the static phase offset, which fails the specification's 50 ps at ss_cold with 300 ps edges |
 | band | input | 0 for 1.0 GHz, 1 for 1.25 GHz, changed while enable is low |
 | enable | input | 1 runs the loop, 0 stops the VCO, discharges the filter and resets PFD and divider |
 | ibias | input | 10 µA into the pin, ±10% |
@@ -83,6 +83,6 @@ The lock detector (`rtl/lock_detect.sv`) sits beside `pll` and takes ref, fb, ea
 
 ## Building and testing
 
-`make` builds the drawn cells' GDS under `build/gds/` and runs the loop at the typical corner in both bands. `make test` is the test command that CI runs through `.ci/run`: it builds the lock detector and the GDS, runs the tests of the measurements, the amplifier bench's readout, the finger merge, the merged-deck runner, the rules script, the logic and flow readouts, the datasheet generator and the model (compiled in Icarus and Verilator), the lock detector's RTL testbench and the rules script on every drawn cell, runs `signoff run` on every configuration in `signoff/`, and then runs the datasheet generator on that run's values (into `build/datasheet.md`). The `model`, `logic` and `flow` benches run inside `signoff run`. `make datasheet` writes `doc/datasheet.md` from the checkout's own `signoff run`, and `make plots` makes the datasheet's plots from a loop run and the model's runs. `make crossings` (each block's shortest bench at the crossings of the ranges), `make loop-mismatch` (the loop with eight mismatch samples), `make startup` (the loop from enable), `make plots`, `make flow` and `make logic` are not part of CI.
+`make` builds the drawn cells' GDS under `build/gds/` and runs the loop at the typical corner in both bands. `make test` is the test command that CI runs through `.ci/run`: it builds the lock detector and the GDS, runs the tests of the measurements, the amplifier bench's readout, the finger merge, the merged-deck runner, the rules script, the logic and flow readouts, the datasheet generator and the model (compiled in Icarus and Verilator), the lock detector's RTL testbench and the rules script on every drawn cell, runs `signoff run` on every configuration in `signoff/`, and then runs the datasheet generator on that run's values (into `build/datasheet.md`). The `model`, `logic` and `flow` benches run inside `signoff run`. `make datasheet` writes `doc/datasheet.md` from the checkout's own `signoff run`, and `make plots` makes the datasheet's plots from a loop run and the model's runs, and the pictures of the drawn cells from their GDS. `make crossings` (each block's shortest bench at the crossings of the ranges), `make loop-mismatch` (the loop with eight mismatch samples), `make startup` (the loop from enable), `make plots`, `make flow` and `make logic` are not part of CI.
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog 13, Verilator 5 (with `--timing`), OpenROAD with the OpenROAD flow scripts and their ihp-sg13g2 platform (`$FLOW_HOME`, by default `/opt/orfs/flow`), Python 3.11 with NumPy, KLayout's Python module (`/opt/eda/bin/python3` or the `klayout` package), matplotlib for `make plots` only, and `signoff`, the sign-off command installed on the machine, which runs DRC, LVS and extraction on the drawn cells and judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows not yet met stand in `signoff/pending` with their best figure, and `signoff run` ends in SIGNOFF OPEN while any does.
