@@ -150,7 +150,6 @@ def plot_lock(loop, png, run):
 def render_core(gds_folder, png):
     """The drawn cells side by side in one KLayout view; prints each cell's place in µm."""
     import klayout.db as db
-    import klayout.lay as lay
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -171,23 +170,32 @@ def render_core(gds_folder, png):
         places.append({"name": name, "left": x, "width": box.width(), "height": box.height()})
         x += box.width() + 20.0
 
+    save_view(layout, png, 1500, 460, db.DBox(-5, -5, x - 15, max(place["height"] for place in places) + 5))
+    print(json.dumps(places))
+
+
+def save_view(layout, png, width, height, box=None):
+    """A PNG of the layout on white, whole or of box in µm."""
+    import klayout.lay as lay
+
     with tempfile.TemporaryDirectory() as folder:
-        merged = os.path.join(folder, "core.gds")
-        layout.write(merged)
+        path = os.path.join(folder, "view.gds")
+        layout.write(path)
         view = lay.LayoutView()
-        view.load_layout(merged, True)
+        view.load_layout(path, True)
         view.max_hier()
         view.set_config("background-color", "#ffffff")
         view.set_config("grid-visible", "false")
-        view.zoom_box(db.DBox(-5, -5, x - 15, max(place["height"] for place in places) + 5))
-        view.save_image(png, 1500, 460)
-    print(json.dumps(places))
+        if box is None:
+            view.zoom_fit()
+        else:
+            view.zoom_box(box)
+        view.save_image(png, width, height)
 
 
 def render_cell(gds, png):
     """One drawn cell, whole, in a square KLayout view, with the port labels and none of the PCells' own texts."""
     import klayout.db as db
-    import klayout.lay as lay
 
     layout = db.Layout()
     layout.read(gds)
@@ -200,17 +208,7 @@ def render_cell(gds, png):
             texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
             for shape in texts:
                 cell.shapes(index).erase(shape)
-
-    with tempfile.TemporaryDirectory() as folder:
-        bare = os.path.join(folder, "cell.gds")
-        layout.write(bare)
-        view = lay.LayoutView()
-        view.load_layout(bare, True)
-        view.max_hier()
-        view.set_config("background-color", "#ffffff")
-        view.set_config("grid-visible", "false")
-        view.zoom_fit()
-        view.save_image(png, 600, 600)
+    save_view(layout, png, 600, 600)
 
 
 def plot_core(gds_folder, png, run):
