@@ -14,6 +14,7 @@ import sys
 
 import numpy as np
 
+import measure
 import merged
 
 ROOT = merged.ROOT
@@ -26,6 +27,8 @@ SPLIT_CELL = "vco_amp_split"
 SOURCE_NODE = "sense"
 LOAD_NODE = "gate"
 INPUT_PAIR = {"side_a", "tail"}
+# the current through vinj, from the gates to sense
+PROBE = "probe"
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.IGNORECASE)
 # the loop gain at the lowest frequency must lie this near 0 degrees, as a negative feedback loop's does
 LOW_PHASE_LIMIT = 45.0
@@ -73,6 +76,14 @@ def current_file(index):
     return f"amp_current_{index}.txt"
 
 
+def parts(name, vector):
+    return [f"let {name}_real = real({vector})", f"let {name}_imag = imag({vector})"]
+
+
+def columns(*names):
+    return " ".join(f"{name}_{part}" for name in names for part in ("real", "imag"))
+
+
 def control(levels=LEVELS, sweep=SWEEP):
     """The deck's control block: at each level of vin, an .ac with vinj driven and one with iinj driven."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -85,49 +96,23 @@ def control(levels=LEVELS, sweep=SWEEP):
             "alter vinj acmag = 1",
             "alter iinj acmag = 0",
             f"ac {sweep}",
-            f"wrdata {voltage_file(index)} v({LOAD_NODE}) v({SOURCE_NODE})",
+            *parts(LOAD_NODE, f"v({LOAD_NODE})"),
+            *parts(SOURCE_NODE, f"v({SOURCE_NODE})"),
+            f"wrdata {voltage_file(index)} {columns(LOAD_NODE, SOURCE_NODE)}",
             "alter vinj acmag = 0",
             "alter iinj acmag = 1",
             f"ac {sweep}",
-            f"wrdata {current_file(index)} i(vinj)",
+            *parts(PROBE, "i(vinj)"),
+            f"wrdata {current_file(index)} {columns(PROBE)}",
         ]
     return "\n".join(lines + [".endc", ""])
 
 
 def read_complex(path, names):
-    """Frequency and the complex vectors of an ngspice wrdata file of an .ac, written with wr_singlescale and
-    wr_vecnames, whose header names each complex vector twice (real and imaginary parts)."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if len(rows) < 3:
-        raise BenchError(f"{path}: fewer than two data rows")
-    header = rows[0]
-    if header[0] != "frequency" or len(header) % 2 != 1:
-        raise BenchError(f"{path}: unreadable header {' '.join(header)}")
-    pairs = header[1:]
-    columns = {}
-    for position in range(0, len(pairs), 2):
-        if pairs[position] != pairs[position + 1]:
-            raise BenchError(f"{path}: {pairs[position]} has no imaginary column")
-        columns[pairs[position]] = 1 + position
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-    try:
-        data = np.array([[float(value) for value in row] for row in rows[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable value ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise BenchError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: value that is not finite")
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise BenchError(f"{path}: frequency does not increase from above zero")
-    return frequency, {name: data[:, columns[name]] + 1j * data[:, columns[name] + 1] for name in names}
+    """Frequency and complex vectors from a wrdata file whose columns are NAME_real and NAME_imag."""
+    columns = [f"{name}_{part}" for name in names for part in ("real", "imag")]
+    table = measure.read_table(path, ["frequency"] + columns)
+    return table["frequency"], {name: table[f"{name}_real"] + 1j * table[f"{name}_imag"] for name in names}
 
 
 def loop_gain(voltage_ratio, current_ratio):
@@ -139,9 +124,9 @@ def loop_gain(voltage_ratio, current_ratio):
 
 def injection_ratios(voltage, current):
     """Tv = -v(source side) / v(load side) with vinj driven, and Ti = i(into the source side) / i(into the
-    gates) with 1 A from iinj into the source side. i(vinj) runs from the gates through vinj to sense."""
-    tv = -voltage[f"v({SOURCE_NODE})"] / voltage[f"v({LOAD_NODE})"]
-    into_gates = -current["i(vinj)"]
+    gates) with 1 A from iinj into the source side. The probe current runs from the gates through vinj to sense."""
+    tv = -voltage[SOURCE_NODE] / voltage[LOAD_NODE]
+    into_gates = -current[PROBE]
     ti = (1 - into_gates) / into_gates
     return tv, ti
 
@@ -183,9 +168,8 @@ def figures(folder, levels=LEVELS):
     result = {}
     margins = []
     for index, level in enumerate(levels):
-        frequency, voltage = read_complex(os.path.join(folder, voltage_file(index)),
-                                          [f"v({LOAD_NODE})", f"v({SOURCE_NODE})"])
-        current_frequency, current = read_complex(os.path.join(folder, current_file(index)), ["i(vinj)"])
+        frequency, voltage = read_complex(os.path.join(folder, voltage_file(index)), [LOAD_NODE, SOURCE_NODE])
+        current_frequency, current = read_complex(os.path.join(folder, current_file(index)), [PROBE])
         if current_frequency.shape != frequency.shape or not np.allclose(current_frequency, frequency, rtol=1e-9):
             raise BenchError(f"the voltage and current runs at {level:g} V have different frequencies")
         tv, ti = injection_ratios(voltage, current)
@@ -236,6 +220,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as error:
+    except (BenchError, measure.MeasurementError, OSError) as error:
         print(f"vco_amp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
+import measure  # noqa: E402
 import vco_amp  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -63,8 +64,8 @@ class LoopGain(unittest.TestCase):
 
     def test_ratios_from_the_injection_runs(self):
         # an open load side: Tv is the loop gain, and Ti is large
-        voltage = {"v(gate)": np.array([0.1 + 0j]), "v(sense)": np.array([-0.9 + 0j])}
-        current = {"i(vinj)": np.array([-1e-6 + 0j])}
+        voltage = {"gate": np.array([0.1 + 0j]), "sense": np.array([-0.9 + 0j])}
+        current = {"probe": np.array([-1e-6 + 0j])}
         tv, ti = vco_amp.injection_ratios(voltage, current)
         self.assertAlmostEqual(tv[0].real, 9.0)
         self.assertAlmostEqual(ti[0].real, 1e6 - 1, delta=1e-3)
@@ -152,7 +153,7 @@ class InjectionCase(unittest.TestCase):
         shutil.copytree(folder, scratch)
         os.replace(os.path.join(scratch, vco_amp.current_file(0)), os.path.join(scratch, "spare.txt"))
         shutil.copy(os.path.join(scratch, vco_amp.voltage_file(0)), os.path.join(scratch, vco_amp.current_file(0)))
-        with self.assertRaises(vco_amp.BenchError):
+        with self.assertRaises(measure.MeasurementError):
             vco_amp.figures(scratch, levels)
 
     def test_a_missing_run_fails(self):
@@ -160,18 +161,24 @@ class InjectionCase(unittest.TestCase):
         scratch = os.path.join(self.folder, "missing")
         shutil.copytree(folder, scratch)
         os.remove(os.path.join(scratch, vco_amp.current_file(2)))
-        with self.assertRaises(vco_amp.BenchError):
+        with self.assertRaises(measure.MeasurementError):
             vco_amp.figures(scratch, levels)
 
 
 class ReadComplex(unittest.TestCase):
 
     def test_bad_files_fail(self):
-        names = ["v(gate)", "v(sense)"]
+        names = ["gate", "sense"]
         for name in ("amp_voltage_garbled.txt", "amp_voltage_no_imaginary.txt", "amp_voltage_no_sense.txt",
                      "amp_voltage_backwards.txt", "amp_voltage_cut.txt", "amp_voltage_absent.txt"):
-            with self.subTest(name=name), self.assertRaises(vco_amp.BenchError):
+            with self.subTest(name=name), self.assertRaises(measure.MeasurementError):
                 vco_amp.read_complex(case(name), names)
+
+    def test_parts_make_one_complex_vector(self):
+        frequency, vectors = vco_amp.read_complex(case("amp_voltage_good.txt"), ["gate", "sense"])
+        self.assertEqual(frequency.size, 3)
+        self.assertAlmostEqual(vectors["gate"][1], 3.0466330156e-02 + 6.2124062567e-05j)
+        self.assertAlmostEqual(vectors["sense"][2], -9.6953366975e-01 + 6.5805134564e-05j)
 
 
 class SplitCell(unittest.TestCase):
