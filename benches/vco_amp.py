@@ -36,6 +36,11 @@ LOW_PHASE_LIMIT = 45.0
 BenchError = merged.BenchError
 
 
+def net(name):
+    """The schematic's net of a node; with wire resistance extracted, a net's other pieces are NET__*."""
+    return name.split("__", 1)[0]
+
+
 def split_cell(netlist_text):
     """The run's vco_amp as vco_amp_split, with the gates of the inverting input pair on a port after minus."""
     match = re.search(rf"(?ims)^\.subckt\s+{CELL}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", netlist_text)
@@ -55,8 +60,8 @@ def split_cell(netlist_text):
         fields = line.split()
         if line.startswith("+"):
             raise BenchError("continuation lines are not read; the extracted netlist has none")
-        if len(fields) >= 6 and fields[0].lower().startswith("x") and MOS.match(fields[5]) and fields[2] == "minus":
-            if {fields[1], fields[3]} != INPUT_PAIR:
+        if len(fields) >= 6 and fields[0].lower().startswith("x") and MOS.match(fields[5]) and net(fields[2]) == "minus":
+            if {net(fields[1]), net(fields[3])} != INPUT_PAIR:
                 raise BenchError(f"a transistor outside the input pair has its gate on minus: {line}")
             fields[2] = LOAD_NODE
             line = " ".join(fields)

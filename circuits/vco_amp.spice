@@ -23,6 +23,6 @@ xmn_fold_copy out fold vss vss sg13_lv_nmos w=2u l=1u
 
 * miller compensation across the V-to-I device it drives, whose drain is minus
 xrz out zero vss rppd w=0.5u l=31.5u b=0    ; 16k, a larger one loses margin at ss_cold with vctrl at 0.80 V, where the V-to-I device's gm is highest
-xcc zero minus cap_cmim w=24u l=24u    ; about 0.86 pF, holds 60 deg at vctrl = 0.40 V and 1.32 V, where the V-to-I device carries least current
+xcc zero minus cap_cmim w=27u l=27u    ; about 1.1 pF, holds 60 deg over mismatch at vctrl = 0.40 V and 1.32 V, where the V-to-I device carries least current
 
 .ends vco_amp

@@ -512,7 +512,7 @@ def vco_amp(canvas):
     loads = prow(c, loads)
     loads.units.append(rppd(c, 0.5, 31.5, "out", "zero"))
 
-    rows = [nrow(c, tails), nrow(c, pair), loads, passive_row([cmim(c, 24.0, 24.0, "zero", "minus")])]
+    rows = [nrow(c, tails), nrow(c, pair), loads, passive_row([cmim(c, 27.0, 27.0, "zero", "minus")])]
     assemble(c, rows, ["in", "minus", "out", "nbias", "vdd", "vss"])
 
 

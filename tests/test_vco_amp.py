@@ -197,6 +197,15 @@ class SplitCell(unittest.TestCase):
         self.assertEqual(devices["Cw16"][1:3], ["minus", "side_a"])
         self.assertNotIn("X2", devices)
 
+    def test_gates_on_pieces_of_minus_move_too(self):
+        text, moved = vco_amp.split_cell(read("amp_split_rc.spice"))
+        devices = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
+        self.assertEqual(moved, 2)
+        self.assertEqual(devices["X14"][2], "gate")
+        self.assertEqual(devices["X24"][2], "gate")
+        self.assertEqual(devices["X20"][2], "minus__label1xt0")
+        self.assertEqual(devices["Rw15"][1:3], ["minus", "minus__label1xt2"])
+
     def test_unexpected_netlists_fail(self):
         for name in ("amp_split_stray.spice", "amp_split_none.spice"):
             with self.subTest(name=name), self.assertRaises(vco_amp.BenchError):
