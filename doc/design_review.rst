@@ -241,6 +241,6 @@ The VCO amplifier's bench
    * - DR-32
      - serious
      - The bench injected at minus, where the Miller capacitor lands, and read 64.2° where the loop had 46.0° (tt, 1.32 V).
-     - Broken at the input pair's gates by double injection. Compensation 16 kΩ and 0.86 pF.
+     - Broken at the input pair's gates by double injection. Compensation 16 kΩ and 1.1 pF.
      - ``vco_amp_stability``
      - yes

@@ -1129,10 +1129,12 @@ CI runs with the tracking pump
 VCO amplifier loop by double injection
    The ``vco_amp`` bench breaks the amplifier's loop at the gates of its inverting input pair, the one point that the main loop (through the V-to-I device and sense) and the Miller loop (through the capacitor on minus) share. ``benches/vco_amp.py`` runs ``benches/vco_amp.sp`` on ``vco_amp_split``, a copy of the run's extracted ``vco_amp`` whose two ``xmi1`` fingers take their gates from a port of their own, with a voltage run (``vinj``) and a current run (``iinj``) at each level of vctrl, combined as T = (Tv·Ti − 1)/(Tv + Ti + 2). The extracted wire capacitance of minus stays on the amplifier's side of the break. On the design of the CI run at 78fadb0, ``signoff sim signoff/pll.toml vco_amp --corner C`` (extracted) gave, worst of 0.40, 0.60 and 0.80 V: tt 58.9° (1.08 V) and 46.0° at 16.0 MHz (1.32 V), ss_cold 63.3° and 47.4°, ss_hot 63.5° and 50.9°, ff_hot 56.8° and 49.3°, every case at 1.32 V at vctrl = 0.40 V, where the V-to-I device carries least current. A voltage injection alone at the same gates gave 47.5° at tt and 1.32 V.
 
-VCO amplifier compensation, first attempt
-   Scratch sweeps of the extracted cell through the mended bench (every corner and supply end, Miller capacitor 12 to 24 µm square, zero resistor 10 to 30 kΩ, four to six tail units) showed that a larger capacitor lifts the margin at 0.40 V and a larger resistor helps at 0.40 V but costs margin at ss_cold with vctrl at 0.80 V, where the V-to-I device's gm is highest (62.2°, 58.5° and 54.9° at 16.3, 16.8 and 17.3 kΩ with a 22.5 µm capacitor). Four tail units reached 62.9°, but the model bench's V-to-I response deck then failed its operating point at ff_hot in band 1, as the two-unit tail fault did. The resistor went from 29 to 31.5 µm (15 to 16 kΩ) and the capacitor from 15 to 24 µm square (0.34 to about 0.86 pF), in the schematic and in ``layout/core.py``; DRC and LVS pass, and the cell grew from 7,520 to 8,543 µm².
+VCO amplifier compensation, two attempts
+   Scratch sweeps of the extracted cell through the mended bench (every corner and supply end, Miller capacitor 12 to 30 µm square, zero resistor 10 to 30 kΩ, four to six tail units) showed that a larger capacitor lifts the margin at 0.40 V and a larger resistor helps at 0.40 V but costs margin at ss_cold with vctrl at 0.80 V, where the V-to-I device's gm is highest (62.2°, 58.5° and 54.9° at 16.1, 16.7 and 17.2 kΩ with a 22.5 µm capacitor). Four tail units, and 15.8 kΩ with a 27 µm capacitor, made the model bench's V-to-I response deck fail its operating point at ff_hot in band 1, as the two-unit tail fault did.
 
-   On the drawn and extracted cell at commit 179eb98 (``signoff sim signoff/pll.toml vco_amp --corner C``): tt 85.5° and 63.7° at 7.8 MHz (1.08 and 1.32 V), ss_cold 71.9° and 62.4° (both at 0.80 V), ss_hot 85.6° and 65.1°, ff_hot 79.9° and 64.1°. At the crossings (``signoff sim benches/crossings.toml vco_amp``, both supply ends) the least is 62.2° at ff, −40 °C, 1.32 V, against 39.4° before. The loop, before (the CI run at 78fadb0, and a scratch model run of that design at every corner, which gave the same figures) and after (``signoff sim signoff/pll.toml model`` and ``loop`` at each corner in both bands at commit 179eb98, extracted):
+   The first attempt (commit 179eb98) put the resistor from 29 to 31.5 µm (15 to 16 kΩ) and the capacitor from 15 to 24 µm square (0.34 to about 0.86 pF). Nominal, it gave 62.4° or more at every corner and supply end and 62.2° or more at the crossings, and its CI run (at 039d7c2, below) passed. Run once with eight fixed-seed mismatch samples at 1.32 V (``signoff sim signoff/pll.toml vco_amp --corner C --at vdd=1.32 --samples 8``) it fell to 58.7° at tt, 59.4° at ss_cold, 60.5° at ss_hot and 61.0° at ff_hot (see the design failures). The second attempt (commit 2d748a5) keeps the resistor and takes the capacitor to 27 µm square (about 1.1 pF), in the schematic and in ``layout/core.py``. DRC and LVS pass, and the cell grew from 7,520 µm² before the first attempt to 8,810 µm². A 30 µm capacitor gave 61.2° worst over the samples but took the loop's phase margin at ff_hot to 52.4° (scratch netlist), so it was not taken.
+
+   On the drawn and extracted cell at commit 2d748a5, worst of 0.40, 0.60 and 0.80 V, at 1.08 and 1.32 V: tt 90.3° and 66.9°, ss_cold 73.1° and 63.4° (both at 0.80 V), ss_hot 89.3° and 67.5°, ff_hot 84.2° and 66.9°. At the crossings (``signoff sim benches/crossings.toml vco_amp``) the least is 63.4° (ss, −40 °C, 1.32 V). Over eight fixed-seed samples at 1.32 V: 61.4° at tt, 60.4° at ss_cold, 61.4° at ss_hot and 63.3° at ff_hot. At tt the spread is 2.7° (σ) at 0.40 V against 0.7° at 0.60 V. The samples at 1.08 V were not run, because the nominal figures there are 73.1° and more. The loop, before (the CI run at 78fadb0, and a scratch model run of that design at every corner, which gave the same figures) and after (``signoff sim signoff/pll.toml model`` and ``loop`` at each corner in both bands at commit 2d748a5, extracted):
 
    .. list-table::
       :header-rows: 1
@@ -1143,50 +1145,53 @@ VCO amplifier compensation, first attempt
         - Model settling (cycles)
         - Transistor settling (cycles)
       * - tt, 0
-        - 63.4 → 65.6
-        - 11.29 → 10.67
+        - 63.4 → 64.7
+        - 11.29 → 10.63
         - 29 → 30
         - 26 → 27
       * - tt, 1
-        - 64.7 → 67.4
-        - 12.32 → 11.88
+        - 64.7 → 66.8
+        - 12.32 → 11.86
         - 36 → 38
-        - 33 → 34
+        - 33 → 35
       * - ss_cold, 0
-        - 66.5 → 70.7
-        - 15.15 → 14.38
+        - 66.5 → 70.8
+        - 15.15 → 14.29
         - 35 → 37
-        - 31 → 32
+        - 31 → 33
       * - ss_cold, 1
-        - 67.0 → 71.3
-        - 16.69 → 16.08
+        - 67.0 → 71.7
+        - 16.69 → 16.02
         - 46 → 48
-        - 46 → 48
+        - 46 → 49
       * - ss_hot, 0
-        - 63.4 → 65.9
-        - 15.01 → 14.78
+        - 63.4 → 66.0
+        - 15.01 → 14.79
         - 39 → 40
-        - 35 → 36
+        - 35 → 37
       * - ss_hot, 1
-        - 60.9 → 63.2
-        - 18.83 → 18.83
-        - 56 → 57
-        - 52 → 52
+        - 60.9 → 63.8
+        - 18.83 → 18.87
+        - 56 → 58
+        - 52 → 53
       * - ff_hot, 0
-        - 57.9 → 57.2
-        - 8.40 → 7.93
-        - 23 → 23
+        - 57.9 → 55.5
+        - 8.40 → 7.95
+        - 23 → 24
         - 21 → 22
       * - ff_hot, 1
-        - 57.6 → 57.1
-        - 9.00 → 8.26
-        - 29 → 30
-        - 27 → 27
+        - 57.6 → 54.9
+        - 9.00 → 8.24
+        - 29 → 31
+        - 27 → 28
 
-   Every change is within a tenth of its figure. The gain margin falls most at ff_hot in band 1 (8.2%), which widens the miss of the 10 dB aim there. The model's lock time from enable moves from 0.980 to 2.410 µs to 0.988 to 2.301 µs, the static phase offsets span −2.8 to −1.4 ps in band 0 and −9.3 to +6.4 ps in band 1 (−2.8 to −1.3 and −9.2 to +5.5 ps in the CI run), and supply power at tt in band 1 is 1.29 mW. The phase-noise estimate is unchanged (``noise`` at tt and ff_hot: −83.7 and −77.6 dBc/Hz), and vctrl at target at tt is the CI run's to the millivolt. With the fault ``decap_on_drive`` (regenerated against the new sizes) the model's phase margin at ff_hot falls to 40.1° and 41.6° (55.4 to 67.6° elsewhere), and every one of the eight runs gives its figures.
+   Every change is within a tenth of its figure. The gain margin falls most at ff_hot in band 1 (8.4%), which widens the miss of the 10 dB aim there, and the phase margin at ff_hot falls 2.4 and 2.7°. The model's lock time from enable moves from 0.980 to 2.410 µs to 0.988 to 2.301 µs. The static phase offsets span −2.8 to −1.4 ps in band 0 and −9.2 to +7.6 ps in band 1 (−2.8 to −1.3 and −9.2 to +5.5 ps in the CI run at 78fadb0), and supply power at tt in band 1 is 1.29 mW. The phase-noise estimate is unchanged (``noise`` at tt and ff_hot: −83.7 and −77.6 dBc/Hz), and vctrl at target at tt is that of the CI run at 78fadb0 to the millivolt. With the fault ``decap_on_drive`` (regenerated against the new sizes) the model's phase margin at ff_hot falls to 37.6° and 38.7° (53.3 to 67.6° elsewhere), and every one of the eight runs gives its figures.
+
+VCO amplifier with wire resistance
+   Once, on a scratch copy of ``signoff/pll.toml`` with ``parasitics = "rc"`` on the VCO and the amplifier, at commit 2d748a5: 63.1° at ss_cold and 1.32 V (63.4° with capacitance alone) and 66.0° at tt (66.9°). With the eight mismatch samples as well: 60.2° at tt, 60.2° at ss_cold and 61.4° at ss_hot, all at 1.32 V. Where silicon adds both, the row holds with 0.2° to spare. The capacitor was not made larger because of the loop's phase margin at ff_hot (above).
 
 VCO amplifier in the top level's wiring
-   The bench holds vctrl with a source, ties the VCO's track port to vdd and leaves the pump, buffer, filter and the top level's wire loads out. Once, in a scratch deck of the whole top level (``circuits/pll.spice`` with the split cell, vctrl held at its level through 1 kH, ref held low) at commit 179eb98, extracted, band 1: 65.0° at tt and 1.32 V (bench 63.7°), 78.0° at 1.20 V, 69.1° at ss_cold and 1.32 V (62.4°), 66.3° at ss_hot (65.1°), 65.5° at ff_hot (64.1°, with 1 GΩ shunts for its operating point) and 63.2° at ff, −40 °C, 1.32 V (62.2° at that crossing). Band 0 gives the same within 0.1°. The bench reads 1.0 to 6.7° below the top level, so it stays the row's bench.
+   The bench holds vctrl with a source, ties the VCO's track port to vdd and leaves the pump, buffer, filter and the top level's wire loads out. Once, in a scratch deck of the whole top level (``circuits/pll.spice`` with the split cell, vctrl held at its level through 1 kH, ref held low) at commit 2d748a5, extracted, band 1, 1.32 V: 68.0° at tt (bench 66.9°), 72.0° at ss_cold (63.4°), 68.7° at ss_hot (67.5°), 68.2° at ff_hot (66.9°, with 1 GΩ shunts for its operating point) and 67.4° at ff and −40 °C (66.4° at that crossing). On the first attempt's cell the same deck gave 1.0 to 6.7° above the bench, and band 0 gave the same as band 1 within 0.1°. The bench reads 1.0 to 8.6° below the top level, so it stays the row's bench.
 
 Reference edge and the static phase offset
    The PFD clocks on its own input inverter, whose delay grows with the edge time of ref, while fb reaches the PFD on the divider's tapered edge, and the loop aligns the inner edges. The ``loop`` bench drives ref from a pulse of 80 ps edges (0 to 100%) through 200 Ω. Once, on a scratch copy of the bench with 300 ps edges through 50 Ω (``signoff sim signoff/pll.toml loop --corner ss_cold --at band=1``, extracted, at commit a4d6757), the loop settled in 57 reference cycles and held a static phase offset of +65.0 ps, against the specification's 50 ps and +6.4 ps with the bench's own drive. The README and the datasheet give the drive with the ref port and with the offset rows.
@@ -1292,6 +1297,9 @@ Design failures
 
 VCO amplifier margin read where its Miller capacitor lands
    The ``vco_amp`` bench reported 64.2° (tt, 1.32 V, vctrl 0.40 V) on the design of the CI run at 78fadb0, where the amplifier's loop has 46.0°. It broke the loop with one voltage source between sense and minus, and a voltage injection alone gives the loop gain only where the load side is a high impedance. The Miller network lands on minus, so the load side carried the compensation branch back to out. Every figure of this amplifier's margin in these notes before the double injection, including those of the two failures below on its tail and zero, was read that way. The bench now breaks the loop at the input pair's gates by double injection, and the compensation was enlarged (see the runs above).
+
+VCO amplifier margin below 60° over mismatch
+   The first compensation attempt (24 µm capacitor, commit 179eb98) met the row nominally, 62.4° worst, and passed its CI run. Eight fixed-seed mismatch samples at 1.32 V, run once, gave 58.7° at tt and 59.4° at ss_cold. The spread sits at vctrl = 0.40 V, where the V-to-I device carries about 2 µA at 1.32 V, so a few millivolts of the amplifier's offset move its current and its gm by a large fraction. The capacitor is now 27 µm square (60.4° or more over the samples, see the runs above).
 
 Phase margin of 30.7° with the V-to-I's response
    With H in the model bench's loop gain, the design at commit 5d514c0 gave 30.7° and 2.6 dB at ff_hot in band 0 and 40.6° and 4.0 dB in band 1 (``signoff sim signoff/pll.toml model --corner ff_hot --at band=0``), against 53.7° and 58.3° with the VCO as a static gain. The cause was a crossover of 10.8 to 13 MHz at ff_hot, where H had risen to 1.22 and lagged 19° and the half-period delay took 16°, with the crossover spread 4.3× over the corners. The pump current now follows the ring's current, so the crossover spreads 2.5 to 6.2 MHz, and the amplifier has six tail units (57.8° and 8.3 dB at ff_hot in band 0, see above).
