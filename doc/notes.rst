@@ -1196,8 +1196,13 @@ VCO amplifier in the top level's wiring
 Reference edge and the static phase offset
    The PFD clocks on its own input inverter, whose delay grows with the edge time of ref, while fb reaches the PFD on the divider's tapered edge, and the loop aligns the inner edges. The ``loop`` bench drives ref from a pulse of 80 ps edges (0 to 100%) through 200 Ω. Once, on a scratch copy of the bench with 300 ps edges through 50 Ω (``signoff sim signoff/pll.toml loop --corner ss_cold --at band=1``, extracted, at commit a4d6757), the loop settled in 57 reference cycles and held a static phase offset of +65.0 ps, against the specification's 50 ps and +6.4 ps with the bench's own drive. The README and the datasheet give the drive with the ref port and with the offset rows.
 
-CI run with the amplifier's compensation
-   One whole ``.ci/run`` in a fresh clone at commit 039d7c2, with ../shared beside it and an empty HOME, alone on the 8 cores: exit code 0 after 29.6 minutes of wall time and 197.2 CPU-minutes (``/usr/bin/time`` of the whole run). All five configurations end in SIGNOFF PASS, with every planted fault caught (``c1_tenth`` and ``decap_on_drive`` by ``phase_margin``, ``fb_activity_dropped`` by ``logic_failures``, ``stage_buffer_on_nsrc`` by ``clk_duty_nominal``, and the pump's three faults by ``pump_mismatch``, DRC and the rules script). Each figure of the working runs at commit 179eb98 above (``loop``, ``model`` and ``vco_amp`` at every corner, ``vco`` at tt, ``noise`` at tt and ff_hot) is the same in this run. The loop's crossover with the V-to-I's response spreads 2.58 to 6.93 MHz (2.69×, against 2.50 to 6.16 MHz and 2.46× in the CI run at 78fadb0), the aim of 2× missed by more. The CPU by bench, from a wrapper around each ngspice, Magic, Netgen, KLayout, Verilator, Icarus, OpenROAD and Yosys process, attributed by its run folder:
+CI runs with the amplifier's compensation
+   Two whole ``.ci/run`` runs in fresh clones with ../shared beside them and an empty HOME, each alone on the 8 cores, CPU from ``/usr/bin/time`` of the whole run.
+
+   - At commit 039d7c2 (the first attempt, 24 µm capacitor): exit code 0 after 29.6 minutes of wall time and 197.2 CPU-minutes, all five configurations SIGNOFF PASS.
+   - At commit 6d8320a (the last CI run, 27 µm capacitor): exit code 0 after 26.0 minutes of wall time and 169.8 CPU-minutes. All five configurations end in SIGNOFF PASS, with every planted fault caught (``c1_tenth`` and ``decap_on_drive`` by ``phase_margin``, ``fb_activity_dropped`` by ``logic_failures``, ``stage_buffer_on_nsrc`` by ``clk_duty_nominal``, and the pump's three faults by ``pump_mismatch``, DRC and the rules script). Each figure of the working runs at commit 2d748a5 above (``loop``, ``model`` and ``vco_amp`` at every corner, ``vco`` at tt, ``noise`` at tt and ff_hot) is the same in this run. The loop's crossover with the V-to-I's response spreads 2.62 to 7.20 MHz (2.7×, against 2.50 to 6.16 MHz and 2.5× in the CI run at 78fadb0), so the aim of 2× is missed by more.
+
+   The CPU by bench in the last run, from a wrapper around each ngspice, Magic, Netgen, KLayout, Verilator, Icarus, OpenROAD and Yosys process, attributed by its run folder:
 
    .. list-table::
       :header-rows: 1
@@ -1207,90 +1212,90 @@ CI run with the amplifier's compensation
         - CPU-minutes
       * - pll
         - loop
-        - 73.66
+        - 60.07
       * - pll
         - pump
-        - 25.89
+        - 22.51
+      * - pll
+        - vco
+        - 13.04
       * - pll
         - pump_charge
-        - 16.06
-      * - pll
-        - vco
-        - 15.20
+        - 12.39
       * - pll
         - model
-        - 12.71
+        - 10.86
       * - pll
         - fault c1_tenth
-        - 10.58
+        - 10.72
       * - pll
         - fault decap_on_drive
-        - 10.57
+        - 10.58
       * - pll
         - vco_output
-        - 8.89
+        - 7.90
       * - vco
         - vco
-        - 6.04
+        - 6.55
+      * - vco_rc
+        - vco
+        - 2.73
       * - pll
         - noise
-        - 3.43
-      * - vco_rc
-        - vco
-        - 2.77
+        - 2.37
       * - make test
         - tests, builds, fault copies
-        - 1.31
+        - 1.10
       * - pll
         - fault stage_buffer_on_nsrc
-        - 0.76
+        - 0.85
       * - charge_pump
         - pump
-        - 0.67
-      * - pll
-        - logic
-        - 0.63
+        - 0.54
       * - charge_pump
         - fault cascode_bias_swapped
-        - 0.62
-      * - pll
-        - vco_amp
-        - 0.55
+        - 0.53
       * - pll
         - fault fb_activity_dropped
-        - 0.45
-      * - charge_pump
-        - DRC, LVS, extraction
-        - 0.31
+        - 0.47
       * - pll
-        - buffer
-        - 0.31
-      * - charge_pump
-        - fault mirror_ties_left_out
-        - 0.29
+        - vco_amp
+        - 0.44
+      * - pll
+        - logic
+        - 0.41
       * - pump_buffer
         - buffer
-        - 0.28
-      * - vco_rc
-        - DRC, LVS, extraction
-        - 0.27
+        - 0.32
       * - vco
         - DRC, LVS, extraction
-        - 0.23
+        - 0.31
+      * - vco_rc
+        - DRC, LVS, extraction
+        - 0.30
+      * - pll
+        - buffer
+        - 0.26
+      * - charge_pump
+        - DRC, LVS, extraction
+        - 0.25
+      * - charge_pump
+        - fault mirror_ties_left_out
+        - 0.24
       * - pump_buffer
         - DRC, LVS, extraction
-        - 0.22
+        - 0.23
       * - pll
         - DRC, LVS, extraction
         - 0.05
       * - all
         - signoff, the benches' Python and the rest
-        - 4.50
+        - 3.82
       * - all
         -
-        - 197.2
+        - 169.8
 
-   The ``vco_amp`` bench's two injection runs a level took 0.55 CPU-minutes, against 0.54 for the single run before. The run kept under the 200 CPU-minutes by 2.8. Most of the 26 CPU-minutes less than the run at 78fadb0 come from the machine's pace: the loop's tt run in band 0 took 524.5 CPU-seconds for 53,856 points here, against 600 in that run and 398 in the one before it, for the same points.
+   The machine's pace moves these figures by a fifth or more from run to run: the loop's tt run in band 0 took 464.9 CPU-seconds for the same 53,856 points that took 524.5 at 039d7c2, 600 at 78fadb0 and 398 in the run before that. The ``vco_amp`` bench's two injection runs a level take 0.44 to 0.55 CPU-minutes in all, against 0.54 for the single run before.
 
 Design failures
 ---------------
